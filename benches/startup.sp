@@ -1,0 +1,44 @@
+ductrim-ldo start-up: the whole regulator with its calibration logic, 200 us from the start of a 10 us VIN ramp
+* t = 0: VIN ramp starts, EN high, reset released (architecture: sequence and start-up budget).
+* Param rload: the load resistor (120 ohm = 10 mA at 1.2 V; 1e9 = no load). Params tramp (VIN ramp time) and tstop
+* (run length) serve the recorded 1 ms ramp run (make ramp1ms). Writes startup.dat for ldomeas.
+.include ../spice/ldo_top.sp
+.include ../spice/ldo_core.sp
+.include inc/cal_logic.sp
+.param rload=1e9 tramp=10u tstop=200u
+
+* --- supplies through real source impedances
+vvin vin_s 0 pwl(0 0 {tramp} {vdd})
+rvin vin_s vin 0.1
+vvref vref_s 0 0.6
+rvref vref_s vref 1k
+vvaon vaon_s 0 {vdd_aon}
+rvaon vaon_s vddaon 1
+* --- clock (2 MHz), EN and RST_N from the always-on domain, each through a kit buffer for real edges
+vclk clk_s 0 pulse(0 {vdd_aon} 250n 1n 1n 249n 500n)
+xbclk clk clk_s vddaon 0 sg13g2_buf_1
+ven en_s 0 {vdd_aon}
+xben en en_s vddaon 0 sg13g2_buf_1
+vrst rst_s 0 {vdd_aon}
+xbrst rst_n rst_s vddaon 0 sg13g2_buf_1
+* --- the macro and its logic
+xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 ldo_top
+xcal vddaon 0 clk rst_n en cmp vok on cal ssh ssr stb t0 t1 t2 t3 t4 t5 cal_done ldo_cal_logic vaon={vdd_aon}
+* --- output: 1 uF with its ESR (10 mohm) and ESL (0.5 nH), and the load
+lesl vout c1 0.5n
+resr c1 c2 0.01
+cout c2 0 1u
+rl vout 0 {rload}
+
+.option method=gear
+.save v(vout) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvin) v(vddaon)
+.tran 20n {tstop} 0 50n
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata startup.dat v(vout) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvin) v(vddaon)
+.endc
+.end

@@ -1,0 +1,64 @@
+trim bench, phase 1: the power-up calibration with the logic (d_cosim stand-in), VIN already up
+* Filled in and run by ldomeas.trim (python3 -m ldomeas.trim) in the run folder; the fields between at-signs are its.
+* t = 0: VIN starts a @TRAMP@ ramp to its value (a fast ramp: the operating point with VIN up and the macro off
+* does not converge, see docs/failures.md), EN high and RST_N released (through kit buffers, real edges), as in
+* benches/startup.sp. The logic waits for vok (UVLO) and then 16 cycles. The run stops 1 us after CAL_DONE rises
+* (or at @TSTOP@ if it never does; ldomeas.trim then fails). Pass held off while calibrating: no load needed.
+* Writes cal.dat: time, CAL_DONE, the six trim lines, and out, dio, stb (to see the SAR settle).
+.include @HEADER@
+.include @NETLIST@
+.include @CORE@
+.include ldo_top_tb.sp
+.include cal_logic.sp
+
+* --- the macro, FIRST of all instances: every deck of the bench draws its mismatch in the same order.
+* The selector's vref input (port vsel) is on VREF and the latch sees out and dio, as in ldo_top.
+xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 vref out dio out dio ldo_top_tb
+
+* --- supplies through real source impedances (as benches/startup.sp)
+vvin vin_s 0 pwl(0 0 @TRAMP@ {vdd})
+rvin vin_s vin 0.1
+vvref vref_s 0 0.6
+rvref vref_s vref 1k
+vvaon vaon_s 0 {vdd_aon}
+rvaon vaon_s vddaon 1
+* --- clock 2 MHz, 1 ns edges, through 1 ohm. CLK reaches nothing of the macro, only the stand-in's digital input
+* (its adc_bridge), so the kit buffer benches/startup.sp puts on it is left out here: that buffer's own edges
+* doubled the run's Newton iterations (measured 9502 -> 4220 over 12 us) and change no analog node.
+vclk clk_s 0 pulse(0 {vdd_aon} 250n 1n 1n 249n 500n)
+rclk clk_s clk 1
+* --- EN and RST_N high from t = 0, each through a kit buffer (real edges)
+ven en_s 0 pwl(0 0 1n {vdd_aon})
+xben en en_s vddaon 0 sg13g2_buf_1
+vrst rst_s 0 pwl(0 0 1n {vdd_aon})
+xbrst rst_n rst_s vddaon 0 sg13g2_buf_1
+* --- the logic
+xcal vddaon 0 clk rst_n en cmp vok on cal ssh ssr stb t0 t1 t2 t3 t4 t5 cal_done ldo_cal_logic vaon={vdd_aon}
+* --- output: 1 uF, 10 mohm ESR, 0.5 nH; no load (the pass is held off)
+lesl vout c1 0.5n
+resr c1 c2 0.01
+cout c2 0 1u
+
+.option @OPTIONS@
+* the options: first "method=gear reltol=1e-3 klu" (2x faster; the decisions are on mV, far above the integration
+* error), and if that run stops on 'timestep too small' (the bias's HBT, seen once) "method=gear reltol=1e-4";
+* both with rshunt=1e12 as the DC decks (operating-point convergence, < 1 nV at the input).
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+listing e > cal.lst
+save v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(out) v(dio) v(stb)
+stop when v(cal_done) > @HALF@
+tran 20n @TSTOP@ 0 50n
+let tdone = time[length(time) - 1]
+if tdone < @TSTOP@
+  let tend = tdone + 1u
+  delete all
+  stop when time > $&tend
+  resume
+end
+wrdata cal.dat v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(out) v(dio) v(stb)
+.endc
+.end

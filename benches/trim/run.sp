@@ -1,0 +1,42 @@
+trim bench, phase 4: VOUT over 0 to 10 mA in RUN with the found trim code held by kit tie cells
+* Filled in and run by ldomeas.trim in the run folder; the fields between at-signs are its.
+* Controls as in RUN (on = 1, cal = 0, ssh = 0, ssr = 0, stb = 0) and the code, all from kit tie cells on VDDAON.
+* A DC sweep of a current sink at VOUT, at the run's temperature, then at the other temperature end in the same
+* session (option temp: the same mismatch draw). Writes run_tNN.dat: load, vout, out, dio, vref.
+.include @HEADER@
+.include @NETLIST@
+.include @CORE@
+.include ldo_top_tb.sp
+
+* --- the macro, FIRST of all instances (every deck of the bench draws its mismatch in the same order)
+xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 vsel out dio out dio ldo_top_tb
+
+* --- supplies through real source impedances (as benches/startup.sp)
+vvin vin_s 0 {vdd}
+rvin vin_s vin 0.1
+vvref vref_s 0 0.6
+rvref vref_s vref 1k
+vvsel vsel_s 0 0.6
+rvsel vsel_s vsel 1k
+vvaon vaon_s 0 {vdd_aon}
+rvaon vaon_s vddaon 1
+* --- controls and code: kit tie cells (L_HI/L_LO VDD VSS)
+@TIES@
+* --- output: 1 uF, 10 mohm ESR, 0.5 nH, and the load: a DC current sink
+lesl vout c1 0.5n
+resr c1 c2 0.01
+cout c2 0 1u
+iload vout 0 0
+
+.option method=gear reltol=1e-4 rshunt=1e12
+* rshunt 1e12 (1 pA/V from every node): without it the operating point of a mismatch sample did not converge
+* (singular matrix at the UVLO's and the OTA's resistor nodes); it moves out by ~2 pA, under 1 nV at the input.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+listing e > run.lst
+@ANALYSES@
+.endc
+.end

@@ -1,0 +1,586 @@
+"""The model bench (signoff command bench `model`): python3 -m ldomeas.model
+
+Runs once per corner in the project root with signoff's SIGNOFF_DIR (work folder), SIGNOFF_HEADER (models, .temp,
+.param vdd / vdd_aon, seed) and SIGNOFF_NETLIST (the listed cells). It fits the Verilog-A model model/ldo.va to
+block simulations at this corner, then compares the model with the whole transistor regulator.
+
+Block runs (deck templates in benches/model/, filled in and run here, one ngspice thread each):
+  ota.sp     error amplifier alone (ldo_core at code 32, open loop), DC sweep of inp around VREF
+             -> Vos (vos), the gain A (a0), dio at balance (vdio)              [code 32]
+             -> the LSB = Vos(32) - Vos(33)                                     [code 33]
+             -> dVos/dVIN and d(dio)/dVIN, for the line regulation kline          [VIN + DVIN]
+  ota_ac.sp  error amplifier at its balance point, AC -> its -3 dB frequency fa (the loop's roll-off)
+  mc.sp      MC_COPIES copies of ldo_core at code 32, each drawing the kit's mismatch (the header's corner libraries
+             turned into their _mismatch sections, fixed seed), one DC sweep -> the untrimmed offset sigma
+  stage.sp   output stage alone (follower buffer, pass, bleed, the divider as VOUT's load; bias for pb), VOUT held,
+             buffer input swept -> the drive law out(I) (vt0, nut2, is, ib: the load regulation / resistive output
+             impedance), Ro (VOUT + DVOUT), d(out)/dVIN (VIN + DVIN: kline, kol)
+  The divider's ratio is NOT measured: the model keeps the design value 1/2 (a moved tap must show as a mismatch).
+Comparison:
+  model.sp   the model (OSDI, compiled here from model/ldo.va) with those parameters, VOUT over 0..10 mA
+  top.sp     the whole transistor regulator (ldo_top in RUN at code 32 by kit tie cells), VOUT over 0..10 mA
+Figures (all from the model or the schematic, as named):
+  vout_match_mv   max |VOUT(model) - VOUT(transistors)| over 0..10 mA
+  trim_yield_pct  share of YIELD_SAMPLES model samples (fixed seed) whose offset after the modelled 6-bit SAR trim,
+                  latch term included, is within 1.5 mV; offsets drawn with the sigma of mc.sp around this corner's
+                  Vos at code 32; LSB from ota.sp; latch offset sigma from Pelgrom (kit's A_VT, the latch's W and L)
+  and, for the datasheet: the fitted parameters, untrimmed_sigma_mv, lsb_mv, latch_sigma_mv, the drive-law fit
+  residual, vout_model/vout_top at 0 and 10 mA.
+Exits 1 with the reason on stderr, and no figure, on any failed simulation or measurement.
+"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from .errors import MeasureError
+from .freq import psrr_db
+from .io import read_params, read_wrdata
+from .trim import offset_at_crossing, value_at
+from .trim_net import read, subckt_ports
+
+ROOT = Path(__file__).resolve().parents[1]
+VREF = 0.6            # V, the benches' reference
+BETA = 0.5            # the divider's design ratio: the model's, never fitted
+RESET_CODE = 32
+BITS = 6
+OTA_SPAN, OTA_STEP = 0.020, 0.0002       # V: inp sweep +-20 mV (untrimmed offsets to ~10 sigma), 0.2 mV steps
+GAIN_WINDOW = 0.0004  # V: A is the least-squares slope of out - dio over inp within +-0.4 mV of the crossing
+DVIN = 0.1            # V: VIN step for the line regulation
+DVOUT = 0.01          # V: VOUT step for the stage's output resistance
+STAGE_STEP = 0.002    # V: buffer input sweep step
+IMAX, ISTEP = 0.010, 0.00025             # A: load sweep of the comparison
+IAC = 0.010           # A: load at which the dynamic parameters are taken (the PSRR bench's load)
+MC_COPIES = 16        # copies of the OTA in the mismatch run (about 3 s each)
+MC_SPAN, MC_STEP = 0.010, 0.001          # V: their sweep, +-10 mV (> 6 sigma) in 1 mV steps (linear there)
+YIELD_SAMPLES = 200
+YIELD_SEED = 20251225
+YIELD_LIMIT = 1.5e-3  # V
+LATCH_PAIRS = (("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"))  # ldo_latch: input pair, cross PMOS, cross NMOS
+NGSPICE_TIMEOUT = 900  # s a deck
+FATAL = re.compile(r"(^Error|error:|simulation\(s\) aborted|timestep too small|no such vector|is not available|"
+                   r"could not be simulated|doAnalyses:)", re.IGNORECASE | re.MULTILINE)
+
+
+# ============================================================== pure measurements (tested in tests/test_model.py)
+
+def ota_fit(inp, inn, out, dio, window=GAIN_WINDOW):
+    """From a DC sweep of the OTA's inp: (vos, gain, dio at the crossing). vos = inp - inn where out = dio; gain =
+    least-squares slope of out - dio over inp within +-window of the crossing (at least 3 points)."""
+    vos, x0, _ = offset_at_crossing(inp, inn, out, dio)
+    inp = np.asarray(inp, dtype=float)
+    y = np.asarray(out, dtype=float) - np.asarray(dio, dtype=float)
+    near = np.abs(inp - x0) <= window * (1 + 1e-9)
+    if np.count_nonzero(near) < 3:
+        raise MeasureError(f"fewer than 3 sweep points within {window * 1e3:g} mV of the crossing")
+    gain = float(np.polyfit(inp[near], y[near], 1)[0])
+    if not gain > 0:
+        raise MeasureError(f"the OTA's gain at the crossing is {gain:.4g}: out must rise with inp")
+    return vos, gain, value_at(inp, dio, x0)
+
+
+def drive_curve(vin_drv, iload, loads):
+    """The stage's drive law from a sweep of the buffer input: vin_drv (V) and the load the stage then carries,
+    iload (A, = the current the VOUT source takes). Returns the input needed for each of `loads` (interpolated).
+    The load must fall monotonically as the input rises over the span that holds the loads."""
+    x = np.asarray(vin_drv, dtype=float)
+    i = np.asarray(iload, dtype=float)
+    loads = np.asarray(loads, dtype=float)
+    order = np.argsort(x, kind="stable")
+    x, i = x[order], i[order]
+    lo, hi = loads.min(), loads.max()
+    if not (i.max() > hi and i.min() < lo):
+        raise MeasureError(f"the stage carries {i.min() * 1e3:.4g}..{i.max() * 1e3:.4g} mA over the sweep, "
+                           f"not {lo * 1e3:g}..{hi * 1e3:g} mA")
+    # the span from the last input still above hi to the first one below lo
+    k0 = int(np.nonzero(i > hi)[0].max())
+    below = np.nonzero(i < lo)[0]
+    below = below[below > k0]
+    if below.size == 0:
+        raise MeasureError("the stage's load does not fall below the smallest load above the largest")
+    k1 = int(below.min())
+    xs, js = x[k0:k1 + 1], i[k0:k1 + 1]
+    if np.any(np.diff(js) >= 0):
+        raise MeasureError("the stage's load does not fall monotonically with its input over the loads' span")
+    return np.interp(loads, js[::-1], xs[::-1])
+
+
+def drive_law(i, vt0, nut2, i_s, i_b):
+    """Model eq. (2): out needed for load i: vt0 - nut2*ln(exp(sqrt((i + i_b)/i_s)) - 1)."""
+    q = np.sqrt(np.maximum(np.asarray(i, dtype=float) + i_b, 0.01 * i_b) / i_s)
+    return vt0 - nut2 * np.log(np.expm1(q))
+
+
+def fit_drive(loads, vdrv):
+    """Fit eq. (2) to (loads, vdrv) by least squares. Returns ({vt0, nut2, is, ib}, max residual in V)."""
+    loads = np.asarray(loads, dtype=float)
+    vdrv = np.asarray(vdrv, dtype=float)
+    if loads.size < 5 or loads.size != vdrv.size or not np.all(np.isfinite(vdrv)):
+        raise MeasureError("the drive law needs at least 5 finite points")
+    span = float(vdrv.max() - vdrv.min())
+    if not span > 0:
+        raise MeasureError("the drive voltage does not change with the load")
+
+    def residual(p):
+        vt0, lnut2, lis, lib = p
+        return drive_law(loads, vt0, math.exp(lnut2), math.exp(lis), math.exp(lib)) - vdrv
+
+    best = None
+    imax = max(float(loads.max()), 1e-6)
+    for i_s in (imax * 0.01, imax * 0.1, imax):
+        for i_b in (imax * 1e-4, imax * 1e-3, imax * 1e-2):
+            for nut2 in (0.05, 0.1, 0.2):
+                q0 = math.sqrt(i_b / i_s)
+                vt0 = float(vdrv[0] + nut2 * math.log(math.expm1(q0)))
+                try:
+                    r = least_squares(residual, [vt0, math.log(nut2), math.log(i_s), math.log(i_b)],
+                                      x_scale=[0.1, 1, 1, 1], max_nfev=2000)
+                except (ValueError, FloatingPointError):
+                    continue
+                if np.all(np.isfinite(r.fun)) and (best is None or r.cost < best.cost):
+                    best = r
+    if best is None:
+        raise MeasureError("the drive-law fit failed from every start")
+    vt0, lnut2, lis, lib = best.x
+    worst = float(np.max(np.abs(best.fun)))
+    return {"vt0": float(vt0), "nut2": math.exp(lnut2), "is": math.exp(lis), "ib": math.exp(lib)}, worst
+
+
+def corner_frequency(freq, h):
+    """The first frequency where |h| has fallen 3 dB below |h| at the lowest frequency (log-interpolated)."""
+    f = np.asarray(freq, dtype=float)
+    m = np.abs(np.asarray(h))
+    if f.size < 2 or np.any(np.diff(f) <= 0):
+        raise MeasureError("the AC sweep needs ascending frequencies")
+    level = m[0] / math.sqrt(2)
+    below = np.nonzero(m < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError(f"|h| never falls 3 dB below {m[0]:.4g} within {f[0]:g}..{f[-1]:g} Hz")
+    k = int(below[0])
+    t = (math.log(m[k - 1]) - math.log(level)) / (math.log(m[k - 1]) - math.log(m[k]))
+    return float(math.exp(math.log(f[k - 1]) + t * (math.log(f[k]) - math.log(f[k - 1]))))
+
+
+def local_slope(x, y, x0):
+    """dy/dx at x0: the slope of the two sweep points either side of x0 (x ascending or descending)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    order = np.argsort(x, kind="stable")
+    x, y = x[order], y[order]
+    if not x[0] <= x0 <= x[-1]:
+        raise MeasureError(f"{x0:g} is outside the sweep")
+    k = min(max(int(np.searchsorted(x, x0)) - 1, 0), len(x) - 2)
+    return float((y[k + 1] - y[k]) / (x[k + 1] - x[k]))
+
+
+def sar_trim(vos0, lsb, gain, latch=0.0, bits=BITS):
+    """The modelled 6-bit SAR of rtl/ldo_cal.sv. The OTA's offset at code c is vos0 - (c - 32)*lsb (a larger code
+    raises out, so it lowers the offset: lsb > 0). For each bit from the MSB: set it; the latch decides
+    cmp = 1 when gain*(-(offset at the trial code)) + latch > 0, i.e. out above dio (a tie gives 0); cmp = 0 keeps
+    the bit. The search thus ends at the largest code whose correction does not overshoot. Returns (code, the OTA's
+    offset at that code)."""
+    if not lsb > 0 or not gain > 0:
+        raise MeasureError(f"the SAR model needs lsb > 0 and gain > 0 (lsb {lsb}, gain {gain})")
+    code = 0
+    for k in reversed(range(bits)):
+        trial = code | (1 << k)
+        vos = vos0 - (trial - RESET_CODE) * lsb
+        cmp = gain * (-vos) + latch > 0
+        if not cmp:
+            code = trial
+    return code, vos0 - (code - RESET_CODE) * lsb
+
+
+def trimmed_offset(vos0, lsb, gain, latch=0.0):
+    """|offset after the trim| with the latch term: |OTA offset at the found code| + |latch offset|/A (the bound
+    that the trim bench's offset_trimmed_mv uses)."""
+    _, vos = sar_trim(vos0, lsb, gain, latch)
+    return abs(vos) + abs(latch) / gain
+
+
+def trim_yield(vos_mean, sigma, lsb, gain, latch_sigma, n=YIELD_SAMPLES, seed=YIELD_SEED, limit=YIELD_LIMIT):
+    """Share (%) of n samples (offset ~ N(vos_mean, sigma), latch offset ~ N(0, latch_sigma), fixed seed) whose
+    trimmed_offset is within limit."""
+    if not sigma >= 0 or not latch_sigma >= 0 or n < 1:
+        raise MeasureError("the yield needs sigma >= 0, latch sigma >= 0 and at least one sample")
+    rng = np.random.default_rng(seed)
+    vos = vos_mean + sigma * rng.standard_normal(n)
+    lat = latch_sigma * rng.standard_normal(n)
+    good = sum(trimmed_offset(v, lsb, gain, l) <= limit for v, l in zip(vos, lat))
+    return 100.0 * good / n
+
+
+def match_mv(load_a, vout_a, load_b, vout_b):
+    """max |vout_a - vout_b| in mV over two sweeps on the same loads (any order)."""
+    a = np.asarray(load_a, dtype=float)
+    b = np.asarray(load_b, dtype=float)
+    if a.shape != b.shape or a.size < 2:
+        raise MeasureError("the two load sweeps differ in length")
+    oa, ob = np.argsort(a, kind="stable"), np.argsort(b, kind="stable")
+    if not np.allclose(a[oa], b[ob], rtol=0, atol=1e-9):
+        raise MeasureError("the two load sweeps are not on the same loads")
+    d = np.asarray(vout_a, dtype=float)[oa] - np.asarray(vout_b, dtype=float)[ob]
+    if not np.all(np.isfinite(d)):
+        raise MeasureError("a VOUT is not finite")
+    return float(np.max(np.abs(d)) * 1e3)
+
+
+_NUM = r"([0-9.eE+-]+)(u|n|m)?"
+_SCALE = {None: 1.0, "u": 1e-6, "n": 1e-9, "m": 1e-3}
+
+
+def _size(text, key):
+    m = re.search(rf"\b{key}\s*=\s*{_NUM}", text, re.IGNORECASE)
+    if not m:
+        raise MeasureError(f"no {key}= in '{text.strip()[:80]}'")
+    return float(m.group(1)) * _SCALE[m.group(2)]
+
+
+def kit_avt(mismatch_lib):
+    """{'sg13_hv_nmos': A_VT, 'sg13_hv_pmos': A_VT} in V*um from the kit's sg13g2_moshv_mismatch.lib
+    (delvto sigma = A_VT/sqrt(W L in um^2))."""
+    path = Path(mismatch_lib)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    out = {}
+    for kind in ("nmos", "pmos"):
+        m = re.search(rf"sg13g2_hv_{kind}_delvto_mm\s*=\s*([0-9.eE+-]+)", text)
+        if not m:
+            raise MeasureError(f"{path}: no sg13g2_hv_{kind}_delvto_mm")
+        out[f"sg13_hv_{kind}"] = float(m.group(1))
+    return out
+
+
+def latch_sigma(netlist_text, avt, pairs=LATCH_PAIRS):
+    """Pelgrom estimate of the latch's input offset sigma (V): each pair's difference, sqrt(2)*A_VT/sqrt(W L),
+    for the input pair and both cross-coupled pairs, summed in quadrature as if all sat at the input (an upper
+    estimate). Reads ldo_latch's device lines from the netlist."""
+    m = re.search(r"^\.subckt\s+ldo_latch\b(.*?)^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not m:
+        raise MeasureError("no .subckt ldo_latch in the netlist")
+    lines = {ln.split()[0].lower(): ln for ln in m.group(1).splitlines() if ln.strip() and ln.split()[0][0] in "xX"}
+    total = 0.0
+    for pair in pairs:
+        for name in pair:
+            if name not in lines:
+                raise MeasureError(f"ldo_latch has no device {name}")
+        line = lines[pair[0]]
+        kind = next((k for k in avt if k in line.lower()), None)
+        if kind is None:
+            raise MeasureError(f"{pair[0]} is not an sg13_hv device")
+        wl = _size(line, "w") * _size(line, "l") * 1e12
+        total += (math.sqrt(2) * avt[kind] / math.sqrt(wl)) ** 2
+    return math.sqrt(total)
+
+
+def mismatch_header(text):
+    """The header with its MOS and resistor corner sections turned into their _mismatch sections."""
+    out, changed = [], 0
+    for line in text.splitlines():
+        m = re.match(r"^(\.lib\s+\S*corner(?:MOShv|MOSlv|RES)\.lib\s+)(\S+)\s*$", line, re.IGNORECASE)
+        if m and not m.group(2).lower().endswith("_mismatch"):
+            line = f"{m.group(1)}{m.group(2)}_mismatch"
+            changed += 1
+        elif m:
+            changed += 1
+        out.append(line)
+    if changed < 3:
+        raise MeasureError("the header does not name the MOS (hv, lv) and resistor corner libraries")
+    return "\n".join(out) + "\n"
+
+
+def mc_offsets(inp, inn, outs, dios):
+    """Offsets of each copy of the mismatch run (lists of out and dio columns over one inp sweep)."""
+    return np.array([offset_at_crossing(inp, inn, o, d)[0] for o, d in zip(outs, dios)])
+
+
+# ============================================================== running the decks
+
+def core_nodes():
+    """ldo_core's ports and the nets the block runs give them: RUN (cal_hb at VIN), inn on VREF, code lines t0..t5."""
+    return {"vin": "vin", "vss": "0", "vddaon": "vddaon", "on_h": "on_h", "cal_hb": "vin", "inp": "inp",
+            "inn": "vref", "ss": "ss", "out": "out", "dio": "dio", "pb": "pb", "iss": "iss",
+            **{f"t{b}": f"t{b}" for b in range(BITS)}}
+
+
+def core_instance(name, nodes, path=None):
+    """An instance line of ldo_core with its ports (read from spice/ldo_core.sp, in their order) on `nodes`."""
+    ports = subckt_ports(read(path or ROOT / "spice/ldo_core.sp"), "ldo_core")
+    unknown = [p for p in ports if p not in nodes]
+    if unknown:
+        raise MeasureError(f"ldo_core has port(s) {', '.join(unknown)} that the model bench does not connect")
+    return " ".join([name, *(nodes[p] for p in ports), "ldo_core"])
+
+
+def _env_float(name):
+    value = os.environ.get(name, "")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasureError(f"{name} = {value!r} is not a number") from None
+
+
+def fill(template, fields):
+    text = template
+    for name, value in fields.items():
+        key = f"@{name.upper()}@"
+        if key not in text:
+            raise MeasureError(f"the template has no field {key}")
+        text = text.replace(key, str(value))
+    left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
+    if left:
+        raise MeasureError(f"fields left unfilled: {', '.join(left)}")
+    return text
+
+
+class Bench:
+    def __init__(self, folder, header, netlist, vdd, vdd_aon, pdk_root):
+        self.dir = Path(folder).resolve()
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.vdd = vdd
+        self.vdd_aon = vdd_aon
+        self.pdk_root = Path(pdk_root)
+        self.notes = []
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasureError(f"{path}: no such file")
+        self.dir.mkdir(parents=True, exist_ok=True)
+        init = self.pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        if not init.is_file():
+            raise MeasureError(f"{init}: no such file (PDK_ROOT?)")
+        shutil.copyfile(init, self.dir / ".spiceinit")
+
+    def fields(self):
+        return {"header": self.header, "netlist": self.netlist}
+
+    def compile_model(self):
+        osdi = self.dir / "ldo.osdi"
+        try:
+            proc = subprocess.run(["openvaf", str(ROOT / "model/ldo.va"), "-o", str(osdi)], capture_output=True,
+                                  text=True, timeout=300)
+        except FileNotFoundError:
+            raise MeasureError("openvaf is not on the PATH") from None
+        if proc.returncode != 0 or not osdi.is_file():
+            raise MeasureError(f"openvaf failed on model/ldo.va: {(proc.stderr or proc.stdout).strip()[:300]}")
+        return osdi
+
+    def run(self, name, fields, text=None):
+        if text is None:
+            path = ROOT / f"benches/model/{name}.sp"
+            if not path.is_file():
+                raise MeasureError(f"{path}: no such file")
+            text = fill(path.read_text(), fields)
+        deck = self.dir / f"{name}.sp"
+        deck.write_text(text)
+        log = self.dir / f"{name}.log"
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(self.pdk_root), OMP_NUM_THREADS="1")
+        start = time.monotonic()
+        try:
+            with open(log, "w") as out:
+                proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT,
+                                      env=env, timeout=NGSPICE_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"{deck}: ngspice ran longer than {NGSPICE_TIMEOUT} s") from None
+        except FileNotFoundError:
+            raise MeasureError("ngspice is not on the PATH") from None
+        body = log.read_text(errors="replace")
+        if proc.returncode != 0:
+            raise MeasureError(f"{deck}: ngspice exited {proc.returncode} (see {log})")
+        bad = next((ln for ln in body.splitlines() if FATAL.search(ln)), None)
+        if bad:
+            raise MeasureError(f"{deck}: the simulation failed: {bad.strip()[:200]} (see {log})")
+        self.notes.append(f"note: {name}: {time.monotonic() - start:.1f} s")
+        return body
+
+    # ---------------------------------------------------------------- block runs
+    def ota(self):
+        lo, hi = VREF - OTA_SPAN, VREF + OTA_SPAN
+        self.run("ota", {**self.fields(), "core": ROOT / "spice/ldo_core.sp", "dvin": DVIN, "vaon": self.vdd_aon,
+                         "xcore": core_instance("xcore", core_nodes()),
+                         "lo": f"{lo:.6g}", "hi": f"{hi:.6g}", "step": f"{OTA_STEP:.6g}"})
+        cols = ["v(inp)", "v(vref)", "v(out)", "v(dio)"]
+        res = {}
+        for tag in ("c32", "c33", "vin"):
+            d = read_wrdata(self.dir / f"ota_{tag}.dat", cols)
+            try:
+                res[tag] = ota_fit(*(d[c] for c in cols))
+            except MeasureError as error:
+                raise MeasureError(f"ota_{tag}.dat: {error}") from None
+        return res
+
+    def ota_ac(self, vbal):
+        self.run("ota_ac", {**self.fields(), "core": ROOT / "spice/ldo_core.sp", "vbal": f"{vbal:.9g}",
+                            "xcore": core_instance("xcore", core_nodes())})
+        d = read_wrdata(self.dir / "ota_ac.dat", ["frequency", "h"])
+        return corner_frequency(d["frequency"], d["h"])
+
+    def mc(self):
+        """MC_COPIES copies of ldo_core at code 32 in one deck, with the header's mismatch sections."""
+        header = self.dir / "header_mismatch.spice"
+        header.write_text(mismatch_header(self.header.read_text()))
+        lines = [
+            f"model bench, block run: {MC_COPIES} copies of the error amplifier (ldo_core, code 32), kit mismatch on",
+            "* Written by ldomeas.model: each copy draws its own mismatch (fixed seed); one DC sweep of the shared inp.",
+            f".include {header}", f".include {self.netlist}", f".include {ROOT / 'spice/ldo_core.sp'}",
+            "vvin vin_s 0 {vdd}", "rvin vin_s vin 0.1", "vvref vref_s 0 0.6", "rvref vref_s vref 1k",
+            "vinp inp_s 0 0.6", "rinp inp_s inp 1k", "vvaon vaon_s 0 {vdd_aon}", "rvaon vaon_s vddaon 1",
+            "von on_s 0 {vdd}", "ron on_s on_h 1k", "vlo lo_s 0 0", "rlo lo_s lo 1k", "vhi hi_s 0 {vdd_aon}",
+            "rhi hi_s hi 1k",
+        ]
+        for k in range(MC_COPIES):
+            lines.append(f"rss{k} vin ss{k} 1k")
+            nodes = {**core_nodes(), "ss": f"ss{k}", "out": f"out{k}", "dio": f"dio{k}", "pb": f"pb{k}",
+                     "iss": f"iss{k}", **{f"t{b}": ("hi" if b == 5 else "lo") for b in range(BITS)}}
+            lines.append(core_instance(f"xc{k}", nodes))
+        cols = ["v(inp)", "v(vref)"] + [f"v(out{k})" for k in range(MC_COPIES)] + [f"v(dio{k})" for k in range(MC_COPIES)]
+        lo, hi = VREF - MC_SPAN, VREF + MC_SPAN
+        lines += [".option rshunt=1e12 klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  "option numdgt=10", "save " + " ".join(cols), f"dc vinp {lo:.6g} {hi:.6g} {MC_STEP:.6g}",
+                  "wrdata mc.dat " + " ".join(cols), ".endc", ".end"]
+        self.run("mc", {}, "\n".join(lines) + "\n")
+        d = read_wrdata(self.dir / "mc.dat", cols)
+        try:
+            vos = mc_offsets(d["v(inp)"], d["v(vref)"], [d[f"v(out{k})"] for k in range(MC_COPIES)],
+                             [d[f"v(dio{k})"] for k in range(MC_COPIES)])
+        except MeasureError as error:
+            raise MeasureError(f"mc.dat: {error}") from None
+        if np.ptp(vos) == 0:
+            raise MeasureError("mc.dat: every copy has the same offset: the mismatch is off")
+        return vos
+
+    def stage(self):
+        self.run("stage", {**self.fields(), "dvin": DVIN, "dvout": DVOUT, "lo": 0, "hi": f"{self.vdd:.6g}",
+                           "step": STAGE_STEP})
+        out = {}
+        for tag in ("0", "vout", "vin"):
+            d = read_wrdata(self.dir / f"stage_{tag}.dat", ["v(in)", "i(vfix)"])
+            out[tag] = (d["v(in)"], d["i(vfix)"])
+        return out
+
+    def top(self):
+        self.run("top", {**self.fields(), "top": ROOT / "spice/ldo_top.sp", "core": ROOT / "spice/ldo_core.sp",
+                         "ties": ROOT / "benches/inc/run_ties.sp", "imax": IMAX, "istep": ISTEP})
+        d = read_wrdata(self.dir / "top.dat", ["v(vout)"])
+        return next(iter(d.values())), d["v(vout)"]
+
+    def model(self, osdi, params):
+        text = " ".join(f"{k}={v:.9g}" for k, v in params.items())
+        self.run("model", {"header": self.header, "osdi": osdi, "params": text, "imax": IMAX, "istep": ISTEP,
+                           "iac": IAC})
+        d = read_wrdata(self.dir / "model_dc.dat", ["v(vout)"])
+        p = read_wrdata(self.dir / "model_psrr.dat", ["frequency", "h"])
+        psrr = (psrr_db(p["frequency"], p["h"], 1e3), psrr_db(p["frequency"], p["h"], 1e6))
+        return next(iter(d.values())), d["v(vout)"], psrr
+
+
+def measure(bench):
+    start = time.monotonic()
+    osdi = bench.compile_model()
+    # --- block runs
+    ota = bench.ota()
+    vos, gain, vdio = ota["c32"]
+    vos33 = ota["c33"][0]
+    lsb = vos - vos33
+    dvos_dvin = (ota["vin"][0] - vos) / DVIN
+    ddio_dvin = (ota["vin"][2] - vdio) / DVIN
+    fa = bench.ota_ac(VREF + vos)
+    vos_mc = bench.mc()
+    sigma = float(np.std(vos_mc, ddof=1))
+    st = bench.stage()
+    loads = np.linspace(0.0, IMAX, 41)
+    drv0 = drive_curve(st["0"][0], st["0"][1], loads)
+    drv_vout = drive_curve(st["vout"][0], st["vout"][1], loads)
+    drv_vin = drive_curve(st["vin"][0], st["vin"][1], loads)
+    law, resid = fit_drive(loads, drv0)
+    # Ro and kol at IAC: I(in, VIN, VOUT); d(in needed)/dX at fixed I = -(dI/dX)/(dI/din)
+    k = int(np.argmin(np.abs(loads - IAC)))
+    gm_in = -local_slope(*st["0"], float(drv0[k]))                  # -dI/din at IAC (S)
+    din_dvout = (drv_vout[k] - drv0[k]) / DVOUT
+    din_dvin = (drv_vin[k] - drv0[k]) / DVIN
+    if not gm_in > 0 or not din_dvout < 0:
+        raise MeasureError(f"the stage at {IAC * 1e3:g} mA has gm {gm_in:.4g} S and d(in)/dVOUT {din_dvout:.4g}")
+    ro = 1.0 / (gm_in * abs(din_dvout))
+    kol = -din_dvin / din_dvout
+    # line regulation: VOUT/beta moves with dVos/dVIN and with (d(in needed)/dVIN - d(dio)/dVIN)/A
+    kline = (dvos_dvin + (din_dvin - ddio_dvin) / gain) / BETA
+    params = {"beta": BETA, "vos": vos, "a0": gain, "vdio": vdio, "vt0": law["vt0"], "nut2": law["nut2"],
+              "is": law["is"], "ib": law["ib"], "kline": kline, "vin0": bench.vdd, "fa": fa, "ro": ro, "kol": kol,
+              "iac": IAC}
+    # --- comparison
+    lm, vm, psrr = bench.model(osdi, params)
+    lt, vt = bench.top()
+    match = match_mv(lm, vm, lt, vt)
+    # --- yield on the model's SAR
+    avt = kit_avt(bench.pdk_root / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib")
+    lat = latch_sigma(bench.netlist.read_text(errors="replace"), avt)
+    yld = trim_yield(vos, sigma, lsb, gain, lat)
+    figures = {
+        "vout_match_mv": match,
+        "trim_yield_pct": yld,
+        "untrimmed_sigma_mv": sigma * 1e3,
+        "untrimmed_mean_mc_mv": float(np.mean(vos_mc)) * 1e3,
+        "lsb_mv": lsb * 1e3,
+        "latch_sigma_mv": lat * 1e3,
+        "vos_mv": vos * 1e3,
+        "ota_gain": gain,
+        "vdio_v": vdio,
+        "drive_fit_resid_mv": resid * 1e3,
+        "kline_db": 20 * math.log10(abs(kline)) if kline != 0 else -200.0,
+        "ota_fa_hz": fa,
+        "model_psrr_1k_db": psrr[0],
+        "model_psrr_1m_db": psrr[1],
+        "ro_ohm": ro,
+        "kol": kol,
+        "vout_model_0ma_v": float(vm[np.argmin(lm)]),
+        "vout_model_10ma_v": float(vm[np.argmax(lm)]),
+        "vout_top_0ma_v": float(vt[np.argmin(lt)]),
+        "vout_top_10ma_v": float(vt[np.argmax(lt)]),
+        "run_s": time.monotonic() - start,
+    }
+    bench.notes.append("note: parameters " + " ".join(f"{k}={v:.6g}" for k, v in params.items()))
+    return figures
+
+
+def _format(value):
+    if not math.isfinite(value):
+        raise MeasureError(f"a figure is not finite ({value})")
+    return f"{value:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ldomeas.model", description=__doc__.split("\n")[0])
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--header", help="models/temperature/parameters header (default $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help="the cells' netlist (default $SIGNOFF_NETLIST)")
+    args = parser.parse_args(argv)
+    try:
+        folder = args.dir or os.environ.get("SIGNOFF_DIR") or ""
+        header = args.header or os.environ.get("SIGNOFF_HEADER") or ""
+        netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST") or ""
+        if not (folder and header and netlist):
+            raise MeasureError("set SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (or --dir, --header, --netlist)")
+        bench = Bench(folder, header, netlist, _env_float("SIGNOFF_VDD"), _env_float("SIGNOFF_VDD_AON"),
+                      os.environ.get("PDK_ROOT", "/opt/pdk"))
+        figures = measure(bench)
+        lines = [f"{name} = {_format(value)}" for name, value in figures.items()]
+    except MeasureError as error:
+        print(f"ldomeas.model: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(bench.notes), file=sys.stderr)
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

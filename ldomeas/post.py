@@ -1,0 +1,117 @@
+"""Figures of the benches, for signoff's `post = "python3 -m ldomeas.post BENCH"`.
+
+Runs in the project root with SIGNOFF_DIR = the run folder that holds the deck's .dat files (or `--dir DIR`).
+Prints one line "name = number" for each figure, and nothing of that form otherwise; on any error it prints the
+reason on stderr and exits 1, having printed no figure. The column names each entry reads stand at its top, to be
+kept in line with the decks' wrdata lines.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasureError
+from .figures import startup_figures, undershoot_mv, up_us
+from .freq import middlebrook, phase_margin, psrr_db
+from .io import read_params, read_wrdata
+
+VDDAON_DEFAULT = 1.2  # V, used when neither the file nor the corner gives VDDAON
+
+
+def startup(folder):
+    """startup.dat -> settle_us, vout_peak_v, trim_moves, vout_err_mv, iq_ua."""
+    file, time, vout, cal, ivin, vddaon = "startup.dat", "time", "v(vout)", "v(cal_done)", "i(vvin)", "v(vddaon)"
+    bits = [f"v(t{i})" for i in range(6)]
+    data = read_wrdata(folder / file, [time, vout, cal, ivin, *bits])
+    notes = []
+    if vddaon in data:
+        supply = data[vddaon]
+    elif os.environ.get("SIGNOFF_VDD_AON"):
+        supply = float(os.environ["SIGNOFF_VDD_AON"])
+        notes.append(f"note: VDDAON taken from the corner, {supply:g} V (no column {vddaon})")
+    else:
+        supply = VDDAON_DEFAULT
+        notes.append(f"note: VDDAON taken as {supply:g} V (no column {vddaon}, no SIGNOFF_VDD_AON)")
+    figures = startup_figures(data[time], data[vout], data[cal], [data[bit] for bit in bits], data[ivin], supply)
+    return figures, notes
+
+
+def load_step(folder):
+    """load_step.dat and load_step.par (t_step = seconds) -> undershoot_mv."""
+    file, par, time, vout, step = "load_step.dat", "load_step.par", "time", "v(vout)", "t_step"
+    data = read_wrdata(folder / file, [time, vout])
+    t_step = read_params(folder / par, [step])[step]
+    return {"undershoot_mv": undershoot_mv(data[time], data[vout], t_step)}, []
+
+
+def loop(folder):
+    """loop_v.dat (tv) and loop_i.dat (ti), complex over frequency -> pm_deg, fc_hz.
+
+    The deck forms the ratios with the sign that makes T >> 1 at low frequency (checked on a behavioural loop,
+    tests/cases/ldomeas/loop_case.sp): a 0 V source `vinj x y` (+ on x, the side that feeds the amplifier input;
+    - on y, the side driven by the loop) and a current source `iinj 0 y` into y. Voltage run (vinj ac 1, iinj ac 0):
+    `let tv = -v(y)/v(x)`. Current run (vinj ac 0, iinj ac 1): `let ix = -i(vinj)` and `let ti = (1 - ix)/ix`.
+    """
+    file_v, file_i, freq, tv, ti = "loop_v.dat", "loop_i.dat", "frequency", "tv", "ti"
+    dv = read_wrdata(folder / file_v, [freq, tv])
+    di = read_wrdata(folder / file_i, [freq, ti])
+    if dv[freq].shape != di[freq].shape or not np.allclose(dv[freq], di[freq], rtol=1e-9, atol=0):
+        raise MeasureError(f"{file_v} and {file_i} are not on the same frequencies")
+    pm, fc, crossings = phase_margin(dv[freq], middlebrook(dv[tv], di[ti]))
+    notes = [f"note: |T| crosses 1 {crossings} times; the last downward crossing is used"] if crossings > 1 else []
+    return {"pm_deg": pm, "fc_hz": fc}, notes
+
+
+def psrr(folder):
+    """psrr.dat, complex h = vout/vin over frequency -> psrr_1k_db, psrr_1m_db."""
+    file, freq, h = "psrr.dat", "frequency", "h"
+    data = read_wrdata(folder / file, [freq, h])
+    return {"psrr_1k_db": psrr_db(data[freq], data[h], 1e3), "psrr_1m_db": psrr_db(data[freq], data[h], 1e6)}, []
+
+
+def bias_start(folder):
+    """bias_start.dat and bias_start.par (i_on = the least final current that counts as running) -> up_us."""
+    file, par, time, vin, ibias, i_on = "bias_start.dat", "bias_start.par", "time", "v(vin)", "ibias", "i_on"
+    data = read_wrdata(folder / file, [time, vin, ibias])
+    floor = read_params(folder / par, [i_on])[i_on]
+    notes = []
+    if abs(data[ibias][-1]) < floor:
+        notes.append(f"note: the bias current ends at {abs(data[ibias][-1]):.3g} A, under i_on = {floor:g} A: "
+                     "it never came up; up_us is the time from VIN at 95% to the end of the run")
+    return {"up_us": up_us(data[time], data[vin], data[ibias], floor)}, notes
+
+
+ENTRIES = {"startup": startup, "load_step": load_step, "loop": loop, "psrr": psrr, "bias_start": bias_start}
+
+
+def _format(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if not np.isfinite(value):
+        raise MeasureError(f"a figure is not finite ({value})")
+    return f"{value:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ldomeas.post", description=__doc__.split("\n")[0])
+    parser.add_argument("bench", choices=sorted(ENTRIES))
+    parser.add_argument("--dir", help="the run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    where = args.dir or os.environ.get("SIGNOFF_DIR")
+    try:
+        if not where:
+            raise MeasureError("no run folder: set SIGNOFF_DIR or give --dir")
+        figures, notes = ENTRIES[args.bench](Path(where))
+        lines = [f"{name} = {_format(value)}" for name, value in figures.items()]
+    except MeasureError as error:
+        print(f"ldomeas.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(notes + lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,62 @@
+* ldo_bias: constant-gm beta multiplier (PTAT in weak inversion) plus a Vbe/R loop (CTAT); their sum is a flat
+* current for the soft-start (iss) and the trim DAC (idac). Hand-written; IHP SG13G2, sg13_hv devices.
+* Ports: vin vss on_h pb pc nb nc iss idac
+*   pb  : gate of PMOS sources at VIN; the reference is w=2u l=4u carrying 1 uA (tt)
+*   pc  : PMOS cascode gate of the OTA mirror, about VIN - 1.6 V (tracks the mirror's diode stack)
+*   nb  : gate of NMOS sinks; the reference is w=1u l=4u carrying 1 uA (tt)
+*   nc  : NMOS cascode gate, about 1.05 V
+*   iss : flat 0.1 uA sourced from VIN (soft-start ramp)
+*   idac: flat 1 uA sourced from VIN into the trim DAC's diode (the DAC's unit then tracks the pair's gm = ln4/R)
+.subckt ldo_bias vin vss on_h pb pc nb nc iss idac
+* --- enable: on_h low holds every loop off and draws nothing
+xinvp onb on_h vin vin sg13_hv_pmos w=0.5u l=0.5u      ; minimum inverter: on_h -> onb, no static current
+xinvn onb on_h vss vss sg13_hv_nmos w=0.5u l=0.5u
+xoffp pa on_h vin vin sg13_hv_pmos w=0.5u l=0.5u        ; on_h low: core PMOS gate to VIN (core off)
+xoffn nb onb vss vss sg13_hv_nmos w=0.5u l=0.5u        ; on_h low: core NMOS gate to 0
+xoffq qm on_h vin vin sg13_hv_pmos w=0.5u l=0.5u        ; on_h low: CTAT loop PMOS gate to VIN
+
+* --- constant-gm core, weak inversion: I*R = n*UT*ln(4), I = 1 uA at tt; PMOS at the pair's density (0.33 uA/um, L=1u)
+xpa pa pa vin vin sg13_hv_pmos w=12u l=1u ng=2         ; 1x PMOS diode, same density (0.09 uA/um) and L as the OTA input pair
+xna pa nb vss vss sg13_hv_nmos w=1u l=4u               ; NMOS mirror copy (long L: high r_o, 1 uA/um)
+xpb1 nb pa rs rs sg13_hv_pmos w=12u l=1u ng=2                ; 4x PMOS (four unit instances), body to source: K = 4 exactly
+xpb2 nb pa rs rs sg13_hv_pmos w=12u l=1u ng=2
+xpb3 nb pa rs rs sg13_hv_pmos w=12u l=1u ng=2
+xpb4 nb pa rs rs sg13_hv_pmos w=12u l=1u ng=2
+xr1 vin rs vss rppd w=1u l=300u                        ; R ~ 52 kohm rppd: sets I = n*UT*ln4/R = 1 uA; same material as R_L in the OTA
+xnb nb nb vss vss sg13_hv_nmos w=1u l=4u               ; NMOS diode, the nb reference (1 uA in w=1u l=4u)
+
+* --- start-up legs: sx (core) and sy (CTAT loop) are pulled up weakly; while a loop is off its node stays high
+* and a kicker pulls that loop's PMOS gate down; once the loop runs, a copy of its current (xs3: 2 uA from nb;
+* xs8: an NMOS on Vbe) holds the node near 0 and the kicker is off. Left over: the weak pull-ups' current.
+xs0 sx onb vin vin sg13_hv_pmos w=0.15u l=50u          ; weak pull-up (~0.1 uA), on while enabled
+xs5 sx onb vss vss sg13_hv_nmos w=0.5u l=0.5u          ; disabled: sx low, kicker off
+xs3 sx nb vss vss sg13_hv_nmos w=2u l=4u               ; core up: sinks 2 uA, beats the pull-up
+xs1 pa sx vss vss sg13_hv_nmos w=0.3u l=20u            ; kicker of the core: weak (~1 uA), so it only nudges the loop
+xs6 sy onb vin vin sg13_hv_pmos w=0.15u l=50u          ; weak pull-up of the CTAT loop's start-up node
+xs7 sy onb vss vss sg13_hv_nmos w=0.5u l=0.5u          ; disabled: sy low
+xs8 sy qa vss vss sg13_hv_nmos w=10u l=1u               ; CTAT loop up (qa = Vbe, 0.5-0.8 V): sinks 2-4 uA, beats the pull-up
+xs2 qm sy vss vss sg13_hv_nmos w=0.3u l=20u            ; kicker of the CTAT loop: weak, so it cannot hold qm down near qa (a strong one
+*                                                        latched the loop off with the sense below threshold at slow_cold)
+
+* --- CTAT loop: I = Vbe/R3, about 1 uA at tt, -0.25 %/K
+xq1 qb qa vss vss npn13G2 Nx=1 selft=0        ; Vbe of the kit HBT: a CTAT voltage with a tight process spread
+xr3 qa vss vss rppd w=0.5u l=1200u                     ; R3 ~ 620 kohm rppd: I_ctat = Vbe/R3 (tracks R of the core)
+xm1 qm qb qa vss sg13_hv_nmos w=2u l=1u                ; follower: sets qa = Vbe and carries Vbe/R3 + base current
+xm3 qm qm vin vin sg13_hv_pmos w=2u l=4u               ; PMOS mirror diode of the CTAT loop
+xm4 qb qm vin vin sg13_hv_pmos w=2u l=4u               ; copies the current into Q1's collector
+
+* --- distribution
+xpbn pb nb vss vss sg13_hv_nmos w=1u l=4u              ; 1 uA into the pb diode
+xpbp pb pb vin vin sg13_hv_pmos w=2u l=4u              ; pb reference diode, w=2u l=4u at 1 uA (the blocks copy it)
+xpcn pc nb vss vss sg13_hv_nmos w=1u l=4u              ; 1 uA into the pc diode
+xpcd pcd pcd vin vin sg13_hv_pmos w=2.4u l=1u          ; replica of the OTA mirror's source diode (same density)
+xpcp pc pc pcd pcd sg13_hv_pmos w=0.5u l=4u            ; plus one narrower diode: pc ~ VIN - 1.6 V (mirror cascode gate)
+xncp nc pb vin vin sg13_hv_pmos w=2u l=4u              ; 1 uA into the nc diode
+xncn nc nc vss vss sg13_hv_nmos w=0.4u l=4u            ; narrow NMOS diode: Vgs ~1.05 V at 1 uA (cascode gate)
+
+* --- flat currents: PTAT part from pa, CTAT part from qm, summed at the output node
+xdp idac pa vin vin sg13_hv_pmos w=2.36u l=1u         ; PTAT share of idac: 0.197 x core current
+xdc idac qm vin vin sg13_hv_pmos w=1.45u l=4u          ; CTAT share of idac: 0.725 x Vbe/R3 (0.27:1 PTAT:CTAT is flat, tt/sc/fh)
+xsp iss pa vin vin sg13_hv_pmos w=0.5u l=1.6u          ; PTAT share of iss (same 0.27:1 mix, 0.0725 of the unit)
+xsc iss qm vin vin sg13_hv_pmos w=0.5u l=13.8u         ; CTAT share of iss
+.ends

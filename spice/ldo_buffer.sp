@@ -1,0 +1,12 @@
+* ldo_buffer: PMOS source follower driving the pass gate; cal_h opens its drain path and pulls the gate to VIN.
+* Hand-written; IHP SG13G2, sg13_hv devices.
+* Ports: vin vss in gate pb cal_h cal_hb
+*   in: the OTA output; gate: the pass device's gate = in + Vsg(follower)
+.subckt ldo_buffer vin vss in gate pb cal_h cal_hb
+xsrc gate pb vin vin sg13_hv_pmos w=40u l=4u ng=4        ; 20 uA pull-up from the pb reference (w=2u l=4u at 1 uA)
+xsf gate in sfd gate sg13_hv_pmos w=4u l=0.45u          ; follower, body to source, near weak inversion: gm ~0.4 mS
+*                       puts the gate pole (~3 pF) near 20 MHz; narrow so Vsg is ~0.1 V above a wide one: the out
+*                       ceiling plus Vsg then reaches VIN - 0.05 V and the pass is off at fast_hot with no load
+xsw sfd cal_hb vss vss sg13_hv_nmos w=8u l=0.5u          ; drain switch: open while calibrating (cal_hb low)
+xoff gate cal_hb vin vin sg13_hv_pmos w=4u l=0.5u        ; cal_hb low: pass gate to VIN, pass off
+.ends

@@ -1,0 +1,26 @@
+* ldo_pass: the PMOS pass device, n-well at VIN. Hand-written; IHP SG13G2, sg13_hv.
+* Ports: vin gate vout
+* W = 3.84 mm, L = 0.45 um: >= 45 mA at slow_cold (VIN 2.5 V, VOUT 1.2 V) with Vsg ~1.3 V, i.e. the gate no lower than
+* the buffer's lowest level (out ~0.4 V + Vsg(follower) ~0.8 V); 16 instances of 240 um (ng=24, 10 um fingers).
+.subckt ldo_pass vin gate vout
+xp1 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp2 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp3 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp4 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp5 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp6 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp7 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp8 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp9 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp10 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp11 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp12 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp13 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp14 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp15 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp16 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp17 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp18 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp19 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+xp20 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
+.ends

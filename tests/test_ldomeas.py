@@ -1,0 +1,319 @@
+"""Tests of ldomeas on signals with known answers, tight enough to catch a factor of 2, a swapped edge or a sign."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from ldomeas import (MeasureError, count_edges, crossing, first_rise, high_from, middlebrook, phase_margin, psrr_db,
+                     read_params, read_wrdata, settle_time, startup_figures, undershoot_mv, up_us, window_mean, worst,
+                     worst_abs)
+
+CASES = Path(__file__).parent / "cases" / "ldomeas"
+
+
+# ---------------------------------------------------------------- reading ngspice's wrdata
+
+def test_read_real_ac_file_complex_columns():
+    """rc_ac.dat was written by ngspice 45 (rc_case.sp): an RC of 1 kohm and 1 nF, complex v(out) and tv, real m."""
+    data = read_wrdata(CASES / "rc_ac.dat", ["frequency", "V(OUT)", "tv", "m"])
+    f = data["frequency"]
+    expect = 1 / (1 + 2j * np.pi * f * 1e-6)
+    assert data["v(out)"].dtype == complex and data["m"].dtype == float
+    assert np.allclose(data["v(out)"], expect, rtol=1e-8)
+    assert np.allclose(data["tv"], expect, rtol=1e-8)
+    assert np.allclose(data["m"], np.abs(expect), rtol=1e-8)
+    assert f[0] == 1e3 and f[-1] == pytest.approx(1e6)
+
+
+def test_read_real_tran_file():
+    data = read_wrdata(CASES / "rc_tran.dat", ["time", "v(out)", "v(in)", "i(vvin)"])
+    assert set(data) == {"time", "v(out)", "v(in)", "i(vvin)"}
+    assert all(column.dtype == float for column in data.values())
+    # The source delivers, so ngspice's i(vvin) is negative: -(vin - vout)/1k.
+    assert np.allclose(data["i(vvin)"][1:], -(data["v(in)"][1:] - data["v(out)"][1:]) / 1e3, rtol=1e-6)
+
+
+def test_read_without_singlescale_drops_repeated_scale():
+    data = read_wrdata(CASES / "rc_ac_noscale.dat", ["m", "v(out)"])
+    assert set(data) == {"frequency", "m", "v(out)"}
+    assert data["v(out)"][0] == pytest.approx(0.99996052314 - 0.0062829372668j)
+
+
+GOOD = " time v(a)\n 0 1\n 1 2\n"
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "empty"),
+    ("\n  \n", "empty"),
+    (" time v(a)\n", "no data"),
+    (" 0 1\n 1 2\n", "wr_vecnames"),
+    (" time v(a)\n 0 1\n 1\n", "fields"),
+    (" time v(a)\n 0 1\n 1 2 3\n", "fields"),
+    (" time v(a)\n 0 1\n 1 abc\n", "'abc' is not a number"),
+    (" time v(a)\n 0 1\n 1 nan\n", "not finite"),
+    (" time v(a) v(b) v(a)\n 0 1 2 3\n", "more than once"),
+    (" time v(a) time\n 0 1 0\n 1 2 5\n", "differs"),
+])
+def test_garbled_files_fail(tmp_path, text, words):
+    path = tmp_path / "x.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=words):
+        read_wrdata(path, ["v(a)"])
+
+
+def test_missing_file_and_column_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_wrdata(tmp_path / "none.dat")
+    (tmp_path / "x.dat").write_text(GOOD)
+    with pytest.raises(MeasureError, match="no column v\\(b\\)"):
+        read_wrdata(tmp_path / "x.dat", ["v(a)", "v(b)"])
+    assert list(read_wrdata(tmp_path / "x.dat", ["v(a)"])["v(a)"]) == [1.0, 2.0]
+
+
+def test_read_params(tmp_path):
+    path = tmp_path / "p.par"
+    path.write_text("* from the deck\nt_step = 2E-05\n\n")
+    assert read_params(path, ["t_step"]) == {"t_step": 2e-5}
+    with pytest.raises(MeasureError, match="no x"):
+        read_params(path, ["x"])
+    path.write_text("t_step 2e-5\n")
+    with pytest.raises(MeasureError, match="not 'name = number'"):
+        read_params(path)
+    path.write_text("t_step = soon\n")
+    with pytest.raises(MeasureError, match="not 'name = number'"):
+        read_params(path)
+    with pytest.raises(MeasureError, match="no such file"):
+        read_params(tmp_path / "none.par")
+
+
+# ---------------------------------------------------------------- time-domain helpers
+
+def test_window_mean_is_time_weighted():
+    t = np.array([0, 0.5, 1, 4, 7, 10.0])  # uneven steps: a plain mean of samples would be wrong
+    y = t.copy()
+    assert window_mean(t, y, 2, 6) == pytest.approx(4.0, abs=1e-12)
+    assert window_mean(t, y, 0, 10) == pytest.approx(5.0, abs=1e-12)
+    with pytest.raises(MeasureError, match="not inside the run"):
+        window_mean(t, y, 8, 11)
+    with pytest.raises(MeasureError, match="empty window"):
+        window_mean(t, y, 3, 3)
+
+
+def test_settle_time_exponential():
+    tau = 1e-6
+    t = np.linspace(0, 20e-6, 20001)
+    v = 1.2 * (1 - np.exp(-t / tau))
+    assert settle_time(t, v, 1.2, 0.01) == pytest.approx(tau * math.log(100), rel=1e-3)
+    assert settle_time(t, v, 1.2, 0.05) == pytest.approx(tau * math.log(20), rel=1e-3)
+
+
+def test_settle_time_overshoot_last_exit_and_t_start():
+    t = np.array([0, 1, 2, 3, 10.0])
+    v = np.array([0, 1.5, 1.5, 1.0, 1.0])
+    assert settle_time(t, v, 1.0, 0.01) == pytest.approx(2.98)  # enters at v = 1.01 going down
+    # A dip below the band late in the run: the last entry counts, from below this time.
+    t2 = np.array([0, 1, 5, 6, 7, 10.0])
+    v2 = np.array([0, 1, 1, 0.9, 1.0, 1.0])
+    assert settle_time(t2, v2, 1.0, 0.01) == pytest.approx(6.9)
+    assert settle_time(t2, v2, 1.0, 0.2, t_start=0.5) == pytest.approx(0.8)
+    assert settle_time(t2, v2, 1.0, 0.2, t_start=3) == pytest.approx(3.0)
+    with pytest.raises(MeasureError, match="never settles"):
+        settle_time(t, np.array([0, 1, 1, 1, 1.2]), 1.0, 0.01)
+
+
+def test_crossing():
+    x = np.linspace(0, 1, 11)
+    assert crossing(x, x - 0.33) == pytest.approx(0.33)
+    assert crossing(x, 0.33 - x) == pytest.approx(0.33)
+    assert crossing(x, x - 0.3) == pytest.approx(0.3)  # a sample exactly at 0
+    with pytest.raises(MeasureError, match="never crosses"):
+        crossing(x, x + 1)
+    with pytest.raises(MeasureError, match="never crosses"):
+        crossing(x, (x - 0.5) ** 2)  # touches 0 at a sample without crossing
+    with pytest.raises(MeasureError, match="more than once, at 0.25, 0.75"):
+        crossing(x, np.abs(x - 0.5) - 0.25)
+
+
+def test_rise_edges_not_swapped():
+    t = np.array([0, 1, 1.1, 2, 2.1, 5, 5.1, 9.0])
+    v = np.array([0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+    assert first_rise(t, v, 0.6) == pytest.approx(1.05)
+    assert high_from(t, v, 0.6) == pytest.approx(5.05)
+    assert count_edges(t, v, 0.6, 0.0) == 3
+    assert count_edges(t, v, 0.6, 3.0) == 1
+    with pytest.raises(MeasureError, match="not above"):
+        high_from(t, v[::-1], 0.6)
+    with pytest.raises(MeasureError, match="never rises"):
+        first_rise(t, 0 * v, 0.6)
+
+
+@pytest.mark.parametrize("values", [[3.0, -7.0, 5.0], [5.0, -7.0, 3.0], [-7.0, 5.0, 3.0]])
+def test_worst_in_every_order(values):
+    assert worst(values, "max") == 5.0
+    assert worst(values, "min") == -7.0
+    assert worst_abs(values) == 7.0
+
+
+def test_worst_refuses_nan_and_empty():
+    for values in ([1.0, float("nan")], [float("nan"), 1.0]):
+        with pytest.raises(MeasureError):
+            worst(values, "max")
+        with pytest.raises(MeasureError):
+            worst_abs(values)
+    with pytest.raises(MeasureError):
+        worst([], "min")
+
+
+# ---------------------------------------------------------------- regulator figures
+
+def _pwl(t, points):
+    xs, ys = zip(*points)
+    return np.interp(t, xs, ys)
+
+
+def startup_waves(vout_final=1.203, cal_at=60e-6, late_move=False, bump=False):
+    """A synthetic start-up: VOUT overshoots to 1.25 V, settles exponentially; the SAR moves bits before cal_at."""
+    t = np.unique(np.concatenate([np.linspace(0, 100e-6, 20001), [cal_at, cal_at + 1e-9]]))
+    vout = np.where(t < 15e-6, 1.25 * t / 15e-6, vout_final + (1.25 - vout_final) * np.exp(-(t - 15e-6) / 2e-6))
+    if bump:  # a disturbance that leaves the 1% band from 80 to 85 us
+        vout = vout - _pwl(t, [(0, 0), (80e-6, 0), (81e-6, 0.05), (84e-6, 0.05), (85e-6, 0), (1, 0)])
+    cal = _pwl(t, [(0, 0), (cal_at, 0), (cal_at + 1e-9, 1.2), (1, 1.2)])
+    bits = []
+    for i in range(6):
+        edge = 20e-6 + 6e-6 * i
+        bits.append(_pwl(t, [(0, 0), (edge, 0), (edge + 1e-9, 1.2), (edge + 3e-6, 1.2), (edge + 3e-6 + 1e-9, 0),
+                             (1, 0)]))
+    if late_move:
+        bits[2] = bits[2] + _pwl(t, [(0, 0), (70e-6, 0), (70e-6 + 1e-9, 1.2), (75e-6, 1.2), (75e-6 + 1e-9, 0), (1, 0)])
+    ivin = _pwl(t, [(0, -1e-3), (88e-6, -1e-3), (88e-6 + 1e-9, -50e-6), (1, -50e-6)])
+    return t, vout, cal, bits, ivin
+
+
+def test_startup_figures():
+    t, vout, cal, bits, ivin = startup_waves()
+    fig = startup_figures(t, vout, cal, bits, ivin, 1.2)
+    assert fig["vout_peak_v"] == pytest.approx(1.25, abs=1e-6)
+    assert fig["vout_err_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert fig["settle_us"] == pytest.approx(60.0, abs=0.01)  # CAL_DONE is later than VOUT (about 23 us)
+    assert fig["trim_moves"] == 0
+    assert fig["iq_ua"] == pytest.approx(50.0, abs=1e-6)  # the last 10 us, not the 1 mA before 88 us
+
+
+def test_startup_vout_later_than_cal_and_moves():
+    t, vout, cal, bits, ivin = startup_waves(vout_final=1.195, cal_at=30e-6, late_move=True, bump=True)
+    fig = startup_figures(t, vout, cal, bits, ivin, np.full_like(t, 1.2))
+    assert fig["vout_err_mv"] == pytest.approx(5.0, abs=1e-3)
+    # VOUT re-enters 1% of 1.195 at the bump's trailing edge: 85 us - 1 us * (0.01195 / 0.05).
+    assert fig["settle_us"] == pytest.approx(85.0 - 0.01195 / 0.05, abs=0.01)
+    assert fig["trim_moves"] == 4 * 2 + 2  # bits 2 to 5 still move after CAL_DONE at 30 us, and bit 2's late pulse
+    t, vout, cal, bits, ivin = startup_waves(cal_at=60e-6, late_move=True)
+    assert startup_figures(t, vout, cal, bits, ivin)["trim_moves"] == 2
+
+
+def test_startup_refuses_cal_done_never_high():
+    t, vout, cal, bits, ivin = startup_waves()
+    with pytest.raises(MeasureError):
+        startup_figures(t, vout, 0 * cal, bits, ivin)
+
+
+def test_undershoot():
+    t = np.linspace(0, 40e-6, 40001)
+    v = _pwl(t, [(0, 1.19), (18.9e-6, 1.19), (18.9e-6 + 1e-9, 1.2), (20e-6, 1.2), (21e-6, 1.17), (25e-6, 1.2), (1, 1.2)])
+    assert undershoot_mv(t, v, 20e-6) == pytest.approx(30.0, abs=1e-3)  # 1 us before: 1.2, not 1.195
+    with pytest.raises(MeasureError):
+        undershoot_mv(t, v, 0.5e-6)
+    with pytest.raises(MeasureError):
+        undershoot_mv(t, v, 50e-6)
+
+
+def test_up_us():
+    t = np.linspace(0, 40e-6, 40001)
+    vin = _pwl(t, [(0, 0), (10e-6, 3.3), (1, 3.3)])  # 95% at 9.5 us
+    ibias = _pwl(t, [(0, 0), (11e-6, 0), (13e-6, 10e-6), (1, 10e-6)])  # within 5% from 12.9 us
+    assert up_us(t, vin, ibias) == pytest.approx(3.4, abs=1e-3)
+    assert up_us(t, vin, -ibias) == pytest.approx(3.4, abs=1e-3)
+    early = _pwl(t, [(0, 0), (3e-6, 0), (5e-6, 10e-6), (1, 10e-6)])
+    assert up_us(t, vin, early) == 0.0
+    with pytest.raises(MeasureError):
+        up_us(t, vin, 0 * ibias)
+    # a bias that never starts: with i_on it fails as "not up by the end" (40 us - 9.5 us), it does not pass as 0
+    assert up_us(t, vin, 1e-9 + 0 * ibias, i_on=0.5e-6) == pytest.approx(30.5, abs=1e-3)
+    assert up_us(t, vin, ibias, i_on=0.5e-6) == pytest.approx(3.4, abs=1e-3)
+    with pytest.raises(MeasureError):
+        up_us(t, vin, ibias, i_on=0.0)
+
+
+# ---------------------------------------------------------------- loop gain and PSRR
+
+A0, P1, P2 = 1000.0, 1e3, 1e6
+
+
+def two_pole(f):
+    return A0 / ((1 + 1j * f / P1) * (1 + 1j * f / P2))
+
+
+def exact_margin():
+    fc = brentq(lambda f: abs(two_pole(f)) - 1, 1e3, 1e8)
+    return 180 - math.degrees(math.atan(fc / P1) + math.atan(fc / P2)), fc
+
+
+def injection(T, f):
+    a = 0.05 * (1 + 1j * f / 1e5) / (1 + 1j * f / 3e6) * np.exp(-1j * f / 1e7)  # Zs/Zl, complex, over frequency
+    return T * (1 + a) + a, T * (1 + 1 / a) + 1 / a
+
+
+def test_middlebrook_recovers_t_and_margin():
+    f = np.logspace(0, 8, 161)  # 20 points a decade
+    T = two_pole(f)
+    tv, ti = injection(T, f)
+    assert np.allclose(middlebrook(tv, ti), T, rtol=1e-9)
+    pm, fc, crossings = phase_margin(f, middlebrook(tv, ti))
+    pm_exact, fc_exact = exact_margin()
+    assert 50 < pm_exact < 55
+    assert pm == pytest.approx(pm_exact, abs=0.5)
+    assert fc == pytest.approx(fc_exact, rel=0.01)
+    assert crossings == 1
+    # Tv alone (no current injection) is wrong by a: the combination is needed.
+    assert abs(phase_margin(f, tv)[0] - pm_exact) > 0.5 or abs(phase_margin(f, tv)[1] / fc_exact - 1) > 0.01
+
+
+def test_margin_phase_reference_and_sign():
+    f = np.logspace(0, 8, 161)
+    T = two_pole(f)
+    pm_exact, _ = exact_margin()
+    high = f >= 1e4  # starts above the first pole, at -84 deg: the phase reference must still hold
+    assert phase_margin(f[high], T[high])[0] == pytest.approx(pm_exact, abs=0.5)
+    with pytest.raises(MeasureError, match="sign"):
+        phase_margin(f, -T)
+    with pytest.raises(MeasureError, match="never goes down"):
+        phase_margin(f, T / 1e4)
+
+
+def test_margin_takes_last_downward_crossing():
+    f = np.logspace(3, 7, 401)
+    x = np.log10(f)
+    # |T| in dB: 60 at 1 kHz falling 20 dB/dec to 0 at 1 MHz, then a bump back above 0 around 2 to 4 MHz.
+    db = 60 - 20 * (x - 3) + 12 * np.exp(-((x - np.log10(3e6)) / 0.12) ** 2)
+    phase = -90 - 10 * (x - 3)  # deg, known everywhere
+    T = 10 ** (db / 20) * np.exp(1j * np.radians(phase))
+    pm, fc, crossings = phase_margin(f, T)
+    assert crossings == 3
+    assert fc > 3e6
+    fc_exact = 10 ** brentq(lambda u: 60 - 20 * (u - 3) + 12 * np.exp(-((u - np.log10(3e6)) / 0.12) ** 2), 6.48, 7)
+    assert fc == pytest.approx(fc_exact, rel=0.01)
+    assert pm == pytest.approx(180 - 90 - 10 * (math.log10(fc_exact) - 3), abs=0.2)
+
+
+def test_psrr():
+    f = np.logspace(1, 8, 141)
+    h = 10 ** (-50 / 20) * (1 + 1j * f / 1e5)
+    assert psrr_db(f, h, 1e3) == pytest.approx(50 - 10 * math.log10(1 + 0.01 ** 2), abs=0.01)
+    assert psrr_db(f, h, 1e6) == pytest.approx(50 - 10 * math.log10(101), abs=0.05)  # about 29.96, not 50
+    assert psrr_db(f, h, 3.3e6) == pytest.approx(50 - 10 * math.log10(1 + 33 ** 2), abs=0.05)
+    with pytest.raises(MeasureError, match="outside"):
+        psrr_db(f, h, 1e9)
+    with pytest.raises(MeasureError, match="outside"):
+        psrr_db(f, h, 1.0)

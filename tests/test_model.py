@@ -1,0 +1,203 @@
+"""Tests of ldomeas.model (the model bench's measurements) on synthetic data with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from ldomeas.errors import MeasureError
+from ldomeas import model as m
+
+
+# ---------------------------------------------------------------- OTA fit
+def _ota_sweep(vos, gain, dio=1.7, vref=0.6, span=0.02, step=0.0002):
+    inp = np.arange(vref - span, vref + span + step / 2, step)
+    out = dio + np.clip(gain * (inp - vref - vos), -0.7, 0.7)
+    return inp, np.full_like(inp, vref), out, np.full_like(inp, dio)
+
+
+@pytest.mark.parametrize("vos,gain", [(1.3e-3, 120.0), (-2.1e-3, 60.0)])
+def test_ota_fit_known(vos, gain):
+    v, a, d = m.ota_fit(*_ota_sweep(vos, gain))
+    assert v == pytest.approx(vos, abs=1e-7)
+    assert a == pytest.approx(gain, rel=1e-6)
+    assert d == pytest.approx(1.7)
+
+
+def test_ota_fit_wrong_sign_fails():
+    inp, inn, out, dio = _ota_sweep(0.5e-3, 100.0)
+    with pytest.raises(MeasureError):
+        m.ota_fit(inp, inn, 2 * dio - out, dio)     # out falls with inp
+
+
+def test_ota_fit_no_crossing_fails():
+    inp, inn, out, dio = _ota_sweep(0.0, 100.0)
+    with pytest.raises(MeasureError):
+        m.ota_fit(inp, inn, out + 1.0, dio)
+
+
+# ---------------------------------------------------------------- stage: drive law
+def test_drive_law_fit_recovers_parameters():
+    loads = np.linspace(0, 0.01, 41)
+    true = dict(vt0=1.78, nut2=0.07, i_s=7e-4, i_b=1.5e-5)
+    v = m.drive_law(loads, **true)
+    law, resid = m.fit_drive(loads, v)
+    assert resid < 1e-5
+    # the fitted law reproduces the curve and its slope at 10 mA (the load regulation) within 1 %
+    fitted = m.drive_law(loads, law["vt0"], law["nut2"], law["is"], law["ib"])
+    assert np.max(np.abs(fitted - v)) < 1e-5
+    slope_true = (v[-1] - v[-2]) / (loads[-1] - loads[-2])
+    slope_fit = (fitted[-1] - fitted[-2]) / (loads[-1] - loads[-2])
+    assert slope_fit == pytest.approx(slope_true, rel=0.01)
+
+
+def test_drive_curve_inverts_a_sweep():
+    x = np.linspace(0, 3.3, 1651)
+    i = 0.05 * np.maximum(1.9 - x, 0) ** 2 - 14e-6       # falls as the input rises; -14 uA with the pass off
+    loads = np.array([0.0, 0.005, 0.01])
+    got = m.drive_curve(x, i, loads)
+    want = 1.9 - np.sqrt((loads + 14e-6) / 0.05)
+    assert np.allclose(got, want, atol=2e-4)
+    # sweep order does not matter
+    assert np.allclose(m.drive_curve(x[::-1], i[::-1], loads), got)
+
+
+def test_drive_curve_short_sweep_fails():
+    x = np.linspace(1.7, 3.3, 100)
+    i = 0.05 * np.maximum(1.9 - x, 0) ** 2 - 14e-6        # at most 2 mA: 10 mA never reached
+    with pytest.raises(MeasureError):
+        m.drive_curve(x, i, [0.0, 0.01])
+
+
+# ---------------------------------------------------------------- AC corner
+def test_corner_frequency_single_pole():
+    f = np.logspace(1, 8, 141)
+    h = 125 / (1 + 1j * f / 1.05e4)
+    assert m.corner_frequency(f, h) == pytest.approx(1.05e4, rel=0.02)
+    with pytest.raises(MeasureError):
+        m.corner_frequency(f, np.full_like(f, 3.0))           # never falls
+
+
+# ---------------------------------------------------------------- SAR and yield
+LSB, A = 0.5e-3, 125.0
+
+
+@pytest.mark.parametrize("vos0,code", [
+    (0.0, 32),          # a tie at the reset code keeps it (cmp = 0), then every lower bit overshoots
+    (1.2e-3, 34),       # 34 leaves +0.2 mV, 35 would overshoot to -0.3 mV
+    (-1.2e-3, 29),      # 29 leaves +0.3 mV, 30 would leave -0.2 mV (overshoot)
+    (0.3e-3, 32),
+    (50e-3, 63),        # beyond the range: the top rail
+    (-50e-3, 0),        # the bottom rail
+])
+def test_sar_hand_worked(vos0, code):
+    got, vos = m.sar_trim(vos0, LSB, A)
+    assert got == code
+    assert vos == pytest.approx(vos0 - (code - 32) * LSB)
+
+
+def test_sar_residual_within_one_lsb_inside_range():
+    for vos0 in np.linspace(-15e-3, 15e-3, 61):
+        _, vos = m.sar_trim(vos0, LSB, A)
+        assert 0 <= vos < LSB + 1e-12
+
+
+def test_sar_latch_offset_shifts_decision():
+    # latch +A*0.3 mV: cmp goes 1 while the OTA is 0.3 mV short; the search stops one code early
+    assert m.sar_trim(1.2e-3, LSB, A, latch=A * 0.35e-3)[0] == 33
+    assert m.sar_trim(1.2e-3, LSB, A, latch=-A * 0.35e-3)[0] == 35
+
+
+def test_trimmed_offset_adds_latch_term():
+    assert m.trimmed_offset(1.2e-3, LSB, A, latch=0.0) == pytest.approx(0.2e-3)
+    # latch -0.125 V (-1 mV at the input): bits are kept until the offset is below -1 mV: 32 keep, 48 and 40
+    # clear, 36 (-0.8 mV) keep, 38 and 37 clear -> code 36, |-0.8| + 1 = 1.8 mV
+    assert m.sar_trim(1.2e-3, LSB, A, latch=-0.125)[0] == 36
+    assert m.trimmed_offset(1.2e-3, LSB, A, latch=-0.125) == pytest.approx(1.8e-3)
+
+
+def test_trim_yield_counts():
+    assert m.trim_yield(0.0, 1.4e-3, LSB, A, 10e-3) == 100.0          # all inside the +-16 mV range
+    assert m.trim_yield(0.0, 40e-3, LSB, A, 0.0) < 50.0                 # most fall beyond the rails
+    # an LSB of 2 mV: residuals spread evenly over 0..2 mV, so about 75 % fall within 1.5 mV
+    y = m.trim_yield(0.0, 5e-3, 2e-3, A, 0.0, n=2000)
+    assert 70.0 < y < 80.0
+    assert m.trim_yield(0.0, 1e-3, LSB, A, 0.0) == m.trim_yield(0.0, 1e-3, LSB, A, 0.0)   # fixed seed
+
+
+def test_sar_bad_inputs_fail():
+    with pytest.raises(MeasureError):
+        m.sar_trim(0.0, -LSB, A)
+    with pytest.raises(MeasureError):
+        m.trim_yield(0.0, -1.0, LSB, A, 0.0)
+
+
+# ---------------------------------------------------------------- comparison, Pelgrom, header
+def test_match_mv_both_orders():
+    loads = np.linspace(0, 0.01, 5)
+    a = np.array([1.2, 1.199, 1.198, 1.197, 1.196])
+    b = a + np.array([0, 0.001, -0.004, 0.002, 0])
+    assert m.match_mv(loads, a, loads, b) == pytest.approx(4.0)
+    assert m.match_mv(loads[::-1], a[::-1], loads, b) == pytest.approx(4.0)
+    assert m.match_mv(loads, b, loads, a) == pytest.approx(4.0)
+    with pytest.raises(MeasureError):
+        m.match_mv(loads, a, loads * 2, b)
+
+
+LATCH = """.subckt ldo_latch vin vss inp inn clk_h q
+xm1 x1 inp t vin sg13_hv_pmos w=1u l=1u
+xm2 x2 inn t vin sg13_hv_pmos w=1u l=1u
+xm3 o1 o2 x1 vin sg13_hv_pmos w=4u l=1u
+xm4 o2 o1 x2 vin sg13_hv_pmos w=4u l=1u
+xm5 o1 o2 vss vss sg13_hv_nmos w=1u l=4u
+xm6 o2 o1 vss vss sg13_hv_nmos w=1u l=4u
+.ends
+"""
+
+
+def test_latch_sigma_pelgrom():
+    avt = {"sg13_hv_pmos": 0.0045, "sg13_hv_nmos": 0.007}
+    want = math.sqrt(2 * 0.0045 ** 2 / 1 + 2 * 0.0045 ** 2 / 4 + 2 * 0.007 ** 2 / 4)
+    assert m.latch_sigma(LATCH, avt) == pytest.approx(want)
+    with pytest.raises(MeasureError):
+        m.latch_sigma(LATCH.replace("xm6", "xm7"), avt)
+
+
+def test_kit_avt_missing_or_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        m.kit_avt(tmp_path / "none.lib")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(".param sg13g2_hv_nmos_delvto_mm = 0.007\n")
+    with pytest.raises(MeasureError):
+        m.kit_avt(bad)
+    good = tmp_path / "good.lib"
+    good.write_text(".param sg13g2_hv_nmos_delvto_mm  = 0.007\n.param sg13g2_hv_pmos_delvto_mm  = 0.0045\n")
+    assert m.kit_avt(good) == {"sg13_hv_nmos": 0.007, "sg13_hv_pmos": 0.0045}
+
+
+def test_mismatch_header():
+    text = (".lib /x/cornerMOSlv.lib mos_ss\n.lib /x/cornerMOShv.lib mos_ss\n.lib /x/cornerRES.lib res_wcs\n"
+            ".lib /x/cornerCAP.lib cap_wcs\n.temp -40\n")
+    out = m.mismatch_header(text)
+    assert "cornerMOShv.lib mos_ss_mismatch" in out and "cornerMOSlv.lib mos_ss_mismatch" in out
+    assert "cornerRES.lib res_wcs_mismatch" in out and "cap_wcs\n" in out
+    assert m.mismatch_header(out) == out                       # already on: unchanged
+    with pytest.raises(MeasureError):
+        m.mismatch_header(".temp 27\n")
+
+
+def test_main_fails_on_missing_files(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VDD_AON", "1.2")
+    rc = m.main(["--dir", str(tmp_path), "--header", str(tmp_path / "no_header.spice"),
+                 "--netlist", str(tmp_path / "no_cells.spice")])
+    out = capsys.readouterr()
+    assert rc == 1 and "=" not in out.out
+
+
+def test_garbled_sweep_file_fails(tmp_path):
+    from ldomeas.io import read_wrdata
+    p = tmp_path / "ota_c32.dat"
+    p.write_text("v(inp) v(vref) v(out) v(dio)\n0.59 0.6 1.0 nan\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(p, ["v(inp)", "v(vref)", "v(out)", "v(dio)"])

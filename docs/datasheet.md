@@ -1,0 +1,39 @@
+# ductrim-ldo datasheet (first cut, schematic)
+
+A 1.2 V, 10 mA PMOS-pass linear regulator macro on IHP SG13G2 that trims its own error-amplifier offset at
+power-up. Figures below come from the schematic (transistor-level SPICE of every block on the kit's models, with
+estimated wire loads); none comes from a drawn or extracted layout yet. Each names the run that made it.
+
+## Pins
+| pin | direction | level | function |
+|---|---|---|---|
+| VIN | supply | 2.5-3.6 V | input supply; every device on it is sg13_hv |
+| VSS | supply | 0 V | the one ground |
+| VREF | input | 0.6 V | reference from the chip; drives MOS gates only (no DC load) |
+| VDDAON | supply | 1.08-1.32 V | always-on domain of the calibration logic |
+| CLK | input | VDDAON | 2 MHz clock of the calibration logic |
+| RST_N | input | VDDAON | reset, asynchronous assert, synchronous release |
+| EN | input | VDDAON | enable; low returns the regulator to IDLE |
+| VOUT | output | 1.2 V | regulated output, 0-10 mA, 1 uF external capacitor with 10-100 mohm ESR |
+| CAL_DONE | output | VDDAON | high once the trim code is frozen and the soft-start has begun |
+
+## Calibration sequence (t = 0: VIN ramp starts, EN high, reset released)
+1. **IDLE** (on = 0, cal = 1, ssr = 1, trim = 32). The pass gate is held at VIN by the buffer's hold-off switch
+   from the first millivolts of VIN; the level shifters come up with "on" low. EN high moves the logic to WAIT.
+2. **WAIT** (on = 1, cal = 1, ssh = 1). The bias starts (beta multiplier and Vbe/R loop, each with its own
+   start-up leg that then turns itself off); the UVLO compares VIN, divided, with VREF and raises vok above 2.43 V.
+   The logic counts 16 cycles (8 us) after vok for the bias and the amplifier to settle. vok low here restarts the
+   count (the UVLO needs the bias, which IDLE would turn off).
+3. **SAR** (6 bits x 6 cycles = 18 us). With the input selector putting VREF on both amplifier inputs, the
+   soft-start input held at VIN (off), the pass held off and the amplifier's lag network opened, the StrongARM
+   latch compares the amplifier's output with its mirror's diode-side node. For each bit, MSB first: set the trial
+   bit, wait three cycles, strobe for one cycle, and at the edge that ends the strobe cycle capture the latch's
+   result in one register; the bit stays 1 when the output is below the diode-side node (code still too small).
+   The search ends at the largest code that does not overshoot: the residual is 0 to 1 LSB (about 0.5 mV).
+4. **PREP** (2 cycles): the soft-start capacitor is reset to 0 while the pass is still held off; the code is frozen.
+5. **RUN** (cal = 0, CAL_DONE = 1): the input selector puts the feedback on the amplifier, the buffer drives the pass
+   gate, and VOUT follows twice the lower of VREF and the soft-start ramp (a cmim capacitor charged by a current
+   that is flat over process and temperature): 0 to 1.2 V in about 50 us, ending without overshoot. EN low, reset
+   or vok low returns to IDLE; the trim code is never written outside SAR.
+
+DATASHEET_TABLE

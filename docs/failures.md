@@ -1,0 +1,109 @@
+# Design failures met, with cause and fix
+
+Short notes, one a failure, in the order they were met while building the first cut. Each names the block or
+bench; "schematic" runs throughout (nothing is drawn yet).
+
+## Circuits
+
+- **ldo_bias: the start-up leg never turned off.** The core ran at 3 uA instead of 1 uA and the pc node sat 2.5 V
+  under VIN. Cause: the leg's turn-off needed two series NMOS, one on the Vbe node (0.65 V, near threshold), against
+  a pull-up that was too strong; the kicker stayed on and kept forcing current. Fix: a weak pull-up (w=0.15u
+  l=50u) on each start-up node and, as the sense, a copy of each loop's own current (2 uA from nb; an NMOS on Vbe).
+- **ldo_bias: the enable switches had the wrong polarity.** The PMOS that holds the core's gate at VIN was driven by
+  the inverted enable, so the bias was off exactly when enabled. Fix: gate it (and the CTAT loop's) by on_h.
+- **ldo_bias: the Vbe/R loop latched off at slow_cold on a 1 ms VIN ramp.** idac came out at 8.8 uA and grew with
+  VIN. Cause: the kicker (w=0.3u l=4u) was strong enough to hold qm down near qa, M1 in triode; with qa at 0.54 V
+  the Vbe sense stayed below threshold and the kicker stayed on. Fix: weak kickers (l=20u) that only nudge a loop.
+- **ldo_bias: transient stalls in the HBTs ("timestep too small").** Once with self-heating on (the thermal node),
+  once with an HBT used as the start-up sense in deep saturation. Fix: selft=0 (no self-heating at 1 uA) and an
+  NMOS on Vbe as the sense.
+- **ldo_ota: the gain was a tenth of the plan.** With R_L = 208 kohm the DC gain was 10. Cause: in this topology
+  A = gm1*R_L/2 (gm1 of one pair device), and gm1 at 8 uA is about 130 uS, not the plan's gm1*R_L. Fix: R_L = 1.9
+  Mohm (eight rppd segments); that still left 37-39 dB, under the planned 40 dB, so R_L went to 2.4 Mohm
+  (41 dB at tt in the amplifier's own DC test).
+- **ldo_ota: the out pole sat below the 10 mA crossover.** With A ~ 100, the loop would cross near 1.4 MHz while
+  R_L with about 0.3 pF puts the out pole near 300 kHz. Cause: the pass device's gm at 10 mA (~200 mS, needed for
+  45 mA at slow_cold) and the 1 uF set the output stage; the current budget leaves gm1 too small to lower R_L.
+  Fix: a lag network (R_z + C_z) from out to dio, in parallel with R_L: no DC current (the calibration point
+  stays), DC gain kept, mid-band gain a third of it.
+- **ldo_ota: phase margin 45.0 deg at 1 mA.** Cause: the first lag network (ratio 5.8, zero 80 kHz) put its
+  45 deg of lag right where the light-load crossovers sit. Fix: ratio 3 (R_z = 0.96 Mohm): phase margin 62-78 deg
+  at tt over 0.1-10 mA.
+- **ldo_ota: out far from dio over the corners (finding R1).** A strong-inversion mirror gave out - dio = +1.5 V at
+  fast_hot with no load: the loop saturated and VOUT rose 60 mV. Cause: its Vsg barely moves with temperature
+  while pass plus buffer (two devices near weak inversion) drop ~0.6 V from slow_cold to fast_hot. Fix: a
+  diode-connected PMOS under each mirror source, both near weak inversion, and pc from a replica of that stack.
+- **ldo_buffer/ldo_pass: the pass would not turn off at fast_hot with no load.** The gate only reached VIN - 0.145 V,
+  where the 3.84 mm pass leaks more than the divider takes. Fix: a narrower follower (w=1.5u): its Vsg is ~0.1 V
+  higher, so the ceiling of out plus Vsg reaches far enough; VOUT then regulates at no load.
+- **ldo_buffer/ldo_pass: only 45 mA at slow_cold, 8% low** (imax bench). Cause: the narrow follower that let the
+  pass turn off at fast_hot runs in strong inversion at slow_cold (Vsg ~1.25 V), so the gate cannot come down far
+  enough. Fix: a wider follower (w=4u), a 4.8 mm pass, and a minimum load (ldo_bleed, ~10 uA, a copy of the
+  PTAT-like bias current, larger where the leakage is) that takes the pass's fast_hot leakage: 66 mA at slow_cold
+  within 2%; then the mirror's stacks went wider (w=12u) to put dio back between out at 0 and 10 mA.
+- **Calibration decided on an unsettled output** (trim bench). With the lag network in, the output's slow mode
+  ((R_L + R_z) C_z ~ 18 us) carried each trial's history into the next decision, 1.5 us later, and the search
+  stopped one or two codes off. Fix: a switch (cal_hb) opens the lag network while calibrating; the output then
+  settles with R_L C_out ~ 0.6 us at the full DC gain.
+- **ldo_latch: hysteresis of tens of mV** (trim bench, tt sample 7: decisions changed three times along a ramp,
+  between -29 and +7 mV). Seen at the input it is under 0.3 mV (divided by the amplifier's gain of ~120); the trim
+  bench bounds the offset over the whole band instead of failing on it. Not yet mended in the latch.
+- **SAR polarity: the trim code railed to 0** and VOUT ended 29.5 mV high at tt. Cause: a larger code sinks more
+  from fold_d, which raises the cascode current into the mirror and so raises out; the logic kept a bit on cmp = 1,
+  the wrong way. Fix: keep a bit on cmp = 0 (out still below dio); the logic bench's analog model turned with it.
+- **ldo_latch: wrong decisions at +-1 mV.** A fast tail kicked the 10 kohm inn node by about 20 mV while the
+  0.2 pF inp barely moved. Fix: a long limiter tail of a few uA and a narrow, long input pair (1u/1u).
+- **ldo_latch: the tail node swung to -8 V** through clock feedthrough of a large clocked tail. Fix: a small
+  clocked switch plus a limiter with its gate at vss.
+- **ldo_uvlo: vok_h followed VIN up to about 1 V at slow_cold**: with too little VIN for the comparator, the
+  stage-2 pull-up won. Fix: polarity reversed so the internal high means "not good" and the comparator favours the
+  tap side at low VIN.
+- **ldo_uvlo: "good" with no bias current, and 18 uA with on_h low.** Cause: relying on leakage; below -40 C leakage
+  is under ngspice's gmin and nodes float. Fix: a resistor load on stage 2 and a foot switch gated by a 1 uA pb copy.
+
+## Benches and measurements
+
+- **loop: the operating point failed at 0.1 and 1 mA** ("Transient op failed, timestep too small"). Fix: rshunt =
+  1e12 on every node in the loop deck (far above every impedance of the loop).
+- **lsb, bias_start (planted-fault copy): operating point or transient failed** ("timestep too small at node vin"
+  in the copy with the start-up leg cut; a floating node behind the lag network's open switch). Fix: rshunt = 1e12
+  in those decks too.
+- **uvlo: its rows could not run**: the deck ramps VIN itself and never uses the corner's {vdd}. Fix: the rows say
+  so in their reason.
+- **trim: the operating point with VIN up and the regulator off did not converge.** Fix: the calibration deck
+  ramps VIN from 0 in 2 us.
+- **trim: after `stop when` paused a run, ngspice 45 printed an earlier step's error and a second `stop` fired at
+  once.** Fix: `delete all` before the second stop; the bench checks that the data reach CAL_DONE + 1 us.
+- **model: `alter` with `{vdd_aon}` inside `.control`** failed (braces are not evaluated there). Fix: the bench
+  writes the number in.
+- **model: the mismatch run took 313 s** (40 amplifier copies over 201 points). Fix: 16 copies over 21 points.
+- **model: the output stage's load read with the wrong sign of the probe current**, mapping every load to one
+  input. Fix: the sign, and a check that the load sweep falls steadily over 0-10 mA.
+- **bias_start: a bias that never starts would pass** as "settled at zero". Fix: the deck gives i_on (0.5 uA, half
+  of idac's nominal); a final current under it makes up_us the time to the end of the run.
+- **lsb: the temperature did not change between analyses.** `reset` after `alterparam` restores the header's
+  .temp. Fix: `set temp` after each reset.
+- **ldomeas.settle_time missed an excursion** between the last sample before t_start and the first after it. Fix:
+  start the wave at t_start with its value interpolated there.
+- **ldomeas tests: a test proved nothing**: it shifted the loop's phase by 360 deg, but ngspice wraps phase into
+  +-180 deg. Fix: start the sweep above the first pole instead.
+- **ldomeas tests: an undershoot case sat inside the 1 us window** before the step (29.995 for 30 mV). Fix: move
+  it out; the test now also catches a wrong window length.
+- **Decks: figures read "failed" or came twice**: `tran` inside `.control` under `ngspice -b` ran the analysis
+  twice. Fix: `.tran` as a dot line and `run` in `.control` where measures are used.
+- **Decks: `.meas` names of 20 characters or more** print as `name=value` without spaces, which is not a figure
+  line. Fix: shorter names.
+- **Decks: `>` inside `let`** was read as an output redirect. Fix: `gt`.
+
+## Logic and flow
+
+- **Logic bench: `fork ... join_any` with `disable fork`** aborted Icarus 12's vvp. Fix: a bounded while loop.
+- **Reset test: a missing reset went unseen** because rst_n sat at x for three edges and the case default cleaned
+  the state. Fix: rst_n goes from x to 0 before the first edge.
+- **Logic bench: a check sampled at the clock edge** and missed a one-cycle IDLE. Fix: sample at the falling edge.
+- **d_cosim path: plain ngspice opened `$root/build/...` literally.** Fix: the `$ROOT` form, which signoff links
+  into the run folder.
+- **Flow: 844 false DRC errors** when the router's DRC check ran after parasitic extraction. Fix: check before
+  extracting.
+- **Flow: the fast corner's RC scale came out 0.80 instead of 0.89**: OpenRCX's adjust_rc rescales from the
+  original extraction. Fix: extract once, pass absolute factors.
