@@ -33,7 +33,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -44,9 +43,10 @@ from scipy.optimize import least_squares
 
 from .errors import MeasureError
 from .freq import psrr_db
-from .io import read_params, read_wrdata
+from .io import read_wrdata
 from .trim import offset_at_crossing, value_at
-from .trim_net import read, subckt_ports
+from .ngrun import env_float, run_folder, run_ngspice, signoff_inputs
+from .trim_net import fill, read, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 VREF = 0.6            # V, the benches' reference
@@ -322,44 +322,17 @@ def core_instance(name, nodes, path=None):
     return " ".join([name, *(nodes[p] for p in ports), "ldo_core"])
 
 
-def _env_float(name):
-    value = os.environ.get(name, "")
-    try:
-        return float(value)
-    except ValueError:
-        raise MeasureError(f"{name} = {value!r} is not a number") from None
 
 
-def fill(template, fields):
-    text = template
-    for name, value in fields.items():
-        key = f"@{name.upper()}@"
-        if key not in text:
-            raise MeasureError(f"the template has no field {key}")
-        text = text.replace(key, str(value))
-    left = sorted(set(re.findall(r"@[A-Z0-9_]+@", text)))
-    if left:
-        raise MeasureError(f"fields left unfilled: {', '.join(left)}")
-    return text
 
 
 class Bench:
     def __init__(self, folder, header, netlist, vdd, vdd_aon, pdk_root):
-        self.dir = Path(folder).resolve()
-        self.header = Path(header).resolve()
-        self.netlist = Path(netlist).resolve()
+        self.dir, self.header, self.netlist = run_folder(folder, header, netlist, pdk_root)
         self.vdd = vdd
         self.vdd_aon = vdd_aon
         self.pdk_root = Path(pdk_root)
         self.notes = []
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise MeasureError(f"{path}: no such file")
-        self.dir.mkdir(parents=True, exist_ok=True)
-        init = self.pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        if not init.is_file():
-            raise MeasureError(f"{init}: no such file (PDK_ROOT?)")
-        shutil.copyfile(init, self.dir / ".spiceinit")
 
     def fields(self):
         return {"header": self.header, "netlist": self.netlist}
@@ -384,19 +357,10 @@ class Bench:
         deck = self.dir / f"{name}.sp"
         deck.write_text(text)
         log = self.dir / f"{name}.log"
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(self.pdk_root), OMP_NUM_THREADS="1")
         start = time.monotonic()
-        try:
-            with open(log, "w") as out:
-                proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT,
-                                      env=env, timeout=NGSPICE_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{deck}: ngspice ran longer than {NGSPICE_TIMEOUT} s") from None
-        except FileNotFoundError:
-            raise MeasureError("ngspice is not on the PATH") from None
-        body = log.read_text(errors="replace")
-        if proc.returncode != 0:
-            raise MeasureError(f"{deck}: ngspice exited {proc.returncode} (see {log})")
+        code, _, body = run_ngspice(deck, log, self.pdk_root, NGSPICE_TIMEOUT)
+        if code != 0:
+            raise MeasureError(f"{deck}: ngspice exited {code} (see {log})")
         bad = next((ln for ln in body.splitlines() if FATAL.search(ln)), None)
         if bad:
             raise MeasureError(f"{deck}: the simulation failed: {bad.strip()[:200]} (see {log})")
@@ -565,12 +529,8 @@ def main(argv=None):
     parser.add_argument("--netlist", help="the cells' netlist (default $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)
     try:
-        folder = args.dir or os.environ.get("SIGNOFF_DIR") or ""
-        header = args.header or os.environ.get("SIGNOFF_HEADER") or ""
-        netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST") or ""
-        if not (folder and header and netlist):
-            raise MeasureError("set SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (or --dir, --header, --netlist)")
-        bench = Bench(folder, header, netlist, _env_float("SIGNOFF_VDD"), _env_float("SIGNOFF_VDD_AON"),
+        folder, header, netlist = signoff_inputs(args)
+        bench = Bench(folder, header, netlist, env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDD_AON"),
                       os.environ.get("PDK_ROOT", "/opt/pdk"))
         figures = measure(bench)
         lines = [f"{name} = {_format(value)}" for name, value in figures.items()]

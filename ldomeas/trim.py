@@ -34,8 +34,6 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -43,6 +41,7 @@ from pathlib import Path
 import numpy as np
 
 from . import trim_net
+from .ngrun import env_float, run_folder, run_ngspice, signoff_inputs
 from .errors import MeasureError
 from .io import read_wrdata
 from .wave import _series, crossing, first_rise, worst_abs
@@ -259,38 +258,19 @@ def compare_draws(named):
 
 # ============================================================== running the decks
 
-def _env_float(name, default=None):
-    value = os.environ.get(name, "")
-    if value == "":
-        if default is None:
-            raise MeasureError(f"{name} is not set")
-        return default
-    try:
-        return float(value)
-    except ValueError:
-        raise MeasureError(f"{name} = {value!r} is not a number") from None
 
 
 class Bench:
     def __init__(self, folder, header, netlist, temp, vdd_aon, pdk_root):
-        self.dir = Path(folder).resolve()
-        self.header = Path(header).resolve()
-        self.netlist = Path(netlist).resolve()
+        self.dir, self.header, self.netlist = Path(folder).resolve(), header, netlist
         self.temp = temp
         self.vdd_aon = vdd_aon
         self.pdk_root = Path(pdk_root)
         self.notes = []
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise MeasureError(f"{path}: no such file")
 
     # ---------------------------------------------------------------- set-up
     def prepare(self, with_logic=True):
-        self.dir.mkdir(parents=True, exist_ok=True)
-        init = self.pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        if not init.is_file():
-            raise MeasureError(f"{init}: no such file (PDK_ROOT?)")
-        shutil.copyfile(init, self.dir / ".spiceinit")
+        self.dir, self.header, self.netlist = run_folder(self.dir, self.header, self.netlist, self.pdk_root)
         cells = trim_net.read(self.netlist)
         top = trim_net.compose_top(trim_net.read(ROOT / "spice/ldo_top.sp"), cells)
         (self.dir / "ldo_top_tb.sp").write_text(top)
@@ -323,26 +303,15 @@ class Bench:
         deck = self.dir / f"{name}.sp"
         deck.write_text(text)
         log = self.dir / f"{name}.log"
-        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(self.pdk_root), OMP_NUM_THREADS="1")
-        start = time.monotonic()
-        try:
-            with open(log, "w") as out:
-                proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT,
-                                      env=env, timeout=NGSPICE_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{deck}: ngspice ran longer than {NGSPICE_TIMEOUT} s") from None
-        except FileNotFoundError:
-            raise MeasureError("ngspice is not on the PATH") from None
-        seconds = time.monotonic() - start
-        text = log.read_text(errors="replace")
+        code, seconds, text = run_ngspice(deck, log, self.pdk_root, NGSPICE_TIMEOUT)
         if pauses:
             text = PAUSE.sub("", text)
         bad = FATAL.search(text)
         if bad:  # the first fatal message, from its start to the end of its line
             line = text[bad.start():].splitlines()[0]
             raise MeasureError(f"{deck}: the simulation failed: {line.strip()[:200]} (see {log})")
-        if proc.returncode != 0:
-            raise MeasureError(f"{deck}: ngspice exited {proc.returncode} (see {log})")
+        if code != 0:
+            raise MeasureError(f"{deck}: ngspice exited {code} (see {log})")
         if "Transient op started" in text:
             self.notes.append(f"note: {name}: the operating point fell back to a transient op")
         self.notes.append(f"note: {name}: {seconds:.1f} s")
@@ -540,12 +509,8 @@ def main(argv=None):
     parser.add_argument("--prove", action="store_true", help="the same-mismatch proof at code 32 (phases 2 and 4)")
     args = parser.parse_args(argv)
     try:
-        folder = args.dir or os.environ.get("SIGNOFF_DIR") or ""
-        header = args.header or os.environ.get("SIGNOFF_HEADER") or ""
-        netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST") or ""
-        if not (folder and header and netlist):
-            raise MeasureError("set SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (or --dir, --header, --netlist)")
-        bench = Bench(folder, header, netlist, _env_float("SIGNOFF_TEMP"), _env_float("SIGNOFF_VDD_AON"),
+        folder, header, netlist = signoff_inputs(args)
+        bench = Bench(folder, header, netlist, env_float("SIGNOFF_TEMP"), env_float("SIGNOFF_VDD_AON"),
                       os.environ.get("PDK_ROOT", "/opt/pdk"))
         figures = prove(bench) if args.prove else measure(bench)
         lines = [f"{name} = {_format(value)}" for name, value in figures.items()]
