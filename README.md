@@ -14,7 +14,7 @@ SystemVerilog (`rtl/ldo_cal.sv`), co-simulated with the transistors through ngsp
 ```
  VREF ─┬───────────────────────────────► inn ┐
        └─► ldo_insel ────────────────────► inp ┤ ldo_ota ── out ──► ldo_buffer ── gate ──► ldo_pass ──► VOUT ──┬── 1 uF + ESR
- fb ───────┘ (calibrating: inp = VREF)    ss ┤  fold_d fold_o        (PMOS follower)        (3.84 mm PMOS)    │   (off chip)
+ fb ───────┘ (calibrating: inp = VREF)    ss ┤  fold_d fold_o        (PMOS follower)        (4.8 mm PMOS)     │   (off chip)
  ▲                   ldo_softstart ──────────┘   ▲     ▲   dio                                                  │
  │                   ldo_trimdac ────────────────┴─────┘    └─► ldo_latch (out vs dio) ─► ldo_lsdn ─► cmp      │
  │                   ▲ t0..t5 (1.2 V)                                                                         │
@@ -27,7 +27,49 @@ The drawn core will be `ldo_core` (bias, error amplifier, trim DAC); `ldo_top` h
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor-level SPICE of every block on the kit's models, estimated
+wire loads; the logic co-simulated), from the CI command `signoff run signoff/ductrim_ldo.toml` on a clean clone,
+2026-12-25 (`.ci/run`, verdict SIGNOFF OPEN: every row met; the two layout-rule rows and the unbuilt parts stand in
+`signoff/pending`). "Worst" is the worst over the tt, slow_cold (ss, 2.5 V, -40 C) and fast_hot (ff, 3.6 V, 125 C)
+corners and the row's conditions; "where" names the run that gave it.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| vout_accuracy: \|VOUT - 1.2 V\| after calibration, 0-10 mA, VIN 2.5/3.6 V, -40/125 C | <= 18 mV | 4.78 mV | tt, 125 C, 2.5 V |
+| offset_trimmed: input offset after the trim, latch included, 30 fixed seeds | <= 1.5 mV | 0.74 mV | tt, seed 26 |
+| offset_untrimmed: sigma at the reset code (stretch, reported) | - | 1.23 mV | tt, 30 seeds |
+| phase_margin: 0 and 10 mA, ESR 10 and 100 mohm | >= 50 deg | 71.5 deg | tt, 10 mA, 10 mohm |
+| stability: 0.1 and 1 mA, both ESR ends | >= 45 deg | 60.2 deg | tt, 0.1 mA, 10 mohm |
+| psrr_1khz at 10 mA | >= 45 dB | 57.5 dB | slow_cold |
+| psrr_1mhz at 10 mA (stretch) | >= 25 dB | 53.1 dB | slow_cold |
+| startup_settle: CAL_DONE high and VOUT within 1% | <= 120 us | 98.4 us | slow_cold, no load |
+| startup_overshoot | <= 1.32 V | 1.205 V | slow_cold, no load |
+| trim_frozen: trim edges after CAL_DONE | 0 | 0 | all |
+| main_typical: \|VOUT - 1.2 V\| after start-up, tt | <= 18 mV | 3.38 mV | tt, no load |
+| main_corners: the same at every corner | <= 18 mV | 4.55 mV | fast_hot, no load |
+| load_step: undershoot, 0 to 10 mA in 1 us | <= 50 mV | 19.2 mV | fast_hot |
+| quiescent: VIN current at no load, tt | <= 100 uA | 61.9 uA | tt |
+| bias_startup: bias up after VIN at 95%, 10 us and 1 ms ramps | <= 5 us | 0 us | all |
+| model_match: \|VOUT(model) - VOUT(transistors)\| over 0-10 mA | <= 3 mV | 0.27 mV | fast_hot |
+| model_offset_yield: 200 model samples within 1.5 mV (stretch) | >= 99 % | 99.5 % | slow_cold |
+| logic_bench / logic_reset | 0 / 0 | 0 / 0 | Icarus |
+| flow_routed / flow_setup / flow_hold (slow and fast, 5% derate) | 0 / >= 0 / >= 0 | 0 / 398.4 ns / 0.103 ns | OpenROAD flow |
+| rule_latchup, rule_wide_space | <= 20 um, 0 | not measured | no drawn core yet (pending) |
+
+The project's own rows (from the review findings and the second review of the plan), same run:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| vout_heldcode: code found at one temperature end, VOUT at the other, 10 seeds each way | <= 18 mV | 5.82 mV | tt, trimmed at -40 C, seed 9 |
+| trim_at_uvlo: trimmed offset when calibrating at VIN = 2.40 V | <= 1.5 mV | 0.76 mV | slow_cold |
+| uvlo_rise / uvlo_hysteresis | 2.40-2.48 V / 50-150 mV | 2.421-2.432 V / 83-98 mV | all corners |
+| lsb_range_low / lsb_range_high / lsb_tracking (over -40, 27, 125 C) | >= 0.40 / <= 0.70 mV / <= 10 % | 0.484 / 0.577 mV / 8.2 % | tt / slow_cold / slow_cold |
+| pass_current: load at which VOUT falls 2% | >= 45 mA | 66 mA | slow_cold |
+
+Plots (schematic): `docs/startup_tt.png` (start-up at tt, 10 mA, from the CI run's start-up bench; `make plot` makes it anew), `docs/startup_1ms_tt.png`
+(1 ms VIN ramp at tt, no load, from `make ramp1ms`), `docs/ldo_cal_layout.png` (the calibration logic routed by the
+stock OpenROAD flow, from `make flow`). The datasheet (`docs/datasheet.md`) gives the pins and the calibration
+sequence.
 
 ## What the project needs
 - `signoff` (installed; `signoff help`): the project's sign-off. Only a last line `SIGNOFF PASS` is signed off;
@@ -44,7 +86,7 @@ On a fresh machine, from the project root:
 
 `make test` is the test command that CI (`.ci/run`) calls. It runs every bench at the tt, slow_cold and fast_hot
 corners, with a fixed-seed mismatch run for the trimmed offset, and prints the verdict; `signoff/pending` lists
-what is not met or not built yet. CI's wall time: CI_TIME.
+what is not met or not built yet. CI's wall time: 1596 s (27 minutes) on 8 cores for the whole `.ci/run` on a clean clone, 2026-12-25.
 
 ## Layout of the project
 - `spice/`: the blocks (one subcircuit a file), `ldo_core.sp` and `ldo_top.sp`; `gen_trimdac.py` types out the DAC's
@@ -56,3 +98,6 @@ what is not met or not built yet. CI's wall time: CI_TIME.
 - `flow/`: the logic through the kit's stock OpenROAD flow.
 - `signoff/`: the configuration, the locked limits (an unchanged copy) and `pending`.
 - `docs/`: the review table (`review.md`), design failures (`failures.md`), the datasheet and plots.
+- `model/`: the Verilog-A model of the regulator (compiled by OpenVAF at each run of the model bench).
+- `benches/blocks/` and `recorded/ductrim_recorded.toml`: each block's shortest bench and the long runs kept out of CI
+  (the 1 ms VIN ramp), run with `signoff sim` as make targets.

@@ -36,4 +36,20 @@ estimated wire loads); none comes from a drawn or extracted layout yet. Each nam
    that is flat over process and temperature): 0 to 1.2 V in about 50 us, ending without overshoot. EN low, reset
    or vok low returns to IDLE; the trim code is never written outside SAR.
 
-DATASHEET_TABLE
+## Performance (schematic, CI run of 2026-12-25; worst over the tt, slow_cold and fast_hot corners)
+| figure | value | condition |
+|---|---|---|
+| VOUT after calibration | 1.2 V within 4.8 mV (0.4%) | 0-10 mA, VIN 2.5-3.6 V, -40 to 125 C |
+| input offset after the trim, latch included | 0.74 mV at worst | 30 fixed seeds, tt |
+| input offset before the trim (reset code 32) | sigma 1.23 mV | 30 fixed seeds, tt |
+| trim step at the input | 0.48-0.58 mV (range at least +-15 mV) | -40, 27, 125 C at every corner |
+| phase margin | 71.5 deg at 0 and 10 mA; 60.2 deg at 0.1 and 1 mA | ESR 10 and 100 mohm |
+| crossover at 10 mA | 233-256 kHz | loop bench |
+| PSRR at 10 mA | 57.5 dB at 1 kHz, 53.1 dB at 1 MHz | |
+| start-up: CAL_DONE and VOUT within 1% | 98.4 us | 10 us VIN ramp, full and no load |
+| start-up overshoot | 1.205 V peak | |
+| load step 0 to 10 mA in 1 us | 19.2 mV undershoot | ESR 100 mohm |
+| quiescent current | 61.9 uA | no load, tt |
+| output current within 2% of the no-load VOUT | 66 mA | slow_cold (260 mA tt) |
+| UVLO | rises at 2.42-2.43 V, 83-98 mV hysteresis | 1 ms ramp |
+| model against transistors | 0.27 mV at worst | VOUT over 0-10 mA |
