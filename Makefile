@@ -4,6 +4,9 @@
 #   make plot     the regulator's start-up at the typical corner (schematic), plot in docs/startup_tt.png
 #   make test     the README's test command: unit tests, then the whole sign-off run
 #   make ramp1ms  recorded run (not in CI): start-up on a 1 ms VIN ramp at tt (review finding R5)
+#   make dip, make entoggle  recorded runs: VIN dip after CAL_DONE, EN low mid-calibration (review finding R5)
+#   make seeds    recorded run: the trim search with 30 seeds at slow_cold and fast_hot (review finding R7)
+#   make crossings  recorded run: each block's shortest bench at slow_cold and at fast_hot with VIN 2.5 V
 #   make flow     the calibration logic through the stock OpenROAD flow (also run by signoff as bench `flow`),
 #                 and a small picture of its routed layout in docs/ldo_cal_layout.png
 #   make dac      regenerate spice/ldo_trimdac.sp from its generator
@@ -46,3 +49,35 @@ dac:
 
 clean:
 	rm -rf build
+
+# Recorded runs (not in CI; results in docs/review.md): a VIN dip below the UVLO after CAL_DONE, and EN low for 5 us
+# in the middle of the calibration, both at tt with no load.
+.PHONY: dip entoggle
+dip: cosim
+	signoff sim recorded/ductrim_recorded.toml startup --corner tt --at rload=1e9 --at tdip=120e-6 --at vdip=2.0 \
+		--at tstop=320e-6 --out build/dip | tee build/dip.log
+	$(PYTHON) scripts/plot_startup.py build/dip/spec/startup/tt_*/startup.dat docs/startup_dip_tt.png \
+		--title "VIN dip to 2.0 V at 120 us, tt, no load (schematic; make dip)"
+
+entoggle: cosim
+	signoff sim recorded/ductrim_recorded.toml startup --corner tt --at rload=1e9 --at ten=22e-6 --at tstop=260e-6 \
+		--out build/entoggle | tee build/entoggle.log
+	$(PYTHON) scripts/plot_startup.py build/entoggle/spec/startup/tt_*/startup.dat docs/startup_entoggle_tt.png \
+		--title "EN low 22-27 us (mid-calibration), tt, no load (schematic; make entoggle)"
+
+# Recorded run (not in CI): the trim search with 30 fixed seeds at slow_cold and at fast_hot (review finding R7).
+.PHONY: seeds
+seeds: cosim
+	signoff sim recorded/ductrim_recorded.toml trim --corner slow_cold --samples 30 --at vdd=2.5 --at temp=-40 \
+		--out build/seeds_sc | tee build/seeds_sc.log
+	signoff sim recorded/ductrim_recorded.toml trim --corner fast_hot --samples 30 --at vdd=3.6 --at temp=125 \
+		--out build/seeds_fh | tee build/seeds_fh.log
+
+# Recorded run (not in CI): each block's shortest bench at the crossings: slow_cold, and fast_hot at VIN 2.5 V.
+BLOCKS := lsup lsdn latch uvlo softstart insel
+.PHONY: crossings
+crossings:
+	for b in $(BLOCKS); do \
+		signoff sim recorded/ductrim_recorded.toml blk_$$b --corner slow_cold --out build/cross_$${b}_sc; \
+		signoff sim recorded/ductrim_recorded.toml blk_$$b --corner fast_hot --at vdd=2.5 --out build/cross_$${b}_fh25; \
+	done | tee build/crossings.log

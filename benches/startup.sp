@@ -1,14 +1,16 @@
 ductrim-ldo start-up: the whole regulator with its calibration logic, 200 us from the start of a 10 us VIN ramp
 * t = 0: VIN ramp starts, EN high, reset released (architecture: sequence and start-up budget).
 * Param rload: the load resistor (120 ohm = 10 mA at 1.2 V; 1e9 = no load). Params tramp (VIN ramp time) and tstop
-* (run length) serve the recorded 1 ms ramp run (make ramp1ms). Writes startup.dat for ldomeas.
+* (run length) serve the recorded 1 ms ramp run (make ramp1ms); tdip and vdip (a 10 us VIN dip to vdip from tdip) and
+* ten (EN low for 5 us from ten) serve the recorded brown-out and EN runs (make dip, make entoggle); by default they
+* fall after the run. Writes startup.dat for ldomeas.
 .include ../spice/ldo_top.sp
 .include ../spice/ldo_core.sp
 .include inc/cal_logic.sp
-.param rload=1e9 tramp=10u tstop=200u
+.param rload=1e9 tramp=10u tstop=200u tdip=1 vdip=2.0 ten=1
 
 * --- supplies through real source impedances
-vvin vin_s 0 pwl(0 0 {tramp} {vdd})
+vvin vin_s 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+2u} {vdip} {tdip+10u} {vdip} {tdip+12u} {vdd})
 rvin vin_s vin 0.1
 vvref vref_s 0 0.6
 rvref vref_s vref 1k
@@ -17,7 +19,7 @@ rvaon vaon_s vddaon 1
 * --- clock (2 MHz), EN and RST_N from the always-on domain, each through a kit buffer for real edges
 vclk clk_s 0 pulse(0 {vdd_aon} 250n 1n 1n 249n 500n)
 xbclk clk clk_s vddaon 0 sg13g2_buf_1
-ven en_s 0 {vdd_aon}
+ven en_s 0 pwl(0 {vdd_aon} {ten} {vdd_aon} {ten+1n} 0 {ten+5u} 0 {ten+5u+1n} {vdd_aon})
 xben en en_s vddaon 0 sg13g2_buf_1
 vrst rst_s 0 {vdd_aon}
 xbrst rst_n rst_s vddaon 0 sg13g2_buf_1

@@ -14,7 +14,7 @@ wire loads); nothing is drawn yet. "CI run" means `signoff run signoff/ductrim_l
 | R2 | the SAR decided each bit on the previous bit's comparison (two-flop synchroniser on cmp) | cmp captured by one register at the edge that ends the strobe cycle; 6 cycles a bit | logic bench (`tests/logic/tb_ldo_cal.sv`): the analog model changes cmp only 100 ns into a strobe, and in R2 mode drives the opposite value outside strobes; every offset from -33.5 to +33.5 LSB ends on the expected code: 0 failed checks of 154811. A copy of the RTL with a two-flop synchroniser on cmp failed 786 checks (run once while the bench was built; the copy is not kept). offset_trimmed worst 0.74 mV of 1.5 over 30 seeds at tt | logic bench and offset_trimmed in the CI run |
 | R3 | ssh and ssr both high through WAIT and SAR: VIN crowbarred through both switches | ssh/ssr are the two bits of one soft-start register that only ever holds 00, 01 or 10; every output given in every state | the logic bench checks ssh && ssr every cycle and the state table's outputs in every state: 0 failures; a copy of the RTL with both high in WAIT was caught every cycle (run once while the bench was built); the trim bench calibrates with the real soft-start switches (trimmed offset worst 0.74 mV) | logic bench in the CI run; trim bench |
 | R4 | one name for the feedback node and a folding node shorted them in a top netlist | folding ports fold_d and fold_o; ldo_top instantiates ldo_core | main_typical met: 3.38 mV of 18 (tt, no load; 2.31 mV at 10 mA); the whole regulator regulates at every corner (main_corners worst 4.55 mV) | startup bench in the CI run |
-| R5 | calibration started by a counter, not by VIN: on a slow ramp the SAR ran with VIN near 0 | ldo_uvlo (with VREF, see case 1) gives vok; WAIT counts 16 cycles from vok; vok low returns SAR, PREP and RUN to IDLE (in WAIT it restarts the count: the UVLO needs the bias, which IDLE turns off) | 1 ms VIN ramp at tt, no load: calibration starts after vok (VIN 2.43 V at about 0.74 ms), code 32 found and frozen (0 edges after CAL_DONE), no overshoot (peak 1.2042 V), VOUT 2.9 mV from 1.2 V; `docs/startup_1ms_tt.png`. VIN dip after CAL_DONE: only on the logic (the logic bench's vok-low case returns to IDLE and recalibrates); the transistor run is not done yet | `make ramp1ms` (recorded, schematic); logic bench |
+| R5 | calibration started by a counter, not by VIN: on a slow ramp the SAR ran with VIN near 0 | ldo_uvlo (with VREF, see case 1) gives vok; WAIT counts 16 cycles from vok; vok low returns SAR, PREP and RUN to IDLE (in WAIT it restarts the count: the UVLO needs the bias, which IDLE turns off) | 1 ms VIN ramp at tt, no load: calibration starts after vok (VIN 2.43 V at about 0.74 ms), code 32 found and frozen, no overshoot (peak 1.2042 V), VOUT 2.9 mV from 1.2 V (`docs/startup_1ms_tt.png`). VIN dip to 2.0 V for 10 us at 120 us (after CAL_DONE): vok falls, the logic returns to IDLE, recalibrates (code 32 again) and raises CAL_DONE at 159 us; VOUT holds on the capacitor and never overshoots (peak 1.2041 V, end 2.7 mV from 1.2 V; `docs/startup_dip_tt.png`). EN low for 5 us at 22 us (mid-SAR): back to IDLE (code 32), a new calibration, CAL_DONE at 56 us, VOUT within 1% at 114.5 us, end 3.1 mV from 1.2 V (`docs/startup_entoggle_tt.png`) | `make ramp1ms`, `make dip`, `make entoggle` (recorded, schematic, tt); logic bench |
 | R6 | the trim step I_u/gm changes 1.7-2.2x over temperature, so a code found cold is wrong hot | idac is a flat current (PTAT core plus Vbe/R loop, both on rppd) and gm1 comes from the constant-gm core: LSB = I_u/gm1 holds over temperature and process | lsb bench: the LSB over -40, 27 and 125 C at each corner's process: 0.484-0.577 mV, spread +-8.2% at worst (row lsb_tracking, max 10%); code found at one temperature end held at the other (row vout_heldcode, 10 seeds each way at tt and nominal at the other corners): see case 2 | lsb bench and trim bench in the CI run |
 | R7 | the trim range was short (LSB allowed down to 0.3 mV: +-9.5 mV) | LSB 0.40-0.70 mV at every corner (range >= +-12.6 mV); input pair at the bias core's low current density | rows lsb_range_low / lsb_range_high: 0.484 to 0.577 mV over the corners and -40/27/125 C (range >= +-15.2 mV); untrimmed sigma 1.23 mV over 30 seeds at tt, trimmed worst 0.74 mV. 30-seed offsets at slow_cold and fast_hot: not run yet (CI draws its seeds at tt) | CI run |
 | R8 | the soft-start ramp spread 4.3:1 with iss from the constant-gm bias; a full-load start at slow_cold needed more than 30 mA of pass | iss is the same flat current as idac (0.1 uA from a PTAT:CTAT mix of 0.27:1); pass 4.8 mm with a wider follower and a minimum load | iss at the ramp's start 117 / 118 / 112 nA (tt / slow_cold / fast_hot); startup_settle worst 98.4 us of 120, no overshoot (1.205 V of 1.32) at every corner, full and no load; output current within 2% of no load: 260 / 66 / 217 mA (row pass_current, min 45) | bias_start bench (iss figure), startup and imax benches in the CI run |
@@ -44,10 +44,18 @@ wire loads); nothing is drawn yet. "CI run" means `signoff run signoff/ductrim_l
 - In the trim bench's calibration deck the clock reaches the logic without the kit buffer (it feeds only the
   co-simulated logic's input bridge); the start-up bench keeps it.
 
+## Other recorded runs
+- Phase margin at the soft-start's inrush current plus full load (32 mA), both ESR ends: 60.9 deg (tt), 63.3 deg
+  (slow_cold), 63.7 deg (fast_hot) at 10 mohm; 75-77 deg at 100 mohm; crossover 0.40-0.49 MHz (recorded
+  configuration, loop bench with iload = 32 mA; schematic).
+- Each block's shortest bench at the crossings (`make crossings`; schematic), slow_cold and fast_hot at VIN 2.5 V:
+  level-up shifter delay 7.5 / 7.3 ns into 200 fF, output low while VDDAON is absent; level-down shifter 1.0 /
+  0.55 ns, output low with VIN absent; latch decisions within 25 / 199 ns of the strobe, kickback on the output
+  node 3.3 / 16 mV, under 0.2 mV after 470 / 740 ns (the SAR waits 1.5 us), trip points between -11.5 and -5.5 mV
+  (at the input of the amplifier that is under 0.12 mV); UVLO 2.430 / 2.422 V rising, 93 / 83 mV hysteresis; soft-start
+  ramp to 0.6 V in 60.5 / 49.5 us at 0.1 uA; input-selector on-resistance 2.0 / 3.3 kohm. Nothing stopped working.
+  Passives against transistors (resistor and capacitor corners opposite to the transistors') were not run.
+
 ## Not run yet
-- The recorded runs outside CI that belong to closing the corners: VIN dip below the UVLO after CAL_DONE, EN
-  toggled mid-calibration (the logic bench covers both on the logic alone), phase margin at the inrush current,
-  each block's shortest bench at the crossings (slow_cold; fast_hot at VIN 2.5 V; passives against transistors),
-  offsets with 30 seeds at slow_cold and fast_hot as recorded runs (CI runs 30 seeds at every corner for
-  offset_trimmed).
+- Passives against transistors at the crossings.
 - Everything on an extracted layout: the core is not drawn yet.
