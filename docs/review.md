@@ -16,7 +16,7 @@ wire loads); nothing is drawn yet. "CI run" means `signoff run signoff/ductrim_l
 | R4 | one name for the feedback node and a folding node shorted them in a top netlist | folding ports fold_d and fold_o; ldo_top instantiates ldo_core | main_typical met: 3.38 mV of 18 (tt, no load; 2.31 mV at 10 mA); the whole regulator regulates at every corner (main_corners worst 4.55 mV) | startup bench in the CI run |
 | R5 | calibration started by a counter, not by VIN: on a slow ramp the SAR ran with VIN near 0 | ldo_uvlo (with VREF, see case 1) gives vok; WAIT counts 16 cycles from vok; vok low returns SAR, PREP and RUN to IDLE (in WAIT it restarts the count: the UVLO needs the bias, which IDLE turns off) | 1 ms VIN ramp at tt, no load: calibration starts after vok (VIN 2.43 V at about 0.74 ms), code 32 found and frozen, no overshoot (peak 1.2042 V), VOUT 2.9 mV from 1.2 V (`docs/startup_1ms_tt.png`). VIN dip to 2.0 V for 10 us at 120 us (after CAL_DONE): vok falls, the logic returns to IDLE, recalibrates (code 32 again) and raises CAL_DONE at 159 us; VOUT holds on the capacitor and never overshoots (peak 1.2041 V, end 2.7 mV from 1.2 V; `docs/startup_dip_tt.png`). EN low for 5 us at 22 us (mid-SAR): back to IDLE (code 32), a new calibration, CAL_DONE at 56 us, VOUT within 1% at 114.5 us, end 3.1 mV from 1.2 V (`docs/startup_entoggle_tt.png`) | `make ramp1ms`, `make dip`, `make entoggle` (recorded, schematic, tt); logic bench |
 | R6 | the trim step I_u/gm changes 1.7-2.2x over temperature, so a code found cold is wrong hot | idac is a flat current (PTAT core plus Vbe/R loop, both on rppd) and gm1 comes from the constant-gm core: LSB = I_u/gm1 holds over temperature and process | lsb bench: the LSB over -40, 27 and 125 C at each corner's process: 0.484-0.577 mV, spread +-8.2% at worst (row lsb_tracking, max 10%); code found at one temperature end held at the other (row vout_heldcode, 10 seeds each way at tt and nominal at the other corners): see case 2 | lsb bench and trim bench in the CI run |
-| R7 | the trim range was short (LSB allowed down to 0.3 mV: +-9.5 mV) | LSB 0.40-0.70 mV at every corner (range >= +-12.6 mV); input pair at the bias core's low current density | rows lsb_range_low / lsb_range_high: 0.484 to 0.577 mV over the corners and -40/27/125 C (range >= +-15.2 mV); untrimmed sigma 1.23 mV over 30 seeds at tt, trimmed worst 0.74 mV. 30-seed offsets at slow_cold and fast_hot: not run yet (CI draws its seeds at tt) | CI run |
+| R7 | the trim range was short (LSB allowed down to 0.3 mV: +-9.5 mV) | LSB 0.40-0.70 mV at every corner (range >= +-12.6 mV); input pair at the bias core's low current density | rows lsb_range_low / lsb_range_high: 0.484 to 0.577 mV over the corners and -40/27/125 C (range >= +-15.2 mV); untrimmed sigma 1.23 mV over 30 seeds at tt, trimmed worst 0.74 mV (CI). 30 seeds at slow_cold: untrimmed sigma 1.19 mV, codes 29-38, trimmed worst 0.84 mV; at fast_hot: sigma 1.22 mV, codes 27-39, trimmed worst 0.65 mV; no code railed. The step next to the found code reached 1.0 mV in one slow_cold seed (the DAC's unit mismatch at a carry), which the trimmed offset includes | CI run; `make seeds` (recorded, schematic) |
 | R8 | the soft-start ramp spread 4.3:1 with iss from the constant-gm bias; a full-load start at slow_cold needed more than 30 mA of pass | iss is the same flat current as idac (0.1 uA from a PTAT:CTAT mix of 0.27:1); pass 4.8 mm with a wider follower and a minimum load | iss at the ramp's start 117 / 118 / 112 nA (tt / slow_cold / fast_hot); startup_settle worst 98.4 us of 120, no overshoot (1.205 V of 1.32) at every corner, full and no load; output current within 2% of no load: 260 / 66 / 217 mA (row pass_current, min 45) | bias_start bench (iss figure), startup and imax benches in the CI run |
 | R9 | the gain of a cascoded stage goes as 1/T^2: the crossover spread 3.8:1, phase margin 37-48 deg | gain set by an rppd R_L (2.4 Mohm) from out to dio, the same material as the bias core's R: A = gm1 R_L/2; a lag network (R_z, C_z) in parallel holds the mid-band gain a third of that | A at the calibration point 125.7 / 101.8 / 131.4 (tt / slow_cold / fast_hot: 40.2-42.4 dB); crossover at 10 mA 233-256 kHz; phase margin 71.5 deg at worst at 0 and 10 mA, 60.2 deg at worst at 0.1 and 1 mA, both ESR ends, every corner | trim bench (gain), loop bench in the CI run |
 
@@ -25,7 +25,7 @@ wire loads); nothing is drawn yet. "CI run" means `signoff run signoff/ductrim_l
 | case | what held for the plan | fix | run or test | result | run that made it |
 |---|---|---|---|---|---|
 | 1 | on a slow ramp at slow_cold a UVLO tripping at 2.1 V let the SAR trim at 2.12-2.17 V, where the amplifier has no headroom, and the code stayed | ldo_uvlo compares VIN, divided by equal rhigh units, with VREF (a port added to the plan's list): rising 2.43 V, about 90 mV of hysteresis | rows uvlo_rise (2.40-2.48 V) and uvlo_hysteresis on a 1 ms ramp with the real bias; row trim_at_uvlo: the trimmed offset when the calibration runs at VIN = 2.40 V | rising 2.421-2.432 V, hysteresis 83-98 mV at every corner; trimmed offset at VIN 2.40 V 0.76 mV at worst (slow_cold), of 1.5 | uvlo and trim benches in the CI run |
-| 2 | a part trimmed cold and used hot keeps a correction that grew with the LSB (+-20% allowed: 19 mV in total against 18); no bench showed it | LSB tracking made +-8% by the flat idac against the constant-gm pair (row lsb_tracking, max 10%); a project row holds VOUT with the code found at one temperature end while the part sits at the other, with mismatch | rows lsb_tracking and vout_heldcode (10 seeds trimmed at -40 C and measured at 125 C, 10 trimmed at 125 C and measured at -40 C, at tt; nominal at the other corners) | LSB spread 7.9-8.2%; held-code VOUT error 5.82 mV at worst (tt, trimmed at -40 C, seed 9), of 18 | lsb and trim benches in the CI run |
+| 2 | a part trimmed cold and used hot keeps a correction that grew with the LSB (+-20% allowed: 19 mV in total against 18); no bench showed it | LSB tracking made +-8% by the flat idac against the constant-gm pair (row lsb_tracking, max 10%); a project row holds VOUT with the code found at one temperature end while the part sits at the other, with mismatch | rows lsb_tracking and vout_heldcode (10 seeds trimmed at -40 C and measured at 125 C, 10 trimmed at 125 C and measured at -40 C, at tt; nominal at the other corners) | LSB spread 7.9-8.2%; held-code VOUT error 5.82 mV at worst (tt, trimmed at -40 C, seed 9), of 18; with 30 seeds at slow_cold (trimmed at -40 C, held at 125 C) 7.51 mV, at fast_hot (trimmed at 125 C, held at -40 C) 4.91 mV | lsb and trim benches in the CI run; `make seeds` (recorded) |
 
 ## Departures from the architecture, with their reasons
 - `ldo_uvlo` has a port `vref` (vin vss vref on_h pb vok_h): an accurate rising threshold of 2.43 V needs a
