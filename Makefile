@@ -7,6 +7,7 @@
 #   make dip, make entoggle  recorded runs: VIN dip after CAL_DONE, EN low mid-calibration (review finding R5)
 #   make seeds    recorded run: the trim search with 30 seeds at slow_cold and fast_hot (review finding R7)
 #   make crossings  recorded run: each block's shortest bench at slow_cold and at fast_hot with VIN 2.5 V
+#   make inrush   recorded run: phase margin at the inrush current plus full load (32 mA)
 #   make flow     the calibration logic through the stock OpenROAD flow (also run by signoff as bench `flow`),
 #                 and a small picture of its routed layout in docs/ldo_cal_layout.png
 #   make dac      regenerate spice/ldo_trimdac.sp from its generator
@@ -81,3 +82,11 @@ crossings:
 		signoff sim recorded/ductrim_recorded.toml blk_$$b --corner slow_cold --out build/cross_$${b}_sc; \
 		signoff sim recorded/ductrim_recorded.toml blk_$$b --corner fast_hot --at vdd=2.5 --out build/cross_$${b}_fh25; \
 	done | tee build/crossings.log
+
+# Recorded run (not in CI): phase margin at the soft-start's inrush current plus full load (32 mA), both ESR ends.
+.PHONY: inrush
+inrush:
+	for c in tt slow_cold fast_hot; do \
+		signoff sim recorded/ductrim_recorded.toml loop --corner $$c --at iload=0.032 --at esr=0.01,0.1 \
+			--out build/inrush_$$c; \
+	done | tee build/inrush.log

@@ -322,10 +322,6 @@ def core_instance(name, nodes, path=None):
     return " ".join([name, *(nodes[p] for p in ports), "ldo_core"])
 
 
-
-
-
-
 class Bench:
     def __init__(self, folder, header, netlist, vdd, vdd_aon, pdk_root):
         self.dir, self.header, self.netlist = run_folder(folder, header, netlist, pdk_root)

@@ -259,7 +259,6 @@ def compare_draws(named):
 # ============================================================== running the decks
 
 
-
 class Bench:
     def __init__(self, folder, header, netlist, temp, vdd_aon, pdk_root):
         self.dir, self.header, self.netlist = Path(folder).resolve(), header, netlist

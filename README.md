@@ -67,7 +67,8 @@ The project's own rows (from the review findings and the second review of the pl
 | pass_current: load at which VOUT falls 2% | >= 45 mA | 66 mA | slow_cold |
 
 Plots (schematic): `docs/startup_tt.png` (start-up at tt, 10 mA, from the CI run's start-up bench; `make plot` makes it anew), `docs/startup_1ms_tt.png`
-(1 ms VIN ramp at tt, no load, from `make ramp1ms`), `docs/ldo_cal_layout.png` (the calibration logic routed by the
+(1 ms VIN ramp at tt, no load, from `make ramp1ms`), `docs/startup_dip_tt.png` and `docs/startup_entoggle_tt.png`
+(a VIN dip after CAL_DONE and EN low mid-calibration, at tt, from `make dip` and `make entoggle`), `docs/ldo_cal_layout.png` (the calibration logic routed by the
 stock OpenROAD flow, from `make flow`). The datasheet (`docs/datasheet.md`) gives the pins and the calibration
 sequence.
 
@@ -100,4 +101,5 @@ what is not met or not built yet. CI's wall time: 1596 s (27 minutes) on 8 cores
 - `docs/`: the review table (`review.md`), design failures (`failures.md`), the datasheet and plots.
 - `model/`: the Verilog-A model of the regulator (compiled by OpenVAF at each run of the model bench).
 - `benches/blocks/` and `recorded/ductrim_recorded.toml`: each block's shortest bench and the long runs kept out of CI
-  (the 1 ms VIN ramp), run with `signoff sim` as make targets.
+  (the 1 ms VIN ramp, the VIN dip, EN low mid-calibration, the inrush phase margin, 30 seeds at slow_cold and
+  fast_hot, the blocks at the crossings), run with `signoff sim` as make targets.

@@ -65,9 +65,17 @@ bench; "schematic" runs throughout (nothing is drawn yet).
 
 - **loop: the operating point failed at 0.1 and 1 mA** ("Transient op failed, timestep too small"). Fix: rshunt =
   1e12 on every node in the loop deck (far above every impedance of the loop).
-- **lsb, bias_start (planted-fault copy): operating point or transient failed** ("timestep too small at node vin"
-  in the copy with the start-up leg cut; a floating node behind the lag network's open switch). Fix: rshunt = 1e12
-  in those decks too.
+- **lsb, bias_start (planted-fault copy): operating point or transient failed** ("timestep too small" at node vin
+  or at the HBT in the copy with the start-up leg cut; a floating node behind the lag network's open switch). A
+  crash in the faulted copy is no catch. Fix: rshunt = 1e12 in lsb; in bias_start rshunt = 1e12 with cshunt =
+  1e-16 (0.1 fF on every node), the one setting tried that ran both the product and the faulted copy at every
+  corner and ramp.
+- **bias_start: the start-up fault was not caught with i_on = 0.5 uA.** With only the core's leg cut, the Vbe/R
+  loop still starts and idac settles at its CTAT share (about 0.8 uA), above the floor, so the bias read as "up". Fix:
+  i_on = 0.85 uA (85% of the 1 uA nominal; 0.99-1.07 uA at the corners); the fault then fails at tt.
+- **benches/blocks/latch: "timestep too small" at the strobe node** at slow_cold (a 1 ns edge through 100 ohm
+  into 5 fF), then inside a kit buffer at fast_hot with gear integration. Fix: the strobe through the kit's
+  sg13g2_buf_1 (real edges) and the default integration.
 - **uvlo: its rows could not run**: the deck ramps VIN itself and never uses the corner's {vdd}. Fix: the rows say
   so in their reason.
 - **trim: the operating point with VIN up and the regulator off did not converge.** Fix: the calibration deck

@@ -46,9 +46,9 @@ wire loads); nothing is drawn yet. "CI run" means `signoff run signoff/ductrim_l
 
 ## Other recorded runs
 - Phase margin at the soft-start's inrush current plus full load (32 mA), both ESR ends: 60.9 deg (tt), 63.3 deg
-  (slow_cold), 63.7 deg (fast_hot) at 10 mohm; 75-77 deg at 100 mohm; crossover 0.40-0.49 MHz (recorded
-  configuration, loop bench with iload = 32 mA; schematic).
-- Each block's shortest bench at the crossings (`make crossings`; schematic), slow_cold and fast_hot at VIN 2.5 V:
+  (slow_cold), 63.7 deg (fast_hot) at 10 mohm; 75-77 deg at 100 mohm; crossover 0.40-0.49 MHz (`make inrush`:
+  the loop bench in the recorded configuration with iload = 32 mA; schematic).
+- Each block's shortest bench at the crossings (the commands of `make crossings`; schematic), slow_cold and fast_hot at VIN 2.5 V:
   level-up shifter delay 7.5 / 7.3 ns into 200 fF, output low while VDDAON is absent; level-down shifter 1.0 /
   0.55 ns, output low with VIN absent; latch decisions within 25 / 199 ns of the strobe, kickback on the output
   node 3.3 / 16 mV, under 0.2 mV after 470 / 740 ns (the SAR waits 1.5 us), trip points between -11.5 and -5.5 mV
