@@ -1,7 +1,8 @@
 # Design failures met, with cause and fix
 
 Short notes, one a failure, in the order they were met while building the first cut. Each names the block or
-bench; "schematic" runs throughout (nothing is drawn yet).
+bench. Every figure in these notes comes from the schematic (nothing is drawn yet), from single-bench `signoff sim`
+runs (or plain ngspice runs of a block) at the corner named, made while designing; none is a CI figure.
 
 ## Circuits
 
