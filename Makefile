@@ -16,6 +16,7 @@ PYTHON ?= python3
 CONFIG := signoff/ductrim_ldo.toml
 
 include rtl/build.mk
+include layout/layout.mk
 
 .PHONY: setup plot test unit signoff ramp1ms flow dac clean
 
