@@ -91,7 +91,7 @@ GPAD = CNT + 2 * CNT_ENC   # gate contact pad on GatPoly and Metal1
 FINGER_GAP = 0.40  # Activ gap between fingers: keeps the 0.30 via pads of facing stripes 0.18 apart (M1.b)
 RING_W = 0.60      # guard ring: one contact row, Cnt.c 0.07 each side with room
 RING_CLR = 1.00    # ring to devices: clears the hv PMOS NWell enclosure (0.62) and pSD
-WELL_ENC = 0.50    # NWell and ThickGateOx beyond the ring
+WELL_ENC = 0.70    # NWell and ThickGateOx beyond the ring: NW.e1 0.62 round an n+ tie in thick oxide
 GROUP_GAP = 2.00   # between groups: NW.b1 (1.8) between wells of different nets
 CH_GAP = 1.00      # groups to the channel
 RAIL_W = 3.00      # VIN and VSS tracks and spines
@@ -243,6 +243,13 @@ class Group:
             self.bars.append((net, x1, x2, y))
         self.content = pya.DBox(x1, by[-1] - WIRE, x2, gy[-1] + WIRE)
         self.tgo = self.kind in ("p", "n")
+        if self.kind in ("p", "pl"):
+            # one pSD over the fingers: the PCells' own pSD boxes sit closer than pSD.b (0.31)
+            sd = pya.DBox()
+            for fx, f in placed:
+                for b in shapes_of(f.cell, "psd"):
+                    sd += b.moved(fx - f.ax, -f.ay)
+            box(c, "psd", sd.left, sd.bottom, sd.right, sd.top)
 
     def _draw_r(self, items):
         c = self.cell
@@ -252,7 +259,7 @@ class Group:
             _, w, l, b, ab = DEV[inst]
             # each bend adds 2 w + ps to the extracted length: the legs make up the rest
             leg = (l - b * (2 * w + RES_PS)) / (b + 1)
-            rc = pcell("rppd", {"w": um(w), "l": um(round(leg, 3)), "b": str(b), "ps": um(RES_PS)})
+            rc = pcell("rppd", {"w": um(w), "l": um(round(leg, 2)), "b": str(b), "ps": um(RES_PS)})
             bb = rc.dbbox()
             c.insert(pya.DCellInstArray(rc.cell_index(), pya.DTrans(x - bb.left, 0)))
             hs = sorted([h.moved(x - bb.left, 0) for h in shapes_of(rc, "m1")], key=lambda h: h.left)
@@ -535,14 +542,14 @@ def main():
         risers = []
         x = 0.0
         for grp in lo:
-            dx, dy = x - grp.bbox.left, ch0 - CH_GAP - grp.bbox.top
+            dx, dy = snap(x - grp.bbox.left), snap(ch0 - CH_GAP - grp.bbox.top)
             top.insert(pya.DCellInstArray(grp.cell.cell_index(), pya.DTrans(dx, dy)))
             grp.at = (dx, dy)
             x += grp.bbox.width() + GROUP_GAP
         xmax = max(xmax, x)
         x = 0.0
         for grp in up:
-            dx, dy = x - grp.bbox.left, ch1 + CH_GAP - grp.bbox.bottom
+            dx, dy = snap(x - grp.bbox.left), snap(ch1 + CH_GAP - grp.bbox.bottom)
             top.insert(pya.DCellInstArray(grp.cell.cell_index(), pya.DTrans(dx, dy)))
             grp.at = (dx, dy)
             x += grp.bbox.width() + GROUP_GAP
@@ -601,14 +608,16 @@ def main():
     for n, lst in merged.items():
         for e in lst:
             tyn, xa, xb, wdt = e
+            xb += 0.5       # Metal4 area (M4.d) of a track with one riser
             if n in spine_x:
                 xb = spine_x[n][0] + spine_x[n][1] / 2
-            box(top, "m4", xa - WIRE / 2, tyn - wdt / 2, xb, tyn + wdt / 2)
+            box(top, "m4", xa - 0.5, tyn - wdt / 2, xb, tyn + wdt / 2)
             if n in spine_x:
                 xs, sw = spine_x[n]
-                for k in range(max(1, int(min(sw, wdt) // 0.6))):
-                    for j in range(max(1, int(min(sw, wdt) // 0.6))):
-                        via(top, "v4", xs - min(sw, wdt) / 2 + 0.3 + 0.6 * k, tyn - min(sw, wdt) / 2 + 0.3 + 0.6 * j)
+                nv = max(1, int((min(sw, wdt) - 0.1) // 0.6))
+                for k in range(nv):
+                    for j in range(nv):
+                        via(top, "v4", xs + 0.6 * (k - (nv - 1) / 2), tyn + 0.6 * (j - (nv - 1) / 2))
         if n in spine_x:
             xs, sw = spine_x[n]
             ys = [e[0] for e in lst]
