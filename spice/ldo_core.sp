@@ -7,9 +7,4 @@
 xbias vin vss on_h pb pc nb nc iss idac ldo_bias
 xota vin vss inp inn ss out dio fold_d fold_o pb pc nb nc cal_hb ldo_ota
 xdac vddaon vss fold_d fold_o idac t0 t1 t2 t3 t4 t5 ldo_trimdac
-* estimated wire loads inside the core (schematic runs): 5 fF on each folding node, 10 fF on out and dio
-cwfd fold_d vss 5f
-cwfo fold_o vss 5f
-cwo out vss 10f
-cwd dio vss 10f
 .ends
