@@ -24,7 +24,7 @@ DEV = {
     "xs7":   ("n", 0.5, 0.5, 1, "sy onb vss vss"),
     "xs8":   ("n", 10, 1, 1, "sy qa vss vss"),
     "xs2":   ("n", 0.3, 20, 1, "qm sy vss vss"),
-    "xbm1":  ("n", 2, 1, 1, "qm qb qa vss"),
+    "bias:xm1": ("n", 2, 1, 1, "qm qb qa vss"),
     "xm3":   ("p", 2, 4, 1, "qm qm vin vin"),
     "xm4":   ("p", 2, 4, 1, "qb qm vin vin"),
     "xpbn":  ("n", 1, 4, 1, "pb nb vss vss"),
@@ -38,6 +38,7 @@ DEV = {
     "xdc":   ("p", 1.45, 4, 1, "idac qm vin vin"),
     "xsp":   ("p", 0.5, 1.6, 1, "iss pa vin vin"),
     "xsc":   ("p", 0.5, 13.8, 1, "iss qm vin vin"),
+    "xq1":   ("q", 0, 0, 1, "qb qa vss vss"),
     "xr1":   ("r", 1, 300, 3, "vin rs"),
     "xr3":   ("r", 0.5, 1200, 15, "qa vss"),
     # ldo_ota
@@ -94,10 +95,16 @@ RING_CLR = 1.00    # ring to devices: clears the hv PMOS NWell enclosure (0.62) 
 WELL_ENC = 0.70    # NWell and ThickGateOx beyond the ring: NW.e1 0.62 round an n+ tie in thick oxide
 GROUP_GAP = 2.00   # between groups: NW.b1 (1.8) between wells of different nets
 CH_GAP = 1.00      # groups to the channel
+ROW_GAP = 1.00     # between rows of fingers in one group
+CNT_UP = 0.25      # gate contact above the Activ and stripes: Cnt.e 0.14 to Activ, M1.b 0.18 to the stripes
+BAR_OFF = 0.80     # first bar from the fingers: its via pad clear of the PCells' pSD and poly ends
 RAIL_W = 3.00      # VIN and VSS tracks and spines
 RAIL_SPACE = 0.60  # beside a rail: M2.f/Mn.f 0.6 (width and run over 10 um)
 RES_GAP = 1.00     # between rppd segments side by side
 RES_PS = 0.18      # rppd leg spacing (the PCell's minimum)
+CNT_PITCH = 0.36   # ring contacts: Cnt.a 0.16 + 0.20 (Cnt.b 0.18)
+RING_VIA_STEP = 2.0  # ring to its Metal2 bar: a via every 2 um
+MIM_TAB = 3.0      # C_z plates out to their via stacks beside the Metal5 plate
 
 LY = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
       "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0),
@@ -183,8 +190,8 @@ def dummy(kind, w, l, net):
 class Group:
     """Devices side by side in a ring; each net on a Metal2 bar (gates above, sources and drains below)."""
 
-    def __init__(self, name, kind, body, items, min_width=0.0):
-        self.name, self.kind, self.body = name, kind, body
+    def __init__(self, name, kind, body, items, min_width=0.0, levels=None):
+        self.name, self.kind, self.body, self.levels = name, kind, body, levels
         self.cell = ly.create_cell(name)
         self.bars = []          # (net, x1, x2, y) in local coordinates, Metal2
         self.points = []        # (net, x, y): fixed riser starts (Metal3 already there)
@@ -202,31 +209,62 @@ class Group:
         return order
 
     def _draw_mos(self, items):
+        # one row of fingers, or several rows (a list of lists) stacked in one well and ring
+        rows = items if isinstance(items[0], list) else [items]
+        y, box_all, placed_all = 0.0, pya.DBox(), []
+        for row in rows:
+            lo, hi = self._mos_row(row, None)
+            content, placed = self._mos_row(row, y - lo)
+            box_all += content
+            placed_all += placed
+            y = content.top + ROW_GAP + WIRE
+        self.content = box_all
+        self.placed = placed_all
+        self.tgo = self.kind in ("p", "n")
+        if self.kind in ("p", "pl"):
+            # one pSD over the fingers: the PCells' own pSD boxes sit closer than pSD.b (0.31)
+            sd = pya.DBox()
+            for fx, fy, f in placed_all:
+                for b in shapes_of(f.cell, "psd"):
+                    sd += b.moved(fx - f.ax, fy - f.ay)
+            box(self.cell, "psd", sd.left, sd.bottom, sd.right, sd.top)
+
+    def _mos_row(self, items, y0):
+        """Fingers left to right with their Activ bottoms at y0; gates onto bars above, stripes onto bars below.
+        With y0 None, only the row's extent (bottom bar, top bar) is returned."""
         c = self.cell
         x = 0.0
         top_nets, bot_nets, placed = [], [], []
         for f in items:
-            c.insert(pya.DCellInstArray(f.cell.cell_index(), pya.DTrans(x - f.ax, -f.ay)))
             placed.append((x, f))
             top_nets.append(f.g)
             for i in range(len(f.stripes)):
                 bot_nets.append(f.s if i % 2 == 0 else f.d)
             x += f.width + FINGER_GAP
         tlev, blev = self._levels(top_nets), self._levels(bot_nets)
+        if self.levels:
+            # a fixed bar order (the DAC rows: every row alike, so the array keeps its centre)
+            tlev, blev = self.levels
         act_top = max(f.act_top for _, f in placed)
         stripe_top = max(max(b.top for b in f.stripes) for _, f in placed)
         stripe_bot = min(min(b.bottom for b in f.stripes) for _, f in placed)
-        cy0 = max(act_top, stripe_top) + 0.25          # gate contact: Cnt.e 0.14 to Activ, M1.b 0.18 to the stripes
-        gy = [cy0 + CNT + 0.8 + PITCH * k for k in range(len(tlev))]
-        by = [min(stripe_bot, 0) - 0.8 - PITCH * k for k in range(len(blev))]
+        cy0 = max(act_top, stripe_top) + CNT_UP
+        gy = [cy0 + CNT + BAR_OFF + PITCH * k for k in range(len(tlev))]
+        by = [min(stripe_bot, 0) - BAR_OFF - PITCH * k for k in range(len(blev))]
+        if y0 is None:
+            return by[-1] - WIRE, gy[-1] + WIRE
+        cy0 += y0
+        gy = [v + y0 for v in gy]
+        by = [v + y0 for v in by]
         x1, x2 = -0.3, x - FINGER_GAP + 0.3
         for (fx, f) in placed:
+            c.insert(pya.DCellInstArray(f.cell.cell_index(), pya.DTrans(fx - f.ax, y0 - f.ay)))
             for b in f.polys:
                 if b.height() < 0.3:
                     continue
                 cx = fx + b.center().x
                 pw = max(b.width(), GPAD)
-                box(c, "poly", fx + b.left, b.top - 0.01, fx + b.right, cy0 + CNT + CNT_ENC)
+                box(c, "poly", fx + b.left, y0 + b.top - 0.01, fx + b.right, cy0 + CNT + CNT_ENC)
                 box(c, "poly", cx - pw / 2, cy0 - CNT_ENC, cx + pw / 2, cy0 + CNT + CNT_ENC)
                 box(c, "cont", cx - CNT / 2, cy0, cx + CNT / 2, cy0 + CNT)
                 yb = gy[tlev.index(f.g)]
@@ -236,20 +274,12 @@ class Group:
                 net = f.s if i % 2 == 0 else f.d
                 yb = by[blev.index(net)]
                 cx = fx + b.center().x
-                box(c, "m1", fx + b.left, b.bottom + 0.01, fx + b.right, yb)
+                box(c, "m1", fx + b.left, y0 + b.bottom + 0.01, fx + b.right, yb)
                 box(c, "m1", cx - WIRE / 2, yb - WIRE / 2, cx + WIRE / 2, yb + WIRE / 2)
                 via(c, "v1", cx, yb)
-        for net, y in list(zip(tlev, gy)) + list(zip(blev, by)):
-            self.bars.append((net, x1, x2, y))
-        self.content = pya.DBox(x1, by[-1] - WIRE, x2, gy[-1] + WIRE)
-        self.tgo = self.kind in ("p", "n")
-        if self.kind in ("p", "pl"):
-            # one pSD over the fingers: the PCells' own pSD boxes sit closer than pSD.b (0.31)
-            sd = pya.DBox()
-            for fx, f in placed:
-                for b in shapes_of(f.cell, "psd"):
-                    sd += b.moved(fx - f.ax, -f.ay)
-            box(c, "psd", sd.left, sd.bottom, sd.right, sd.top)
+        for net, yb in list(zip(tlev, gy)) + list(zip(blev, by)):
+            self.bars.append((net, x1, x2, yb))
+        return pya.DBox(x1, by[-1] - WIRE, x2, gy[-1] + WIRE), [(fx, y0, f) for fx, f in placed]
 
     def _draw_r(self, items):
         c = self.cell
@@ -269,7 +299,7 @@ class Group:
             x += bb.width() + RES_GAP
         lev = self._levels(nets)
         ybot = min(h.bottom for h, _ in heads)
-        by = [ybot - 0.8 - PITCH * k for k in range(len(lev))]
+        by = [ybot - BAR_OFF - PITCH * k for k in range(len(lev))]
         x1, x2 = -0.5, x - RES_GAP + 0.5
         for h, n in heads:
             yb = by[lev.index(n)]
@@ -291,7 +321,7 @@ class Group:
         bb = qc.dbbox()
         strips = sorted(shapes_of(qc, "m1"), key=lambda b: b.bottom)
         base, coll = strips[0], strips[-1]
-        yc, yb = bb.top + 0.8, bb.bottom - 0.8
+        yc, yb = bb.top + BAR_OFF, bb.bottom - BAR_OFF
         x1, x2 = bb.left, bb.right
         box(c, "m1", -WIRE / 2, coll.bottom + 0.01, WIRE / 2, yc + WIRE / 2)
         box(c, "m1", -WIRE / 2, base.top - 0.01, WIRE / 2, yb - WIRE / 2)
@@ -312,8 +342,8 @@ class Group:
         c.insert(pya.DCellInstArray(mc.cell_index(), pya.DTrans()))
         m5 = shapes_of(mc, "m5")[0]
         tm = shapes_of(mc, "tm1")[0]
-        yb = m5.bottom - 3.0
-        xt, xb = m5.left + 3.0, m5.right - 3.0
+        yb = m5.bottom - MIM_TAB
+        xt, xb = m5.left + MIM_TAB, m5.right - MIM_TAB
         box(c, "m5", xb - 0.5, m5.bottom + 0.1, xb + 0.5, yb - 0.5)
         box(c, "tm1", xt - 0.9, tm.bottom + 0.1, xt + 0.9, yb - 0.9)
         box(c, "m5", xt - 0.6, yb - 0.6, xt + 0.6, yb + 0.6)
@@ -353,12 +383,12 @@ class Group:
             box(c, "activ", s.left, s.bottom, s.right, s.top)
             box(c, "m1", s.left, s.bottom, s.right, s.top)
             horiz = s.width() > s.height()
-            n = int(((s.width() if horiz else s.height()) - 0.4) // 0.36)
+            n = int(((s.width() if horiz else s.height()) - 0.4) // CNT_PITCH)
             for k in range(max(n, 1)):
                 if horiz:
-                    cx, cy = s.left + 0.2 + CNT / 2 + 0.36 * k, s.center().y
+                    cx, cy = s.left + 0.2 + CNT / 2 + CNT_PITCH * k, s.center().y
                 else:
-                    cx, cy = s.center().x, s.bottom + 0.2 + CNT / 2 + 0.36 * k
+                    cx, cy = s.center().x, s.bottom + 0.2 + CNT / 2 + CNT_PITCH * k
                 box(c, "cont", cx - CNT / 2, cy - CNT / 2, cx + CNT / 2, cy + CNT / 2)
         ptap = self.kind in ("n", "nl", "r", "q")
         if ptap:
@@ -372,8 +402,8 @@ class Group:
         # ring onto its Metal2 bar along the bottom side
         yr = outer.bottom + RING_W / 2
         box(c, "m2", outer.left, yr - WIRE / 2, outer.right, yr + WIRE / 2)
-        for k in range(int((outer.width() - 0.6) // 2.0) + 1):
-            via(c, "v1", outer.left + 0.4 + 2.0 * k, yr)
+        for k in range(int((outer.width() - 0.6) // RING_VIA_STEP) + 1):
+            via(c, "v1", outer.left + 0.4 + RING_VIA_STEP * k, yr)
         self.bars.append((ring_net, outer.left, outer.right, yr))
         self.bbox = outer.enlarged(WELL_ENC, WELL_ENC)
         if self.tgo:
@@ -382,18 +412,22 @@ class Group:
 
 # --- groups
 def pattern(seq, letters, dummies=None):
-    """Fingers in the order of seq; each letter's device is split into as many fingers as the letter occurs."""
-    out = []
+    """Fingers in the order of seq ('|' starts a new row; D a dummy); each letter's device is split into as many
+    fingers as the letter occurs."""
     counts = {ch: seq.count(ch) for ch in letters}
     made = {ch: fingers(letters[ch], counts[ch]) for ch in letters}
     used = {ch: 0 for ch in letters}
-    for ch in seq:
-        if ch == "D":
-            out.append(dummies())
-        elif ch in letters:
-            out.append(made[ch][used[ch]])
-            used[ch] += 1
-    return out
+    rows = []
+    for part in seq.split("|"):
+        out = []
+        for ch in part:
+            if ch == "D":
+                out.append(dummies())
+            elif ch in letters:
+                out.append(made[ch][used[ch]])
+                used[ch] += 1
+        rows.append(out)
+    return rows if len(rows) > 1 else rows[0]
 
 
 def single(*insts):
@@ -409,22 +443,26 @@ def build_groups():
     g["ota_pv"] = Group("ota_pv", "p", "vin", single("xt1") + pattern("ABBA", {"A": "xd1", "B": "xd2"})
                         + pattern("ABBA", {"A": "xm1c", "B": "xm2c"}))
     pair_w, pair_l = DEV["xp1"][1] / DEV["xp1"][3], DEV["xp1"][2]
+    # input pair and soft-start device: two rows, ABCCBA above CBAABC, each device's centroid at the array's centre
+    half = DEV["xp1"][3] // 4
     g["ota_pair"] = Group("ota_pair", "p", "tail",
-                          pattern("D" + "ABCCBA" * (DEV["xp1"][3] // 2) + "D", {"A": "xp1", "B": "xp2", "C": "xp3"},
-                                  lambda: dummy("p", pair_w, pair_l, "tail")))
+                          pattern("D" + "ABCCBA" * half + "D|D" + "CBAABC" * half + "D",
+                                  {"A": "xp1", "B": "xp2", "C": "xp3"}, lambda: dummy("p", pair_w, pair_l, "tail")))
     for k, (inst, body) in enumerate((("xm1", "s1"), ("xm2", "s2"), ("xm2", "s2"), ("xm1", "s1"))):
         g[f"ota_m{k}"] = Group(f"ota_m{k}", "p", body, fingers(inst, 2)[:1])
     # --- OTA, NMOS
     g["ota_n"] = Group("ota_n", "n", "vss", pattern("ABBA", {"A": "xn1", "B": "xn2"})
                        + pattern("ABBA", {"A": "xn3", "B": "xn4"}) + single("xsz"))
     # --- bias
-    g["bias_pv"] = Group("bias_pv", "p", "vin", single("xinvp", "xoffp", "xoffq", "xm3", "xm4", "xpbp", "xpcd", "xncp",
-                                                         "xdp", "xdc", "xsp", "xsc", "xs0", "xs6"))
+    # the two long weak pull-ups (l = 50 um) in a row of their own
+    g["bias_pv"] = Group("bias_pv", "p", "vin", [single("xs0", "xs6"),
+                                                 single("xinvp", "xoffp", "xoffq", "xm3", "xm4", "xpbp", "xpcd", "xncp",
+                                                        "xdp", "xdc", "xsp", "xsc")])
     g["bias_rs0"] = Group("bias_rs0", "p", "rs", single("xpb1", "xpb2"))
     g["bias_pa"] = Group("bias_pa", "p", "vin", single("xpa"))
     g["bias_rs1"] = Group("bias_rs1", "p", "rs", single("xpb3", "xpb4"))
     g["bias_pcd"] = Group("bias_pcd", "p", "pcd", single("xpcp"))
-    g["bias_n"] = Group("bias_n", "n", "vss", single("xinvn", "xoffn", "xna", "xnb", "xs5", "xs3", "xs7", "xs8", "xbm1",
+    g["bias_n"] = Group("bias_n", "n", "vss", single("xinvn", "xoffn", "xna", "xnb", "xs5", "xs3", "xs7", "xs8", "bias:xm1",
                                                       "xpbn", "xpcn", "xncn", "xs1", "xs2"))
     g["bias_q"] = Group("bias_q", "q", "vss", ["xq1"])
     # --- passives
@@ -438,7 +476,6 @@ def build_groups():
     return g
 
 
-DEV["xq1"] = ("q", 0, 0, 1, "qb qa vss vss")
 
 # --- DAC unit array: bit k has 2^k units, the reference diode 28, one fixed unit; point-symmetric pairs about the
 # centre go to one net, each net's pairs spread over the radii; dummies round the edge
@@ -489,12 +526,51 @@ def dac_rows():
                 items.append(Finger("n", w, l, 1, "vss", "vss", "vss"))
             else:
                 items.append(Finger("n", w, l, 1, net, "idac", "vss"))
-        out.append(Group(f"dac_row{r}", "n", "vss", items))
+        out.append(Group(f"dac_row{r}", "n", "vss", items,
+                         levels=(["idac", "vss"], ["vss", "idac", "fold_o"] + [f"u{k}" for k in range(6)])))
     return out
+
+
+# --- the table against the netlists: a size changed in one place only stops the build here, not in LVS
+KIND = {"sg13_hv_pmos": "p", "sg13_hv_nmos": "n", "sg13_lv_pmos": "pl", "sg13_lv_nmos": "nl", "rppd": "r",
+        "npn13G2": "q", "cap_cmim": "c"}
+
+
+def check_table():
+    seen = set()
+    for block in ("ldo_bias", "ldo_ota", "ldo_trimdac"):
+        for line in open(f"spice/{block}.sp"):
+            f = line.split(";")[0].split()
+            if not f or not f[0].lower().startswith("x") or f[0].startswith(".") or len(f) < 3:
+                continue
+            model = next((t for t in f if t in KIND), None)
+            if model is None:
+                continue
+            nets = f[1:f.index(model)]
+            par = {k: float(v.rstrip("u")) for k, v in (t.split("=") for t in f if "=" in t) if k in ("w", "l", "ng")}
+            inst = f[0]
+            if block == "ldo_trimdac" and (inst.startswith("xd") or inst.startswith("xu")):
+                if (par["w"], par["l"]) != DAC_UNIT:
+                    fail(f"{block}/{inst}: w={par['w']} l={par['l']}, the table's DAC_UNIT is {DAC_UNIT}")
+                continue
+            key = f"bias:{inst}" if f"bias:{inst}" in DEV and block == "ldo_bias" else inst
+            if key not in DEV:
+                fail(f"{block}/{inst} is not in the table")
+            kind, w, l, ng, tnets = DEV[key]
+            want = (KIND[model], tnets.split())
+            got = (KIND[model], nets[:2] if kind == "r" else nets)
+            if want != got or (kind not in ("q", "c", "r") and (w, l, ng) != (par["w"], par["l"], par.get("ng", 1))) \
+                    or (kind == "r" and (w, l) != (par["w"], par["l"])) or (kind == "c" and (w, l) != (par["w"], par["l"])):
+                fail(f"{block}/{inst}: the netlist has {model} {' '.join(nets)} {par}, the table {DEV[key]}")
+            seen.add(key)
+    missing = set(DEV) - seen
+    if missing:
+        fail("in the table but in no netlist: " + " ".join(sorted(missing)))
 
 
 # --- bands: a lower row and an upper row of groups about a channel of Metal4 tracks; Metal3 risers from each bar
 def main():
+    check_table()
     g = build_groups()
     rows = dac_rows()
     bands = [(rows[2 * k], rows[2 * k + 1]) for k in range(DAC_ROWS // 2)]
@@ -502,7 +578,7 @@ def main():
     bands += [([g["dac_sw"], g["dac_dn"]], [g["dac_dp"]]),
               ([g["ota_n"]], [g["ota_pv"], g["ota_pair"], g["ota_m0"], g["ota_m1"], g["ota_m2"], g["ota_m3"]]),
               ([g["bias_n"], g["bias_q"]], [g["bias_pv"], g["bias_rs0"], g["bias_pa"], g["bias_rs1"], g["bias_pcd"]]),
-              ([g["res"]], [g["cz"]])]
+              ([g["res"], g["cz"]], [])]
     # nets seen on bars, by band
     bars_of = {}
     for bi, (lo, up) in enumerate(bands):
@@ -513,6 +589,7 @@ def main():
                 bars_of.setdefault(p[0], []).append(bi)
     routed = {n for n, v in bars_of.items() if len(v) > 1 or n in PORTS}
     spine_nets = sorted({n for n in routed if len(set(bars_of[n])) > 1}, key=lambda n: (n not in RAILS, n))
+    dac_nets = sorted({b[0] for grp in rows for b in grp.bars})
     y = 0.0
     tracks = {}     # net -> list of (y, x1, x2, width)
     xmax = 0.0
@@ -522,6 +599,8 @@ def main():
             for n in [b[0] for b in grp.bars] + [p[0] for p in grp.points]:
                 if n in routed and n not in nets:
                     nets.append(n)
+        if bi < DAC_ROWS // 2:
+            nets = list(dac_nets)       # every DAC channel alike
         nets.sort(key=lambda n: (n not in RAILS, n))
         lo_h = max(grp.bbox.height() for grp in lo)
         # lower row: tops at the channel
@@ -584,7 +663,7 @@ def main():
             box(top, "m3", xs - WIRE / 2, min(yy, tyn) - WIRE / 2, xs + WIRE / 2, max(yy, tyn) + WIRE / 2)
             via(top, "v3", xs, tyn)
             tracks.setdefault(n, []).append([tyn, xs, xs, ty[n][1]])
-        up_h = max(grp.bbox.height() for grp in up)
+        up_h = max([grp.bbox.height() for grp in up] + [0.0])
         y = ch1 + CH_GAP + up_h + GROUP_GAP
     # merge the risers of one channel into its track
     merged = {}
@@ -622,6 +701,16 @@ def main():
             xs, sw = spine_x[n]
             ys = [e[0] for e in lst]
             box(top, "m5", xs - sw / 2, min(ys) - lst[0][3] / 2, xs + sw / 2, max(ys) + lst[0][3] / 2)
+    # each DAC net's centroid against the array's: the common centroid, as drawn
+    pos = {}
+    for grp in rows:
+        for fx, fy, f in grp.placed:
+            pos.setdefault(f.d, []).append((grp.at[0] + fx + f.width / 2, grp.at[1] + fy + f.act_top / 2))
+    allp = [p for v in pos.values() for p in v]
+    cx, cy = sum(p[0] for p in allp) / len(allp), sum(p[1] for p in allp) / len(allp)
+    worst = max(max(abs(sum(p[0] for p in v) / len(v) - cx), abs(sum(p[1] for p in v) / len(v) - cy))
+                for n, v in pos.items() if n != "vss" and len(v) > 1)
+    print(f"DAC array: {len(allp)} units; worst centroid offset of a net of two or more units {worst * 1000:.0f} nm")
     for n in PORTS:
         if n not in merged:
             fail(f"port {n} has no track")
