@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .amp import balance_gain
 from .errors import MeasureError
 from .figures import startup_figures, undershoot_mv, up_us
 from .freq import middlebrook, phase_margin, psrr_db
@@ -84,7 +85,16 @@ def bias_start(folder):
     return {"up_us": up_us(data[time], data[vin], data[ibias], floor)}, notes
 
 
-ENTRIES = {"startup": startup, "load_step": load_step, "loop": loop, "psrr": psrr, "bias_start": bias_start}
+def core_gain(folder):
+    """core_gain.dat (a DC sweep of inp) and core_gain.par (vref = the other input) -> gain, offset_mv."""
+    file, par, vinp, out, dio, vref = "core_gain.dat", "core_gain.par", "v(inp)", "v(out)", "v(dio)", "vref"
+    data = read_wrdata(folder / file, [vinp, out, dio])
+    ref = read_params(folder / par, [vref])[vref]
+    v_bal, gain = balance_gain(data[vinp], data[out] - data[dio])
+    return {"gain": gain, "offset_mv": (v_bal - ref) * 1e3}, []
+
+
+ENTRIES = {"startup": startup, "core_gain": core_gain, "load_step": load_step, "loop": loop, "psrr": psrr, "bias_start": bias_start}
 
 
 def _format(value):

@@ -1,14 +1,16 @@
 ductrim-ldo core alone: the error amplifier's DC gain at the calibration point
 * The core by itself in its calibration state: cal_hb low (lag network open), ss held at VIN, inn at VREF 0.6 V,
-* trim code 32 (balanced), out and dio each loaded by one latch input (5 fF). inp swept about 0.6 V: the gain is
-* d(out - dio)/d(inp) where out = dio, the point the latch judges; the input where out = dio is the offset.
+* trim code 32 (balanced), out and dio each loaded by one latch input (5 fF). inp swept about 0.6 V; writes
+* core_gain.dat and core_gain.par, and ldomeas (post core_gain) prints the gain d(out - dio)/d(inp) where out = dio,
+* the point the latch judges, and the input offset there.
+.param vref=0.6
 vvin vin 0 {vdd}
 vvaon vddaon 0 {vdd_aon}
-vinn inn 0 0.6
-vinp inp 0 0.6
+vinn inn 0 {vref}
+vinp inp 0 {vref}
 vss_ ss vin 0
 vcal cal_hb 0 0
-viss iss 0 0.6
+viss iss 0 {vref}
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
@@ -23,13 +25,12 @@ cdio dio 0 5f
 .option rshunt=1e12
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
 dc vinp 0.58 0.62 0.0001
-let d = v(out) - v(dio)
-let g = deriv(d)/deriv(v(inp))
-meas dc vbal find v(inp) when d=0
-meas dc gain find g when d=0
-let os = (vbal - 0.6)*1000
-echo "gain = $&gain"
-echo "offset_mv = $&os"
+wrdata core_gain.dat v(inp) v(out) v(dio)
+let vr = v(inn)[0]
+echo "vref = $&vr" > core_gain.par
 .endc
 .end
