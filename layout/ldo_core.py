@@ -102,6 +102,8 @@ RAIL_W = 3.00      # VIN and VSS tracks and spines
 RAIL_SPACE = 0.60  # beside a rail: M2.f/Mn.f 0.6 (width and run over 10 um)
 RES_GAP = 1.00     # between rppd segments side by side
 RES_PS = 0.18      # rppd leg spacing (the PCell's minimum)
+BAR_END = 0.20     # a riser's via this far inside its bar's end: half a via and the 0.05 end cover, rounded up
+GRID = 0.05        # riser places: ten times the 5 nm drawing grid
 CNT_PITCH = 0.36   # ring contacts: Cnt.a 0.16 + 0.20 (Cnt.b 0.18)
 RING_VIA_STEP = 2.0  # ring to its Metal2 bar: a via every 2 um
 MIM_TAB = 3.0      # C_z plates out to their via stacks beside the Metal5 plate
@@ -639,25 +641,22 @@ def main():
                 if n in routed:
                     risers.append((n, x + dx, yy + dy))
                     used.append(x + dx)
-        for grp in lo + up:
-            dx, dy = grp.at
-            for (n, x1, x2, yy) in grp.bars:
-                if n not in routed:
-                    continue
-                k0 = int((x1 + dx + 0.4) / PITCH) + 1
-                xs = None
-                k = k0
-                while (k * PITCH) <= x2 + dx - 0.4:
-                    cand = k * PITCH
-                    if all(abs(cand - u) >= PITCH - 1e-6 for u in used):
-                        xs = cand
-                        break
-                    k += 1
-                if xs is None:
-                    fail(f"no room for a riser of {n} in {grp.name}")
-                used.append(xs)
-                via(top, "v2", xs, yy + dy)
-                risers.append((n, xs, yy + dy))
+        # risers: the narrowest bars choose first, each at the leftmost place a riser pitch from the others
+        wanted = [(grp, n, x1 + grp.at[0], x2 + grp.at[0], yy + grp.at[1])
+                  for grp in lo + up for (n, x1, x2, yy) in grp.bars if n in routed]
+        for grp, n, x1, x2, yy in sorted(wanted, key=lambda b: b[3] - b[2]):
+            xs = None
+            k = int((x1 + BAR_END) / GRID) + 1
+            while k * GRID <= x2 - BAR_END:
+                if all(abs(k * GRID - u) >= PITCH - 1e-6 for u in used):
+                    xs = snap(k * GRID)
+                    break
+                k += 1
+            if xs is None:
+                fail(f"no room for a riser of {n} in {grp.name}")
+            used.append(xs)
+            via(top, "v2", xs, yy)
+            risers.append((n, xs, yy))
         for n, xs, yy in risers:
             tyn, _ = ty[n]
             box(top, "m3", xs - WIRE / 2, min(yy, tyn) - WIRE / 2, xs + WIRE / 2, max(yy, tyn) + WIRE / 2)
