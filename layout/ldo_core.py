@@ -1,7 +1,8 @@
 import os
 import pya
 
-# --- device table: instance -> kind, w (um), l (um), ng, nets "d g s b" (resistors "a b", length in um)
+# --- device table: instance -> kind, w (um), l (um), ng, nets "d g s b" (resistors "a b" and bends, length in um).
+# The sizes are the netlists' (their reasons stand there); check_table() stops the build where the two differ.
 DEV = {
     # ldo_bias
     "xinvp": ("p", 0.5, 0.5, 1, "onb on_h vin vin"),
@@ -460,6 +461,7 @@ def build_groups():
     g["bias_pv"] = Group("bias_pv", "p", "vin", [single("xs0", "xs6"),
                                                  single("xinvp", "xoffp", "xoffq", "xm3", "xm4", "xpbp", "xpcd", "xncp",
                                                         "xdp", "xdc", "xsp", "xsc")])
+    # 1:4 about a common centre: xpb1 xpb2 | xpa | xpb3 xpb4, the 4x devices in wells at their source rs
     g["bias_rs0"] = Group("bias_rs0", "p", "rs", single("xpb1", "xpb2"))
     g["bias_pa"] = Group("bias_pa", "p", "vin", single("xpa"))
     g["bias_rs1"] = Group("bias_rs1", "p", "rs", single("xpb3", "xpb4"))
@@ -476,7 +478,6 @@ def build_groups():
     g["dac_dn"] = Group("dac_dn", "nl", "vss", single(*[f"xi{k}{s}n" for k in range(6) for s in "ab"]))
     g["dac_dp"] = Group("dac_dp", "pl", "vddaon", single(*[f"xi{k}{s}p" for k in range(6) for s in "ab"]))
     return g
-
 
 
 # --- DAC unit array: bit k has 2^k units, the reference diode 28, one fixed unit; point-symmetric pairs about the
