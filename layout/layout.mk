@@ -10,3 +10,8 @@ layout:
 .PHONY: layout-png
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot_core.py
+
+# The core's own sign-off (DRC, LVS, the gain row, the layout fault) on a freshly built GDS.
+.PHONY: core-signoff
+core-signoff: layout
+	signoff run signoff/ldo_core.toml
