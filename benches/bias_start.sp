@@ -1,38 +1,56 @@
-ductrim-ldo bias start-up: the beta-multiplier bias (with its Vbe/R loop) from a VIN ramp of tramp, enabled
-* The core (bias, error amplifier, trim DAC at code 32) with on_h following VIN, as when the logic has set "on"
-* before VIN arrives. ibias is the bias's flat output idac (it needs both loops running), seen through a 0 V probe
-* source between the bias and the trim DAC. Param tramp (s). Writes bias_start.dat for ldomeas. Also prints the
-* soft-start current iss at the end of the run (finding R8: flat over process and temperature), through a second probe,
-* with the soft-start held in reset (ss at 0 V, where the ramp starts).
-.include inc/run_ties.sp
-.param tramp=10u
+ductrim-ldo bias start-up: the beta-multiplier bias and its Vbe/R loop from a VIN ramp, or enabled with VIN up
+* The core's leaves (bias, error amplifier, trim DAC at code 32) with pb loaded as in ldo_top (buffer driving the
+* pass gate, minimum load, UVLO) and iss feeding the soft-start held in reset (ss at 0 V, where the ramp starts).
+* on comes from the always-on domain through a kit buffer and the level shifter, high from t = 0 (as when the logic
+* has set it before VIN arrives) or stepped up at ton with VIN already up (a re-enable). Params tramp (s) and ton (s).
+* Saves VIN, on_h, idac (through a 0 V probe between the bias and the trim DAC) and the branch currents of each loop
+* of the bias (the beta multiplier's NMOS copy xna, the Vbe/R loop's follower xm1); writes bias_start.dat and, for
+* ldomeas, the step time ton in bias_start.par. Also prints iss at the end of the run.
+.param tramp=10u ton=0
 vvin vin_s 0 pwl(0 0 {tramp} {vdd})
 rvin vin_s vin 0.1
 vvref vref_s 0 0.6
 rvref vref_s vref 1k
 vvaon vaon_s 0 {vdd_aon}
 rvaon vaon_s vddaon 1
-xtie vddaon 0 on cal ssh ssr stb t0 t1 t2 t3 t4 t5 run_ties
-xbias vin 0 vin pb pc nb nc iss idac ldo_bias
+vton tonv 0 {ton}
+* --- controls: on steps at ton through a kit buffer; cal high (pass held off, as in WAIT) from a tie cell
+von on_s 0 pwl(0 0 {ton+1n} 0 {ton+2n} {vdd_aon})
+xbon on on_s vddaon 0 sg13g2_buf_1
+xhcal cal vddaon 0 sg13g2_tiehi
+xls_on vin vddaon 0 on on_h on_hb ldo_lsup
+xls_cal vin vddaon 0 cal cal_h cal_hb ldo_lsup
+* --- the core's leaves, idac through a probe
+xbias vin 0 on_h pb pc nb nc iss idac ldo_bias
 vprobe idac idac_d 0
-xota vin 0 vref vref vin out dio fold_d fold_o pb pc nb nc vin ldo_ota
-xdac vddaon 0 fold_d fold_o idac_d t0 t1 t2 t3 t4 t5 ldo_trimdac
+xota vin 0 vref vref vin out dio fold_d fold_o pb pc nb nc cal_hb ldo_ota
+xtie5 t5 vddaon 0 sg13g2_tiehi
+xtie0 tlo vddaon 0 sg13g2_tielo
+xdac vddaon 0 fold_d fold_o idac_d tlo tlo tlo tlo tlo t5 ldo_trimdac
+* --- loads on pb and iss as in ldo_top
+xbuf vin 0 out gate pb cal_h cal_hb ldo_buffer
+xpass vin gate vout ldo_pass
+xdiv vout fb 0 ldo_divider
+cout vout 0 1u
+xbleed vin vout 0 pb ldo_bleed
+xuvlo vin 0 vref on_h pb vok_h ldo_uvlo
 vpiss iss iss_d 0
 xss vin 0 ss iss_d vin vin ldo_softstart
-.option method=gear rshunt=1e12 cshunt=1e-16
-.save v(vin) i(vprobe) i(vpiss)
-.tran 10n {tramp + 30u} 0 {tramp/200}
+.option method=gear reltol=1e-4 rshunt=1e12
+.save v(vin) v(on_h) v(tonv) i(vprobe) i(vpiss) @n.xbias.xna.nsg13_hv_nmos[ids] @n.xbias.xm1.nsg13_hv_nmos[ids]
+.tran 10n {max(tramp, ton) + 30u} 0 {tramp/200}
 .control
 set num_threads=1
 run
 let ibias = i(vprobe)
+let icore = @n.xbias.xna.nsg13_hv_nmos[ids]
+let ictat = @n.xbias.xm1.nsg13_hv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata bias_start.dat v(vin) ibias
-* the least final current that counts as a running bias: 85% of idac's 1 uA nominal (0.99-1.07 uA at the corners);
-* with only one of the two loops running, idac is 0.2-0.75 uA
-echo "i_on = 8.5e-07" > bias_start.par
+wrdata bias_start.dat v(vin) v(on_h) ibias icore ictat
+let ton_s = v(tonv)[0]
+echo "ton = $&ton_s" > bias_start.par
 let iss_end = 1e9*i(vpiss)[length(time)-1]
 echo "iss_na = $&iss_end"
 .endc

@@ -78,22 +78,34 @@ def undershoot_mv(t, v, t_step):
     return (before - float(np.min(after))) * 1e3
 
 
-def up_us(t, vin, ibias, i_on=None):
-    """Bias start-up delay in us: the time from which ibias stays within 5% of its final (last) value, minus the time
-    VIN first reaches 95% of its final (last) value; 0 if the bias was up first. ibias may be of either sign.
+def up_us(t, vin, branches, t_on=0.0):
+    """Bias start-up delay in us, and the branch that set it.
 
-    i_on (A, optional): the least |final current| that counts as a running bias. A bias whose final current is
-    below it never came up within the run: the figure is then the time from VIN at 95% to the end of the run (a
-    lower bound on the delay), so a bias that does not start fails a row on this figure instead of passing as
-    "settled at zero"."""
-    t, vin, ibias = _series(t, vin, ibias)
+    The delay counts from the later of VIN first reaching 95% of its final (last) value and t_on (s, the enable
+    step; 0 when the bias is enabled before VIN arrives). branches is a list of (name, current, floor): each current
+    (either sign) must end at |final| >= floor (A, > 0), the least that counts as that branch running, and its delay
+    is the time from which it stays within 5% of its final value (0 if before the start). A branch that ends under
+    its floor never came up within the run: its delay is the time from the start to the end of the run (a lower
+    bound), so a dead branch fails a row on this figure instead of passing as "settled at zero". Returns the
+    largest delay over the branches and that branch's name."""
+    if not branches:
+        raise MeasureError("no bias branch to judge")
+    t, vin = _series(t, vin)
     if not vin[-1] > 0:
         raise MeasureError(f"VIN ends at {vin[-1]:g} V, so it never comes up")
     t_vin = first_rise(t, vin, VIN_UP * vin[-1]) if vin[0] < VIN_UP * vin[-1] else float(t[0])
-    if i_on is not None:
-        if not i_on > 0:
-            raise MeasureError(f"i_on must be a positive current, not {i_on:g} A")
-        if abs(ibias[-1]) < i_on:
-            return max(0.0, float(t[-1]) - t_vin) * 1e6
-    t_bias = settle_time(t, ibias, ibias[-1], BIAS_TOL)
-    return max(0.0, t_bias - t_vin) * 1e6
+    if not t_on < t[-1]:
+        raise MeasureError(f"the enable step at {t_on:g} s falls after the end of the run ({t[-1]:g} s)")
+    t0 = max(t_vin, float(t_on))
+    worst, which = -1.0, None
+    for name, current, floor in branches:
+        t, current = _series(t, current)
+        if not floor > 0:
+            raise MeasureError(f"{name}: the floor must be a positive current, not {floor:g} A")
+        if abs(current[-1]) < floor:
+            delay = max(0.0, float(t[-1]) - t0)
+        else:
+            delay = max(0.0, settle_time(t, current, current[-1], BIAS_TOL) - t0)
+        if delay > worst:
+            worst, which = delay, name
+    return worst * 1e6, which

@@ -2,9 +2,9 @@
 * current for the soft-start (iss) and the trim DAC (idac). Hand-written; IHP SG13G2, sg13_hv devices.
 * Ports: vin vss on_h pb pc nb nc iss idac
 *   pb  : gate of PMOS sources at VIN; the reference is w=2u l=4u carrying 1 uA (tt)
-*   pc  : PMOS cascode gate of the OTA mirror, about VIN - 1.6 V (tracks the mirror's diode stack)
+*   pc  : PMOS cascode gate of the OTA mirror, from a replica of its stack (VIN - 2.05 V at tt)
 *   nb  : gate of NMOS sinks; the reference is w=1u l=4u carrying 1 uA (tt)
-*   nc  : NMOS cascode gate, about 1.05 V
+*   nc  : NMOS cascode gate, 1.21-1.41 V
 *   iss : flat 0.1 uA sourced from VIN (soft-start ramp)
 *   idac: flat 1 uA sourced from VIN into the trim DAC's diode (the DAC's unit then tracks the pair's gm = ln4/R)
 .subckt ldo_bias vin vss on_h pb pc nb nc iss idac
@@ -44,15 +44,24 @@ xr3 qa vss vss rppd w=0.5u l=1200u                     ; R3 ~ 620 kohm rppd: I_c
 xm1 qm qb qa vss sg13_hv_nmos w=2u l=1u                ; follower: sets qa = Vbe and carries Vbe/R3 + base current
 xm3 qm qm vin vin sg13_hv_pmos w=2u l=4u               ; PMOS mirror diode of the CTAT loop
 xm4 qb qm vin vin sg13_hv_pmos w=2u l=4u               ; copies the current into Q1's collector
+xcq qb vss cap_cmim w=20u l=20u                        ; ~0.6 pF: dominant pole of the loop at Q1's collector, so
+*                                                        the loop settles without ringing when enabled with VIN up
 
 * --- distribution
 xpbn pb nb vss vss sg13_hv_nmos w=1u l=4u              ; 1 uA into the pb diode
 xpbp pb pb vin vin sg13_hv_pmos w=2u l=4u              ; pb reference diode, w=2u l=4u at 1 uA (the blocks copy it)
-xpcn pc nb vss vss sg13_hv_nmos w=1u l=4u              ; 1 uA into the pc diode
-xpcd pcd pcd vin vin sg13_hv_pmos w=2.4u l=1u          ; replica of the OTA mirror's source diode (same density)
-xpcp pc pc pcd pcd sg13_hv_pmos w=0.5u l=4u            ; plus one narrower diode: pc ~ VIN - 1.6 V (mirror cascode gate)
+* --- pc: VIN - Vsg(source diode) - Vx - Vsg(cascode), each from a replica at the mirror's own density, so the
+*     mirror devices keep Vx - Vdsat (50-130 mV) and the cascodes the rest of Vsg(M) at every corner
+xpcf pcf pa vin vin sg13_hv_pmos w=2.36u l=1u          ; flat 1 uA (as xdp + xdc): PTAT share
+xpcg pcf qm vin vin sg13_hv_pmos w=1.45u l=4u          ; CTAT share
+xpcm pcf pcf vss vss sg13_hv_nmos w=1u l=4u            ; NMOS diode of the flat 1 uA
+xpcn pc pcf vss vss sg13_hv_nmos w=0.38u l=4u          ; pc replica stack: 0.38 uA flat ...
+xpcq pc nb vss vss sg13_hv_nmos w=0.62u l=4u           ; ... plus 0.62 uA PTAT: the drop on xpcr rises with the mirror's Vdsat
+xpcd pcd pcd vin vin sg13_hv_pmos w=16u l=1u ng=2       ; replica of the mirror's source diode at its density
+xpcr pcd pcr vss rppd w=0.5u l=630u                     ; Vx: 1 uA x 0.33 Mohm, the mirror's Vdsat plus 50-130 mV
+xpcc pc pc pcr vin sg13_hv_pmos w=12u l=0.5u ng=2       ; replica of the mirror cascode at its density, body at VIN
 xncp nc pb vin vin sg13_hv_pmos w=2u l=4u              ; 1 uA into the nc diode
-xncn nc nc vss vss sg13_hv_nmos w=0.4u l=4u            ; narrow NMOS diode: Vgs ~1.05 V at 1 uA (cascode gate)
+xncn nc nc vss vss sg13_hv_nmos w=0.3u l=7u            ; narrow long NMOS diode: nc 1.21-1.41 V at 1 uA (cascode gate)
 
 * --- flat currents: PTAT part from pa, CTAT part from qm, summed at the output node
 xdp idac pa vin vin sg13_hv_pmos w=2.36u l=1u         ; PTAT share of idac: 0.197 x core current

@@ -19,18 +19,20 @@ xp3 fold_o ss tail tail sg13_hv_pmos w=96u l=1u ng=8     ; soft-start input, sam
 * area: their mismatch reaches the input scaled by gm_n/gm1
 xn1 fold_d nb vss vss sg13_hv_nmos w=12u l=4u ng=2
 xn2 fold_o nb vss vss sg13_hv_nmos w=12u l=4u ng=2
-* --- NMOS cascodes (gate nc ~1.05 V keeps the folding nodes near 0.3 V)
+* --- NMOS cascodes (gate nc 1.21-1.41 V keeps the folding nodes 0.3-0.57 V, 90 mV above the sinks' Vdsat)
 xn3 dio nc fold_d vss sg13_hv_nmos w=4u l=1u
 xn4 out nc fold_o vss sg13_hv_nmos w=4u l=1u
-* --- wide-swing PMOS cascode mirror with a diode under each mirror source (review finding R1): dio = VIN - Vsg(D)
-* - Vsg(M), two devices near weak inversion, as out = VIN - Vsg(pass) - Vsg(buffer) is two such devices; so dio
-* tracks where out regulates over process and temperature (out within +-0.3 V of dio from 0 to 10 mA).
-xd1 s1 s1 vin vin sg13_hv_pmos w=12u l=1u                ; source diode, diode side (~0.65 V at 5 uA)
-xm1 md dio s1 s1 sg13_hv_pmos w=12u l=1u                 ; mirror device, diode side
-xm1c dio pc md vin sg13_hv_pmos w=8u l=0.5u              ; cascode (wide: small Vsg leaves room above dio)
-xd2 s2 s2 vin vin sg13_hv_pmos w=12u l=1u                ; source diode, output side
-xm2 mo dio s2 s2 sg13_hv_pmos w=12u l=1u                 ; mirror device, output side
-xm2c out pc mo vin sg13_hv_pmos w=8u l=0.5u              ; cascode
+* --- wide-swing PMOS cascode mirror with a diode under each mirror source: dio = VIN - Vsg(D) - Vsg(M), two
+* devices in weak inversion, as out = VIN - Vsg(pass) - Vsg(buffer) is two such devices; so dio tracks where out
+* regulates. Since s1 = s2, the output side keeps Vsg(M) - (out - dio) for xm2 and xm2c together: the wide diodes
+* hold the no-load point low (out - dio +0.08 to +0.15 V), so xm2c keeps 50 mV of margin hot; at 10 mA out sits
+* 0.24-0.40 V below dio, which the gain (>= 100) turns into <= 8 mV at VOUT.
+xd1 s1 s1 vin vin sg13_hv_pmos w=48u l=1u ng=4  ; source diode, diode side: 0.06 uA/um, deep weak inversion
+xm1 md dio s1 s1 sg13_hv_pmos w=12u l=1u        ; mirror device, diode side (Vdsat 0.13-0.21 V)
+xm1c dio pc md vin sg13_hv_pmos w=32u l=0.5u ng=4 ; cascode, wide: Vdsat near its weak-inversion floor
+xd2 s2 s2 vin vin sg13_hv_pmos w=48u l=1u ng=4  ; source diode, output side
+xm2 mo dio s2 s2 sg13_hv_pmos w=12u l=1u        ; mirror device, output side
+xm2c out pc mo vin sg13_hv_pmos w=32u l=0.5u ng=4 ; cascode
 * --- gain-setting load: rppd (same material as the bias core's R, so gm1*R_L holds over process and temperature).
 * A(DC) = gm1*R_L/2 (gm1 of one pair device, ~130 uS) ~ 117 at tt with R_L = 2.4 Mohm; 8 equal segments for the layout.
 xrl1 out rl1 vss rppd w=0.5u l=580u

@@ -233,17 +233,29 @@ def test_up_us():
     t = np.linspace(0, 40e-6, 40001)
     vin = _pwl(t, [(0, 0), (10e-6, 3.3), (1, 3.3)])  # 95% at 9.5 us
     ibias = _pwl(t, [(0, 0), (11e-6, 0), (13e-6, 10e-6), (1, 10e-6)])  # within 5% from 12.9 us
-    assert up_us(t, vin, ibias) == pytest.approx(3.4, abs=1e-3)
-    assert up_us(t, vin, -ibias) == pytest.approx(3.4, abs=1e-3)
+    late = _pwl(t, [(0, 0), (14e-6, 0), (16e-6, 2e-6), (1, 2e-6)])  # within 5% from 15.9 us
     early = _pwl(t, [(0, 0), (3e-6, 0), (5e-6, 10e-6), (1, 10e-6)])
-    assert up_us(t, vin, early) == 0.0
+    dead = 1e-9 + 0 * ibias
+    assert up_us(t, vin, [("a", ibias, 0.5e-6)]) == (pytest.approx(3.4, abs=1e-3), "a")
+    assert up_us(t, vin, [("a", -ibias, 0.5e-6)])[0] == pytest.approx(3.4, abs=1e-3)
+    assert up_us(t, vin, [("a", early, 0.5e-6)]) == (0.0, "a")
+    # the latest branch sets the figure, in either order
+    assert up_us(t, vin, [("a", ibias, 0.5e-6), ("b", late, 1e-6)]) == (pytest.approx(6.4, abs=1e-3), "b")
+    assert up_us(t, vin, [("b", late, 1e-6), ("a", ibias, 0.5e-6)]) == (pytest.approx(6.4, abs=1e-3), "b")
+    # a dead branch fails as "not up by the end" (40 us - 9.5 us) even when the others are up, in either order
+    assert up_us(t, vin, [("a", ibias, 0.5e-6), ("d", dead, 0.5e-6)]) == (pytest.approx(30.5, abs=1e-3), "d")
+    assert up_us(t, vin, [("d", dead, 0.5e-6), ("a", ibias, 0.5e-6)]) == (pytest.approx(30.5, abs=1e-3), "d")
+    # a branch just under its floor is dead, just over it is up
+    assert up_us(t, vin, [("b", late, 2.01e-6)])[0] == pytest.approx(30.5, abs=1e-3)
+    assert up_us(t, vin, [("b", late, 1.99e-6)])[0] == pytest.approx(6.4, abs=1e-3)
+    # an enable step with VIN already up counts from the step
+    assert up_us(t, vin, [("b", late, 1e-6)], t_on=12e-6)[0] == pytest.approx(3.9, abs=1e-3)
     with pytest.raises(MeasureError):
-        up_us(t, vin, 0 * ibias)
-    # a bias that never starts: with i_on it fails as "not up by the end" (40 us - 9.5 us), it does not pass as 0
-    assert up_us(t, vin, 1e-9 + 0 * ibias, i_on=0.5e-6) == pytest.approx(30.5, abs=1e-3)
-    assert up_us(t, vin, ibias, i_on=0.5e-6) == pytest.approx(3.4, abs=1e-3)
+        up_us(t, vin, [("a", 0 * ibias, 0.0)])
     with pytest.raises(MeasureError):
-        up_us(t, vin, ibias, i_on=0.0)
+        up_us(t, vin, [])
+    with pytest.raises(MeasureError):
+        up_us(t, vin, [("a", ibias, 0.5e-6)], t_on=50e-6)
 
 
 # ---------------------------------------------------------------- loop gain and PSRR

@@ -133,20 +133,32 @@ def test_psrr_entry(tmp_path, capsys):
     assert found["psrr_1m_db"] == pytest.approx(60 - 10 * np.log10(1 + 100 ** 2) + 10 * np.log10(1.01), abs=0.05)
 
 
-def test_bias_start_entry(tmp_path, capsys):
+def test_bias_start_entry(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     t = np.linspace(0, 40e-6, 4001)
     vin = np.interp(t, [0, 10e-6, 1], [0, 3.3, 3.3])
-    ibias = np.interp(t, [0, 11e-6, 13e-6, 1], [0, 0, -10e-6, -10e-6])
-    wrdata(tmp_path / "bias_start.dat", ("time", t), {"v(vin)": vin, "ibias": ibias})
-    (tmp_path / "bias_start.par").write_text("i_on = 5e-07\n")
+    up = np.interp(t, [0, 11e-6, 13e-6, 1], [0, 0, -1e-6, -1e-6])
+    late = np.interp(t, [0, 14e-6, 16e-6, 1], [0, 0, 1e-6, 1e-6])
+    columns = {"v(vin)": vin, "v(on_h)": vin, "ibias": up, "icore": up, "ictat": late}
+    wrdata(tmp_path / "bias_start.dat", ("time", t), columns)
+    (tmp_path / "bias_start.par").write_text("ton = 0\n")
     code, found, _, _ = run("bias_start", tmp_path, capsys)
-    assert code == 0 and found == pytest.approx({"up_us": 3.4}, abs=1e-3)
-    # a bias that never starts reads as not up by the end of the run (40 us - 9.5 us)
-    wrdata(tmp_path / "bias_start.dat", ("time", t), {"v(vin)": vin, "ibias": 1e-9 + 0 * ibias})
+    assert code == 0 and found == pytest.approx({"up_us": 6.4}, abs=1e-3)
+    # the core loop dead while idac and the Vbe/R loop run: not up by the end of the run (40 us - 9.5 us)
+    wrdata(tmp_path / "bias_start.dat", ("time", t), {**columns, "icore": 1e-9 + 0 * up})
     code, found, _, _ = run("bias_start", tmp_path, capsys)
     assert code == 0 and found == pytest.approx({"up_us": 30.5}, abs=1e-3)
-    # without its .par file the entry fails
+    # an unknown corner has no floors and fails
+    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
+    code, found, _, _ = run("bias_start", tmp_path, capsys)
+    assert code != 0 and not found
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    # without its .par file, or without a branch's column, the entry fails
     (tmp_path / "bias_start.par").unlink()
+    code, found, _, _ = run("bias_start", tmp_path, capsys)
+    assert code != 0 and not found
+    (tmp_path / "bias_start.par").write_text("ton = 0\n")
+    wrdata(tmp_path / "bias_start.dat", ("time", t), {"v(vin)": vin, "ibias": up, "icore": up})
     code, found, _, _ = run("bias_start", tmp_path, capsys)
     assert code != 0 and not found
 
