@@ -30,11 +30,17 @@ DEV = {
     "xm4":   ("p", 2, 4, 1, "qb qm vin vin"),
     "xpbn":  ("n", 1, 4, 1, "pb nb vss vss"),
     "xpbp":  ("p", 2, 4, 1, "pb pb vin vin"),
-    "xpcn":  ("n", 1, 4, 1, "pc nb vss vss"),
-    "xpcd":  ("p", 2.4, 1, 1, "pcd pcd vin vin"),
-    "xpcp":  ("p", 0.5, 4, 1, "pc pc pcd pcd"),
+    "xpcf":  ("p", 2.36, 1, 1, "pcf pa vin vin"),
+    "xpcg":  ("p", 1.45, 4, 1, "pcf qm vin vin"),
+    "xpcm":  ("n", 1, 4, 1, "pcf pcf vss vss"),
+    "xpcn":  ("n", 0.38, 4, 1, "pc pcf vss vss"),
+    "xpcq":  ("n", 0.62, 4, 1, "pc nb vss vss"),
+    "xpcc":  ("p", 12, 0.5, 2, "pc pc pcr vin"),
+    "xpcr":  ("r", 0.5, 630, 7, "pcd pcr"),
+    "xcq":   ("c", 20, 20, 1, "qb vss"),
+    "xpcd":  ("p", 16, 1, 2, "pcd pcd vin vin"),
     "xncp":  ("p", 2, 4, 1, "nc pb vin vin"),
-    "xncn":  ("n", 0.4, 4, 1, "nc nc vss vss"),
+    "xncn":  ("n", 0.3, 7, 1, "nc nc vss vss"),
     "xdp":   ("p", 2.36, 1, 1, "idac pa vin vin"),
     "xdc":   ("p", 1.45, 4, 1, "idac qm vin vin"),
     "xsp":   ("p", 0.5, 1.6, 1, "iss pa vin vin"),
@@ -51,12 +57,12 @@ DEV = {
     "xn2":   ("n", 12, 4, 2, "fold_o nb vss vss"),
     "xn3":   ("n", 4, 1, 1, "dio nc fold_d vss"),
     "xn4":   ("n", 4, 1, 1, "out nc fold_o vss"),
-    "xd1":   ("p", 12, 1, 1, "s1 s1 vin vin"),
+    "xd1":   ("p", 48, 1, 4, "s1 s1 vin vin"),
     "xm1":   ("p", 12, 1, 1, "md dio s1 s1"),
-    "xm1c":  ("p", 8, 0.5, 1, "dio pc md vin"),
-    "xd2":   ("p", 12, 1, 1, "s2 s2 vin vin"),
+    "xm1c":  ("p", 32, 0.5, 4, "dio pc md vin"),
+    "xd2":   ("p", 48, 1, 4, "s2 s2 vin vin"),
     "xm2":   ("p", 12, 1, 1, "mo dio s2 s2"),
-    "xm2c":  ("p", 8, 0.5, 1, "out pc mo vin"),
+    "xm2c":  ("p", 32, 0.5, 4, "out pc mo vin"),
     "xsz":   ("n", 2, 0.5, 1, "rz4 cal_hb czp vss"),
     "xcz":   ("c", 57.7, 57.7, 1, "czp dio"),
 }
@@ -460,19 +466,19 @@ def build_groups():
     # the two long weak pull-ups (l = 50 um) in a row of their own
     g["bias_pv"] = Group("bias_pv", "p", "vin", [single("xs0", "xs6"),
                                                  single("xinvp", "xoffp", "xoffq", "xm3", "xm4", "xpbp", "xpcd", "xncp",
-                                                        "xdp", "xdc", "xsp", "xsc")])
+                                                        "xdp", "xdc", "xsp", "xsc", "xpcf", "xpcg", "xpcc")])
     # 1:4 about a common centre: xpb1 xpb2 | xpa | xpb3 xpb4, the 4x devices in wells at their source rs
     g["bias_rs0"] = Group("bias_rs0", "p", "rs", single("xpb1", "xpb2"))
     g["bias_pa"] = Group("bias_pa", "p", "vin", single("xpa"))
     g["bias_rs1"] = Group("bias_rs1", "p", "rs", single("xpb3", "xpb4"))
-    g["bias_pcd"] = Group("bias_pcd", "p", "pcd", single("xpcp"))
     g["bias_n"] = Group("bias_n", "n", "vss", single("xinvn", "xoffn", "xna", "xnb", "xs5", "xs3", "xs7", "xs8", "bias:xm1",
-                                                      "xpbn", "xpcn", "xncn", "xs1", "xs2"))
+                                                      "xpbn", "xpcn", "xpcq", "xpcm", "xncn", "xs1", "xs2"))
     g["bias_q"] = Group("bias_q", "q", "vss", ["xq1"])
     # --- passives
-    g["res"] = Group("res", "r", "vss", ["xr1", "xr3"] + [f"xrl{k}" for k in range(1, 9)]
+    g["res"] = Group("res", "r", "vss", ["xr1", "xr3", "xpcr"] + [f"xrl{k}" for k in range(1, 9)]
                      + [f"xrz{k}" for k in range(1, 5)])
     g["cz"] = Group("cz", "c", "vss", ["xcz"])
+    g["cq"] = Group("cq", "c", "vss", ["xcq"])
     # --- DAC switches and drivers
     g["dac_sw"] = Group("dac_sw", "n", "vss", single(*[f"xs{s}{k}" for k in range(6) for s in "do"]))
     g["dac_dn"] = Group("dac_dn", "nl", "vss", single(*[f"xi{k}{s}n" for k in range(6) for s in "ab"]))
@@ -580,7 +586,7 @@ def main():
     bands = [([a], [b]) for a, b in bands]
     bands += [([g["dac_sw"], g["dac_dn"]], [g["dac_dp"]]),
               ([g["ota_n"]], [g["ota_pv"], g["ota_pair"], g["ota_m0"], g["ota_m1"], g["ota_m2"], g["ota_m3"]]),
-              ([g["bias_n"], g["bias_q"]], [g["bias_pv"], g["bias_rs0"], g["bias_pa"], g["bias_rs1"], g["bias_pcd"]]),
+              ([g["bias_n"], g["bias_q"], g["cq"]], [g["bias_pv"], g["bias_rs0"], g["bias_pa"], g["bias_rs1"]]),
               ([g["res"], g["cz"]], [])]
     # nets seen on bars, by band
     bars_of = {}
