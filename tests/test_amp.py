@@ -17,7 +17,7 @@ def amp(vin, gain, v0, swing=1.5):
 SWEEP = np.arange(0.58, 0.62 + 1e-12, 1e-4)
 
 
-@pytest.mark.parametrize("gain, v0", [(125.0, 0.6), (100.0, 0.6012), (140.0, 0.5985)])
+@pytest.mark.parametrize("gain, v0", [(125.0, 0.60037), (100.0, 0.60123), (140.0, 0.59853), (150.0, 0.6)])
 def test_gain_and_balance(gain, v0):
     v_bal, g = balance_gain(SWEEP, amp(SWEEP, gain, v0))
     assert v_bal == pytest.approx(v0, abs=2e-6)
@@ -69,11 +69,11 @@ def write_case(folder, gain, v0, vref="0.6"):
 
 
 def test_post_entry(tmp_path, capsys):
-    write_case(tmp_path, 125.0, 0.6012)
+    write_case(tmp_path, 125.0, 0.60123)
     assert main(["core_gain", "--dir", str(tmp_path)]) == 0
     got = figures(capsys.readouterr().out)
     assert got["gain"] == pytest.approx(125.0, rel=0.01)
-    assert got["offset_mv"] == pytest.approx(1.2, abs=0.01)
+    assert got["offset_mv"] == pytest.approx(1.23, abs=0.005)
 
 
 def test_post_entry_missing_inputs_fail(tmp_path, capsys):
