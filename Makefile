@@ -90,3 +90,16 @@ inrush:
 		signoff sim recorded/ductrim_recorded.toml loop --corner $$c --at iload=0.032 --at esr=0.01,0.1 \
 			--out build/inrush_$$c; \
 	done | tee build/inrush.log
+
+# Recorded run (not in CI): passives against transistors (corners ss_bcs: ss devices, bcs passives, -40 C, VIN 2.5 V;
+# ff_wcs: ff devices, wcs passives, 125 C, VIN 2.5 V), each block's shortest bench, the saturation margins and the
+# bias start-up; the saturation margins at VIN 3.6 V too.
+.PHONY: passives
+passives:
+	for c in ss_bcs ff_wcs; do \
+		for b in $(BLOCKS) sat bias_start; do \
+			signoff sim recorded/ductrim_recorded.toml $$( [ $$b = sat ] || [ $$b = bias_start ] && echo $$b || echo blk_$$b ) \
+				--corner $$c --out build/pass_$${b}_$$c; \
+		done; \
+		signoff sim recorded/ductrim_recorded.toml sat --corner $$c --at vdd=3.6 --out build/pass_sat36_$$c; \
+	done 2>&1 | tee build/passives.log

@@ -134,7 +134,7 @@ def test_psrr_entry(tmp_path, capsys):
 
 
 def test_bias_start_entry(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     t = np.linspace(0, 40e-6, 4001)
     vin = np.interp(t, [0, 10e-6, 1], [0, 3.3, 3.3])
     up = np.interp(t, [0, 11e-6, 13e-6, 1], [0, 0, -1e-6, -1e-6])
@@ -148,11 +148,11 @@ def test_bias_start_entry(tmp_path, capsys, monkeypatch):
     wrdata(tmp_path / "bias_start.dat", ("time", t), {**columns, "icore": 1e-9 + 0 * up})
     code, found, _, _ = run("bias_start", tmp_path, capsys)
     assert code == 0 and found == pytest.approx({"up_us": 30.5}, abs=1e-3)
-    # an unknown corner has no floors and fails
-    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
+    # an unknown process has no floors and fails
+    monkeypatch.setenv("SIGNOFF_PROCESS", "noprocess")
     code, found, _, _ = run("bias_start", tmp_path, capsys)
     assert code != 0 and not found
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     # without its .par file, or without a branch's column, the entry fails
     (tmp_path / "bias_start.par").unlink()
     code, found, _, _ = run("bias_start", tmp_path, capsys)
