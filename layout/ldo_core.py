@@ -25,7 +25,7 @@ DEV = {
     "xs7":   ("n", 0.5, 0.5, 1, "sy onb vss vss"),
     "xs8":   ("n", 10, 1, 1, "sy qa vss vss"),
     "xs2":   ("n", 0.3, 20, 1, "qm sy vss vss"),
-    "bias:xm1": ("n", 2, 1, 1, "qm qb qa vss"),
+    "bias:xm1": ("n", 2, 1, 1, "qm qb qa vss"),     # the bias's xm1 (the OTA has one too)
     "xm3":   ("p", 2, 4, 1, "qm qm vin vin"),
     "xm4":   ("p", 2, 4, 1, "qb qm vin vin"),
     "xpbn":  ("n", 1, 4, 1, "pb nb vss vss"),
