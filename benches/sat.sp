@@ -80,7 +80,7 @@ while pt < 3
   let m[21] = @n.xbias.xncp.nsg13_hv_pmos[vsat]
   let m[22] = @n.xbias.xdp.nsg13_hv_pmos[vsat]
   let m[23] = @n.xbias.xdc.nsg13_hv_pmos[vsat]
-  let m[24] = @n.xbias.xpcq.nsg13_hv_nmos[vsat]
+  let m[24] = @n.xbias.xpcm.nsg13_hv_nmos[vsat]
   let m[25] = @n.xbuf.xsrc.nsg13_hv_pmos[vsat]
   if pt <> 1
     let m[25] = 1

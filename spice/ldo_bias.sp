@@ -3,8 +3,8 @@
 * Ports: vin vss on_h pb pc nb nc iss idac
 *   pb  : gate of PMOS sources at VIN; the reference is w=2u l=4u carrying 1 uA (tt)
 *   pc  : PMOS cascode gate of the OTA mirror, from a replica of its stack (VIN - 2.05 V at tt)
-*   nb  : gate of NMOS sinks; the reference is w=1u l=4u carrying 1 uA (tt)
-*   nc  : NMOS cascode gate, 1.21-1.41 V
+*   nb  : gate of NMOS sinks; the reference is w=4u l=4u carrying 1 uA (tt)
+*   nc  : NMOS cascode gate, 1.07-1.26 V
 *   iss : flat 0.1 uA sourced from VIN (soft-start ramp)
 *   idac: flat 1 uA sourced from VIN into the trim DAC's diode (the DAC's unit then tracks the pair's gm = ln4/R)
 .subckt ldo_bias vin vss on_h pb pc nb nc iss idac
@@ -17,20 +17,21 @@ xoffq qm on_h vin vin sg13_hv_pmos w=0.5u l=0.5u        ; on_h low: CTAT loop PM
 
 * --- constant-gm core, weak inversion: I*R = n*UT*ln(4), I = 1 uA at tt; PMOS at the pair's density (0.33 uA/um, L=1u)
 xpa pa pa vin vin sg13_hv_pmos w=12u l=1u ng=2         ; 1x PMOS diode, same density (0.09 uA/um) and L as the OTA input pair
-xna pa nb vss vss sg13_hv_nmos w=1u l=4u               ; NMOS mirror copy (long L: high r_o, 1 uA/um)
+xna pa nb vss vss sg13_hv_nmos w=4u l=4u               ; NMOS mirror copy (long L: high r_o; 0.25 uA/um like xnb)
 xpb1 nb pa rs rs sg13_hv_pmos w=12u l=1u ng=2                ; 4x PMOS (four unit instances), body to source: K = 4 exactly
 xpb2 nb pa rs rs sg13_hv_pmos w=12u l=1u ng=2
 xpb3 nb pa rs rs sg13_hv_pmos w=12u l=1u ng=2
 xpb4 nb pa rs rs sg13_hv_pmos w=12u l=1u ng=2
 xr1 vin rs vss rppd w=1u l=300u                        ; R ~ 52 kohm rppd: sets I = n*UT*ln4/R = 1 uA; same material as R_L in the OTA
-xnb nb nb vss vss sg13_hv_nmos w=1u l=4u               ; NMOS diode, the nb reference (1 uA in w=1u l=4u)
+xnb nb nb vss vss sg13_hv_nmos w=4u l=4u               ; NMOS diode, the nb reference: 1 uA in w=4u l=4u, near weak
+*                                                        inversion, so the folding sinks' Vdsat stays 0.1-0.2 V
 
 * --- start-up legs: sx (core) and sy (CTAT loop) are pulled up weakly; while a loop is off its node stays high
 * and a kicker pulls that loop's PMOS gate down; once the loop runs, a copy of its current (xs3: 2 uA from nb;
 * xs8: an NMOS on Vbe) holds the node near 0 and the kicker is off. Left over: the weak pull-ups' current.
 xs0 sx onb vin vin sg13_hv_pmos w=0.15u l=50u          ; weak pull-up (~0.1 uA), on while enabled
 xs5 sx onb vss vss sg13_hv_nmos w=0.5u l=0.5u          ; disabled: sx low, kicker off
-xs3 sx nb vss vss sg13_hv_nmos w=2u l=4u               ; core up: sinks 2 uA, beats the pull-up
+xs3 sx nb vss vss sg13_hv_nmos w=8u l=4u               ; core up: sinks 2 uA, beats the pull-up
 xs1 pa sx vss vss sg13_hv_nmos w=0.3u l=20u            ; kicker of the core: weak (~1 uA), so it only nudges the loop
 xs6 sy onb vin vin sg13_hv_pmos w=0.15u l=50u          ; weak pull-up of the CTAT loop's start-up node
 xs7 sy onb vss vss sg13_hv_nmos w=0.5u l=0.5u          ; disabled: sy low
@@ -48,20 +49,20 @@ xcq qb vss cap_cmim w=20u l=20u                        ; ~0.6 pF: dominant pole 
 *                                                        the loop settles without ringing when enabled with VIN up
 
 * --- distribution
-xpbn pb nb vss vss sg13_hv_nmos w=1u l=4u              ; 1 uA into the pb diode
+xpbn pb nb vss vss sg13_hv_nmos w=4u l=4u              ; 1 uA into the pb diode
 xpbp pb pb vin vin sg13_hv_pmos w=2u l=4u              ; pb reference diode, w=2u l=4u at 1 uA (the blocks copy it)
 * --- pc: VIN - Vsg(source diode) - Vx - Vsg(cascode), each from a replica at the mirror's own density, so the
-*     mirror devices keep Vx - Vdsat (50-130 mV) and the cascodes the rest of Vsg(M) at every corner
-xpcf pcf pa vin vin sg13_hv_pmos w=2.36u l=1u          ; flat 1 uA (as xdp + xdc): PTAT share
-xpcg pcf qm vin vin sg13_hv_pmos w=1.45u l=4u          ; CTAT share
-xpcm pcf pcf vss vss sg13_hv_nmos w=1u l=4u            ; NMOS diode of the flat 1 uA
-xpcn pc pcf vss vss sg13_hv_nmos w=0.38u l=4u          ; pc replica stack: 0.38 uA flat ...
-xpcq pc nb vss vss sg13_hv_nmos w=0.62u l=4u           ; ... plus 0.62 uA PTAT: the drop on xpcr rises with the mirror's Vdsat
+*     mirror devices keep Vx - Vdsat (60-150 mV) and the cascodes the rest of Vsg(M) at every corner
+xpcf pcf pa vin vin sg13_hv_pmos w=7.2u l=1u           ; 1 uA for the pc replica stack: 0.6 uA PTAT (as xdp, 3x) ...
+xpcg pcf qm vin vin sg13_hv_pmos w=0.72u l=4u          ; ... plus 0.4 uA CTAT (as xdc, 0.5x): the drop on xpcr
+*                                                        rises with the mirror's Vdsat (0.13 V cold, 0.21 V hot)
+xpcm pcf pcf vss vss sg13_hv_nmos w=4u l=4u            ; NMOS diode, low density: pc's sink keeps its margin at VIN 2.5 V cold
+xpcn pc pcf vss vss sg13_hv_nmos w=4u l=4u             ; the 1 uA sink of the pc replica stack
 xpcd pcd pcd vin vin sg13_hv_pmos w=16u l=1u ng=2       ; replica of the mirror's source diode at its density
-xpcr pcd pcr vss rppd w=0.5u l=630u                     ; Vx: 1 uA x 0.33 Mohm, the mirror's Vdsat plus 50-130 mV
+xpcr pcd pcr vss rppd w=0.5u l=630u                     ; Vx: 1 uA x 0.33 Mohm, the mirror's Vdsat plus 60-150 mV
 xpcc pc pc pcr vin sg13_hv_pmos w=12u l=0.5u ng=2       ; replica of the mirror cascode at its density, body at VIN
 xncp nc pb vin vin sg13_hv_pmos w=2u l=4u              ; 1 uA into the nc diode
-xncn nc nc vss vss sg13_hv_nmos w=0.3u l=7u            ; narrow long NMOS diode: nc 1.21-1.41 V at 1 uA (cascode gate)
+xncn nc nc vss vss sg13_hv_nmos w=0.3u l=4.8u          ; narrow long NMOS diode: nc 1.07-1.26 V at 1 uA (cascode gate)
 
 * --- flat currents: PTAT part from pa, CTAT part from qm, summed at the output node
 xdp idac pa vin vin sg13_hv_pmos w=2.36u l=1u         ; PTAT share of idac: 0.197 x core current

@@ -15,13 +15,14 @@ xt1 tail pb vin vin sg13_hv_pmos w=32u l=4u ng=4
 xp1 fold_d inp tail tail sg13_hv_pmos w=96u l=1u ng=8
 xp2 fold_o inn tail tail sg13_hv_pmos w=96u l=1u ng=8
 xp3 fold_o ss tail tail sg13_hv_pmos w=96u l=1u ng=8     ; soft-start input, same size as xp2: min(inn, ss) wins
-* --- folding sinks: 12 uA each (nb reference w=1u l=4u at 1 uA) = pair 8 + DAC share 2 + cascode 2-3; long L, large
-* area: their mismatch reaches the input scaled by gm_n/gm1
-xn1 fold_d nb vss vss sg13_hv_nmos w=12u l=4u ng=2
-xn2 fold_o nb vss vss sg13_hv_nmos w=12u l=4u ng=2
-* --- NMOS cascodes (gate nc 1.21-1.41 V keeps the folding nodes 0.3-0.57 V, 90 mV above the sinks' Vdsat)
-xn3 dio nc fold_d vss sg13_hv_nmos w=4u l=1u
-xn4 out nc fold_o vss sg13_hv_nmos w=4u l=1u
+* --- folding sinks: 12 uA each (nb reference w=4u l=4u at 1 uA, near weak inversion: Vdsat 0.1-0.2 V) = pair 8 +
+* DAC share 1.2 + cascode 2.8; long L, large area: their mismatch reaches the input scaled by gm_n/gm1
+xn1 fold_d nb vss vss sg13_hv_nmos w=48u l=4u ng=4
+xn2 fold_o nb vss vss sg13_hv_nmos w=48u l=4u ng=4
+* --- NMOS cascodes, wide for a low Vdsat: gate nc 1.07-1.26 V holds the folding nodes 0.25-0.5 V, between the
+*     sinks' Vdsat and out's floor at 10 mA
+xn3 dio nc fold_d vss sg13_hv_nmos w=8u l=1u
+xn4 out nc fold_o vss sg13_hv_nmos w=8u l=1u
 * --- wide-swing PMOS cascode mirror with a diode under each mirror source: dio = VIN - Vsg(D) - Vsg(M), two
 * devices in weak inversion, as out = VIN - Vsg(pass) - Vsg(buffer) is two such devices; so dio tracks where out
 * regulates. Since s1 = s2, the output side keeps Vsg(M) - (out - dio) for xm2 and xm2c together: the wide diodes
