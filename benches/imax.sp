@@ -11,7 +11,7 @@ vvref vref_s 0 0.6
 rvref vref_s vref 1k
 vvaon vaon_s 0 {vdd_aon}
 rvaon vaon_s vddaon 1
-xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 ldo_top
+xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 fb fb ldo_top
 xtie vddaon 0 on cal ssh ssr stb t0 t1 t2 t3 t4 t5 run_ties
 xbcmp cmpb cmp vddaon 0 sg13g2_buf_1
 xbvok vokb vok vddaon 0 sg13g2_buf_1

@@ -24,7 +24,7 @@ xben en en_s vddaon 0 sg13g2_buf_1
 vrst rst_s 0 {vdd_aon}
 xbrst rst_n rst_s vddaon 0 sg13g2_buf_1
 * --- the macro and its logic
-xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 ldo_top
+xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 fb fb ldo_top
 xcal vddaon 0 clk rst_n en cmp vok on cal ssh ssr stb t0 t1 t2 t3 t4 t5 cal_done ldo_cal_logic vaon={vdd_aon}
 * --- output: 1 uF with its ESR (10 mohm) and ESL (0.5 nH), and the load
 lesl vout c1 0.5n

@@ -222,7 +222,7 @@ def test_compose_top_only_rewires():
     ports = trim_net.subckt_ports(tb, trim_net.TB_CELL)
     assert ports == trim_net.subckt_ports(top, "ldo_top") + list(trim_net.EXTRA_PORTS)
     lines = {l.split()[0]: l.split() for l in tb.splitlines() if l[:1].lower() in "xrc" and l.strip()}
-    assert lines["xinsel"][1:6] == ["vin", "vss", "fb", "vsel", "inp"]
+    assert lines["xinsel"][1:6] == ["vin", "vss", "fbs", "vsel", "inp"]
     assert lines["xlatch"][1:5] == ["vin", "vss", "lat_p", "lat_n"]
     # every other element line is the same, in the same order
     strip = lambda text: [l.split("$")[0].split() for l in text.splitlines()

@@ -13,7 +13,7 @@ trim bench, phase 1: the power-up calibration with the logic (d_cosim stand-in),
 
 * --- the macro, FIRST of all instances: every deck of the bench draws its mismatch in the same order.
 * The selector's vref input (port vsel) is on VREF and the latch sees out and dio, as in ldo_top.
-xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 vref out dio out dio ldo_top_tb
+xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 fb fb vref out dio out dio ldo_top_tb
 
 * --- supplies through real source impedances (as benches/startup.sp)
 vvin vin_s 0 pwl(0 0 @TRAMP@ {vdd})

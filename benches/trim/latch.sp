@@ -10,7 +10,7 @@ trim bench, phase 3: the comparator latch's own input offset, strobed at 2 MHz u
 .include ldo_top_tb.sp
 
 * --- the macro, FIRST of all instances (every deck of the bench draws its mismatch in the same order)
-xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 vsel out dio lat_p lat_n ldo_top_tb
+xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 fb fb vsel out dio lat_p lat_n ldo_top_tb
 
 * --- supplies through real source impedances (as benches/startup.sp)
 vvin vin_s 0 {vdd}

@@ -9,7 +9,7 @@ trim bench, phase 4: VOUT over 0 to 10 mA in RUN with the found trim code held b
 .include ldo_top_tb.sp
 
 * --- the macro, FIRST of all instances (every deck of the bench draws its mismatch in the same order)
-xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 vsel out dio out dio ldo_top_tb
+xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 fb fb vsel out dio out dio ldo_top_tb
 
 * --- supplies through real source impedances (as benches/startup.sp)
 vvin vin_s 0 {vdd}
