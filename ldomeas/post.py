@@ -13,10 +13,12 @@ from pathlib import Path
 
 import numpy as np
 
+from . import dac
 from .errors import MeasureError
 from .figures import startup_figures, undershoot_mv, up_us
 from .freq import middlebrook, phase_margin, psrr_db
 from .io import read_params, read_wrdata
+from .trim import code_from_bits, offset_at_crossing
 
 VDDAON_DEFAULT = 1.2  # V, used when neither the file nor the corner gives VDDAON
 
@@ -84,7 +86,35 @@ def bias_start(folder):
     return {"up_us": up_us(data[time], data[vin], data[ibias], floor)}, notes
 
 
-ENTRIES = {"startup": startup, "load_step": load_step, "loop": loop, "psrr": psrr, "bias_start": bias_start}
+def dac_steps(folder):
+    """dac_steps.dat (one sweep walking the seven codes of ldomeas.dac and, within each, the amplifier's input; the
+    six trim lines and VDDAON beside them, checked against the code) -> step_max_mv, step_min_mv (largest and smallest step over codes 0..62), step0_mv .. step5_mv (the step that
+    sets bit k), lsb_mv (Vos(31) - Vos(33))/2."""
+    file, inp, inn, out, dio, code = "dac_steps.dat", "v(inp)", "v(vref)", "v(out)", "v(dio)", "v(code)"
+    lines, vddaon = [f"v(t{k})" for k in range(dac.BITS)], "v(vddaon)"
+    data = read_wrdata(folder / file, [inp, inn, out, dio, code, *lines, vddaon])
+    dac.check_lines(data[code], [data[line] for line in lines], data[vddaon], code_from_bits)
+    groups = dac.split_by_code(data[code], data[inp], data[inn], data[out], data[dio])
+    extra = sorted(set(groups) - set(dac.CODES))
+    if extra:
+        raise MeasureError(f"{file} holds code(s) {extra} besides {list(dac.CODES)}")
+    vos = {}
+    for c, columns in groups.items():
+        try:
+            vos[c] = offset_at_crossing(*columns)[0]
+        except MeasureError as error:
+            raise MeasureError(f"{file}, code {c}: out - dio over inp {columns[0].min():.4g}..{columns[0].max():.4g} V: "
+                               f"{error}") from None
+    steps = dac.carry_steps(vos)
+    high, low = dac.worst_steps(steps)
+    figures = {"step_max_mv": high * 1e3, "step_min_mv": low * 1e3}
+    figures.update({f"step{k}_mv": s * 1e3 for k, s in enumerate(steps)})
+    figures["lsb_mv"] = (vos[31] - vos[33]) / 2 * 1e3
+    return figures, []
+
+
+ENTRIES = {"startup": startup, "load_step": load_step, "loop": loop, "psrr": psrr, "bias_start": bias_start,
+           "dac_steps": dac_steps}
 
 
 def _format(value):
