@@ -1,5 +1,6 @@
 # ductrim-ldo: build, tests and recorded runs. Run from the project root.
-#   make setup    the Python packages the measurements, tests and plots import (numpy, scipy, pytest, matplotlib)
+#   make setup    the Python packages the measurements, tests and plots import (numpy, scipy, pytest, matplotlib,
+#                 klayout)
 #   make cosim    the calibration logic compiled for ngspice's d_cosim (Icarus)
 #   make plot     the regulator's start-up at the typical corner (schematic), plot in docs/startup_tt.png
 #   make test     the README's test command: unit tests, then the whole sign-off run
@@ -20,7 +21,7 @@ include rtl/build.mk
 .PHONY: setup plot test unit signoff ramp1ms flow dac clean
 
 setup:
-	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib klayout
 
 unit:
 	$(PYTHON) -m pytest -q
