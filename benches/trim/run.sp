@@ -28,9 +28,10 @@ resr c1 c2 0.01
 cout c2 0 1u
 iload vout 0 0
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 * rshunt 1e12 (1 pA/V from every node): without it the operating point of a mismatch sample did not converge
 * (singular matrix at the UVLO's and the OTA's resistor nodes); it moves out by ~2 pA, under 1 nV at the input.
+* klu: the same solution (within 1 nV at out) about 15% sooner than the default solver.
 .control
 set num_threads=1
 set wr_singlescale
