@@ -12,7 +12,7 @@ trim bench, phase 2: the OTA's input offset at several trim codes, calibration c
 .include ldo_top_tb.sp
 
 * --- the macro, FIRST of all instances (every deck of the bench draws its mismatch in the same order)
-xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 vsel out dio out dio ldo_top_tb
+xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 fb fb vsel out dio out dio ldo_top_tb
 
 * --- supplies through real source impedances (as benches/startup.sp); the sweep source also through 1 kohm
 vvin vin_s 0 {vdd}
@@ -47,9 +47,10 @@ lesl vout c1 0.5n
 resr c1 c2 0.01
 cout c2 0 1u
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 * rshunt 1e12 (1 pA/V from every node): without it the operating point of a mismatch sample did not converge
 * (singular matrix at the UVLO's and the OTA's resistor nodes); it moves out by ~2 pA, under 1 nV at the input.
+* klu: the same solution (within 1 nV at out) about 15% sooner than the default solver.
 .control
 set num_threads=1
 set wr_singlescale
