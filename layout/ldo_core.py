@@ -106,9 +106,12 @@ CNT_UP = 0.25      # gate contact above the Activ and stripes: Cnt.e 0.14 to Act
 BAR_OFF = 0.80     # first bar from the fingers: its via pad clear of the PCells' pSD and poly ends
 RAIL_W = 3.00      # VIN and VSS tracks and spines
 RAIL_SPACE = 0.60  # beside a rail: M2.f/Mn.f 0.6 (width and run over 10 um)
+TRACK_SPACE = 0.60  # between signal tracks: twice the rule, for less coupling along the channel
+SPINE_SPACE = 1.50  # between signal spines, which run the height of the core side by side
 RES_GAP = 1.00     # between rppd segments side by side
 RES_PS = 0.18      # rppd leg spacing (the PCell's minimum)
 BAR_END = 0.20     # a riser's via this far inside its bar's end: half a via and the 0.05 end cover, rounded up
+BAR_MIN = 0.50     # shortest bar
 GRID = 0.05        # riser places: ten times the 5 nm drawing grid
 CNT_PITCH = 0.36   # ring contacts: Cnt.a 0.16 + 0.20 (Cnt.b 0.18)
 RING_VIA_STEP = 2.0  # ring to its Metal2 bar: a via every 2 um
@@ -265,6 +268,7 @@ class Group:
         gy = [v + y0 for v in gy]
         by = [v + y0 for v in by]
         x1, x2 = -0.3, x - FINGER_GAP + 0.3
+        vias = {}
         for (fx, f) in placed:
             c.insert(pya.DCellInstArray(f.cell.cell_index(), pya.DTrans(fx - f.ax, y0 - f.ay)))
             for b in f.polys:
@@ -278,6 +282,7 @@ class Group:
                 yb = gy[tlev.index(f.g)]
                 box(c, "m1", cx - GPAD / 2, cy0 - CNT_ENC, cx + GPAD / 2, yb + WIRE / 2)
                 via(c, "v1", cx, yb)
+                vias.setdefault((f.g, yb), []).append(cx)
             for i, b in enumerate(f.stripes):
                 net = f.s if i % 2 == 0 else f.d
                 yb = by[blev.index(net)]
@@ -285,8 +290,10 @@ class Group:
                 box(c, "m1", fx + b.left, y0 + b.bottom + 0.01, fx + b.right, yb)
                 box(c, "m1", cx - WIRE / 2, yb - WIRE / 2, cx + WIRE / 2, yb + WIRE / 2)
                 via(c, "v1", cx, yb)
-        for net, yb in list(zip(tlev, gy)) + list(zip(blev, by)):
-            self.bars.append((net, x1, x2, yb))
+                vias.setdefault((net, yb), []).append(cx)
+        # each bar spans its own vias only (a net missing from a row of fixed levels gets none)
+        for (net, yb), xs in vias.items():
+            self.bars.append((net, min(xs) - WIRE / 2, max(xs) + WIRE / 2, yb))
         return pya.DBox(x1, by[-1] - WIRE, x2, gy[-1] + WIRE), [(fx, y0, f) for fx, f in placed]
 
     def _draw_r(self, items):
@@ -309,13 +316,15 @@ class Group:
         ybot = min(h.bottom for h, _ in heads)
         by = [ybot - BAR_OFF - PITCH * k for k in range(len(lev))]
         x1, x2 = -0.5, x - RES_GAP + 0.5
+        vias = {}
         for h, n in heads:
             yb = by[lev.index(n)]
             cx = h.center().x
             box(c, "m1", cx - WIRE / 2, h.bottom + 0.01, cx + WIRE / 2, yb - WIRE / 2)
             via(c, "v1", cx, yb)
-        for n, y in zip(lev, by):
-            self.bars.append((n, x1, x2, y))
+            vias.setdefault((n, yb), []).append(cx)
+        for (n, yb), xs in vias.items():
+            self.bars.append((n, min(xs) - WIRE / 2, max(xs) + WIRE / 2, yb))
         self.content = pya.DBox(x1 - 0.5, by[-1] - WIRE, x2 + 0.5, c.dbbox().top)
         self.tgo = False
 
@@ -335,7 +344,7 @@ class Group:
         box(c, "m1", -WIRE / 2, base.top - 0.01, WIRE / 2, yb - WIRE / 2)
         for n, y in ((cnet, yc), (bnet, yb)):
             via(c, "v1", 0, y)
-            self.bars.append((n, x1, x2, y))
+            self.bars.append((n, -WIRE / 2, WIRE / 2, y))
         self.emitter = (enet, -0.6, 0.6, 0.0)
         self.content = pya.DBox(x1, yb - WIRE, x2, yc + WIRE)
         self.tgo = False
@@ -376,12 +385,17 @@ class Group:
         min_width = max(min_width, 2 * PITCH * (len(self.bars) + 2))
         if cb.width() < min_width:
             cb = pya.DBox(cb.left, cb.bottom, cb.left + min_width, cb.top)
-        self.bars = [(n, x1, max(x2, cb.right), y) for n, x1, x2, y in self.bars]
+        # a bar with one via is stretched to Metal2's least area (M2.d 0.144 um2: 0.48 um at 0.30 um)
+        self.bars = [(n, min(x1, (x1 + x2) / 2 - BAR_MIN / 2), max(x2, (x1 + x2) / 2 + BAR_MIN / 2), y)
+                     for n, x1, x2, y in self.bars]
         for n, x1, x2, y in self.bars:
             box(c, "m2", x1, y - WIRE / 2, x2, y + WIRE / 2)
-        if self.kind == "q":
-            self.bars.append(self.emitter)
         inner = cb.enlarged(RING_CLR, RING_CLR)
+        # a bar's riser may stand anywhere inside the ring, its bar drawn out to it
+        self.bars = [(n, x1, x2, y, inner.left + BAR_END, inner.right - BAR_END) for n, x1, x2, y in self.bars]
+        if self.kind == "q":
+            n, x1, x2, y = self.emitter
+            self.bars.append((n, x1, x2, y, x1, x2))
         outer = inner.enlarged(RING_W, RING_W)
         sides = [pya.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
                  pya.DBox(outer.left, inner.top, outer.right, outer.top),
@@ -412,7 +426,7 @@ class Group:
         box(c, "m2", outer.left, yr - WIRE / 2, outer.right, yr + WIRE / 2)
         for k in range(int((outer.width() - 0.6) // RING_VIA_STEP) + 1):
             via(c, "v1", outer.left + 0.4 + RING_VIA_STEP * k, yr)
-        self.bars.append((ring_net, outer.left, outer.right, yr))
+        self.bars.append((ring_net, outer.left, outer.right, yr, outer.left + BAR_END, outer.right - BAR_END))
         self.bbox = outer.enlarged(WELL_ENC, WELL_ENC)
         if self.tgo:
             box(c, "tgo", self.bbox.left, self.bbox.bottom, self.bbox.right, self.bbox.top)
@@ -584,9 +598,10 @@ def main():
     bands = [(rows[2 * k], rows[2 * k + 1]) for k in range(DAC_ROWS // 2)]
     bands = [([a], [b]) for a, b in bands]
     bands += [([g["dac_sw"], g["dac_dn"]], [g["dac_dp"]]),
-              ([g["ota_n"]], [g["ota_pv"], g["ota_pair"], g["ota_m0"], g["ota_m1"], g["ota_m2"], g["ota_m3"]]),
-              ([g["bias_n"], g["bias_q"], g["cq"]], [g["bias_pv"], g["bias_rs0"], g["bias_pa"], g["bias_rs1"]]),
-              ([g["res"], g["cz"]], [])]
+              # R_L, R_z and C_z beside the amplifier: out, dio and the lag network stay in one channel
+              ([g["ota_n"], g["res"]],
+               [g["ota_pv"], g["ota_pair"], g["ota_m0"], g["ota_m1"], g["ota_m2"], g["ota_m3"], g["cz"]]),
+              ([g["bias_n"], g["bias_q"], g["cq"]], [g["bias_pv"], g["bias_rs0"], g["bias_pa"], g["bias_rs1"]])]
     # nets seen on bars, by band
     bars_of = {}
     for bi, (lo, up) in enumerate(bands):
@@ -618,7 +633,7 @@ def main():
         prev_rail = False
         for n in nets:
             wdt = RAIL_W if n in RAILS else WIRE
-            sp = RAIL_SPACE if (prev_rail or n in RAILS) else PITCH - WIRE
+            sp = RAIL_SPACE if (prev_rail or n in RAILS) else TRACK_SPACE
             if n != nets[0]:
                 t += sp
             ty[n] = (t + wdt / 2, wdt)
@@ -647,20 +662,21 @@ def main():
                 if n in routed:
                     risers.append((n, x + dx, yy + dy))
                     used.append(x + dx)
-        # risers: the narrowest bars choose first, each at the leftmost place a riser pitch from the others
-        wanted = [(grp, n, x1 + grp.at[0], x2 + grp.at[0], yy + grp.at[1])
-                  for grp in lo + up for (n, x1, x2, yy) in grp.bars if n in routed]
-        for grp, n, x1, x2, yy in sorted(wanted, key=lambda b: b[3] - b[2]):
-            xs = None
-            k = int((x1 + BAR_END) / GRID) + 1
-            while k * GRID <= x2 - BAR_END:
-                if all(abs(k * GRID - u) >= PITCH - 1e-6 for u in used):
-                    xs = snap(k * GRID)
-                    break
-                k += 1
+        # risers: bars with the least room choose first, each as near its own vias as a riser pitch from the others
+        # allows; where it stands beside them, the bar is drawn out to it
+        wanted = [(grp, n, x1 + grp.at[0], x2 + grp.at[0], yy + grp.at[1], r1 + grp.at[0], r2 + grp.at[0])
+                  for grp in lo + up for (n, x1, x2, yy, r1, r2) in grp.bars if n in routed]
+        for grp, n, x1, x2, yy, r1, r2 in sorted(wanted, key=lambda b: (b[6] - b[5], b[3] - b[2])):
+            lo_k, hi_k = int(r1 / GRID) + 1, int(r2 / GRID)
+            mid = (x1 + x2) / 2
+            cands = sorted(range(lo_k, hi_k + 1),
+                           key=lambda k: (max(x1 + BAR_END - k * GRID, k * GRID - x2 + BAR_END, 0), abs(k * GRID - mid)))
+            xs = next((snap(k * GRID) for k in cands if all(abs(k * GRID - u) >= PITCH - 1e-6 for u in used)), None)
             if xs is None:
                 fail(f"no room for a riser of {n} in {grp.name}")
             used.append(xs)
+            if xs < x1 + BAR_END or xs > x2 - BAR_END:
+                box(top, "m2", min(x1, xs - WIRE / 2), yy - WIRE / 2, max(x2, xs + WIRE / 2), yy + WIRE / 2)
             via(top, "v2", xs, yy)
             risers.append((n, xs, yy))
         for n, xs, yy in risers:
@@ -685,7 +701,7 @@ def main():
     for n in spine_nets:
         wdt = RAIL_W if n in RAILS else WIRE
         if spine_x:
-            sx += RAIL_SPACE if (prev_rail or n in RAILS) else PITCH - WIRE
+            sx += RAIL_SPACE if (prev_rail or n in RAILS) else SPINE_SPACE
         spine_x[n] = (sx + wdt / 2, wdt)
         sx += wdt
         prev_rail = n in RAILS
