@@ -373,7 +373,6 @@ class Group:
             self.points.append((n, x, yb))
         self.content = pya.DBox(m5.left, yb - 1.0, m5.right, m5.top)
         self.tgo = False
-        self.ring = None
 
     def _ring(self, min_width):
         c = self.cell
@@ -488,8 +487,9 @@ def build_groups():
                                                       "xpbn", "xpcn", "xpcm", "xncn", "xs1", "xs2"))
     g["bias_q"] = Group("bias_q", "q", "vss", ["xq1"])
     # --- passives
-    g["res"] = Group("res", "r", "vss", ["xr1", "xr3", "xpcr"] + [f"xrl{k}" for k in range(1, 9)]
-                     + [f"xrz{k}" for k in range(1, 5)])
+    # side by side, each chain in order, R_z reversed so that both of out's heads meet in the middle
+    g["res"] = Group("res", "r", "vss", ["xr1", "xr3", "xpcr"] + [f"xrz{k}" for k in range(4, 0, -1)]
+                     + [f"xrl{k}" for k in range(1, 9)])
     g["cz"] = Group("cz", "c", "vss", ["xcz"])
     g["cq"] = Group("cq", "c", "vss", ["xcq"])
     # --- DAC switches and drivers
