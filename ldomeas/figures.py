@@ -8,31 +8,43 @@ import contextlib
 import numpy as np
 
 from .errors import MeasureError
-from .wave import _series, count_edges, first_rise, high_from, settle_time, window_mean
+from .wave import _series, _up_crossing, count_edges, first_rise, high_from, settle_time, window_mean, window_slope
 
 VOUT_TARGET = 1.2  # V, the regulator's set point
 FINAL_WINDOW = 2e-6  # s, VOUT's final value is its mean over the last 2 us
-IQ_WINDOW = 10e-6  # s, the quiescent current is the mean VIN current over the last 10 us
+IQ_WINDOW = 10e-6  # s, the ground current is a mean over the last 10 us
+SLOPE_WINDOW = 20e-6  # s, VOUT's slope is fitted over the last 20 us
+# mV/ms: at no load the loop crosses over at 2-3.4 kHz (loop bench, 0 mA, three corners), a time constant under
+# 80 us, so a VOUT that the loop still moves at 5 mV/ms is within 0.4 mV of where it settles. A VOUT left above its
+# set point with the pass off falls at the minimum load's rate (bleed and divider, 12-14 uA into 1 uF: 12-14 mV/ms).
+SLOPE_MAX = 5.0
 SETTLE_TOL = 0.01  # VOUT within 1% of its final value
 STEP_BEFORE = 1e-6  # s, VOUT before a load step is its mean over the 1 us before it
 BIAS_TOL = 0.05  # the bias current within 5% of its final value
 VIN_UP = 0.95  # VIN is up at 95% of its final value
 
 
-def startup_figures(t, vout, cal_done, bits, ivin, vddaon=1.2):
+def startup_figures(t, vout, cal_done, bits, ivin, iout, vddaon=1.2, en=None):
     """The figures of a start-up run whose VIN ramp starts at t = 0.
 
     - vout_peak_v: max VOUT over the run.
     - vout_err_mv: |VOUT_final - 1.2 V| in mV, VOUT_final the mean of VOUT over the last 2 us.
+    - vout_slope_mv_ms: VOUT's least-squares slope over the last 20 us, in mV/ms. A VOUT still moving faster than
+      5 mV/ms is not settled, so its reading is no regulated value: MeasureError (see SLOPE_MAX).
     - settle_us: the later of (a) the time from which CAL_DONE stays above VDDAON/2 to the end and (b) the time from
       which |VOUT - VOUT_final| <= 1% of VOUT_final holds to the end; in us from t = 0.
     - trim_moves: number of 0/1 changes (threshold VDDAON/2) on all trim bits after CAL_DONE first rises above
       VDDAON/2; the state at the first sample at or after that rise is the reference.
-    - iq_ua: mean VIN current over the last 10 us in uA, positive into the circuit; ivin is the VIN source's
-      current i(vvin), negative when the source delivers (ngspice's sign).
+    - iq_ua: the ground current, the mean over the last 10 us of the VIN current less the current out of the VOUT
+      pin (load and output capacitor), in uA: the macro's own consumption, the quiescent current at no load. ivin
+      is the VIN source's current i(vvin), negative when the source delivers (ngspice's sign); iout is positive out
+      of the macro.
+    - reen_settle_us (only when en is given and EN goes low during the run): from EN's rise after its last fall to
+      the later of (a) and (b) above, in us. CAL_DONE must have been low after that fall (the macro went back to
+      IDLE), else MeasureError.
     vddaon is a number or a waveform of the always-on supply (the threshold then follows it sample by sample).
     """
-    t, vout, cal_done, ivin = _series(t, vout, cal_done, ivin)
+    t, vout, cal_done, ivin, iout = _series(t, vout, cal_done, ivin, iout)
     half = np.broadcast_to(np.asarray(vddaon, dtype=float) / 2, t.shape)
     if not np.all(half > 0):
         raise MeasureError("VDDAON is not positive, so the logic threshold VDDAON/2 is meaningless")
@@ -41,21 +53,51 @@ def startup_figures(t, vout, cal_done, bits, ivin, vddaon=1.2):
     end = t[-1]
     with _about("VOUT's final value"):
         final = window_mean(t, vout, end - FINAL_WINDOW, end)
+        slope = window_slope(t, vout, end - SLOPE_WINDOW, end)  # V/s, which is mV/ms
+    if abs(slope) > SLOPE_MAX:
+        raise MeasureError(f"VOUT still moves at {slope:+.3g} mV/ms over the last {SLOPE_WINDOW * 1e6:g} us (bound "
+                           f"{SLOPE_MAX:g} mV/ms): its value at the end of the run, {final:.5g} V, is not a settled one")
     with _about("CAL_DONE (minus VDDAON/2)"):
         t_cal = high_from(t, cal_done - half, 0.0)
         t_rise = first_rise(t, cal_done - half, 0.0)
     with _about(f"VOUT settling to 1% of {final:.4g} V"):
         t_vout = settle_time(t, vout, final, SETTLE_TOL)
     moves = sum(count_edges(t, np.asarray(bit, dtype=float) - half, 0.0, t_rise) for bit in bits)
-    with _about("the VIN current"):
-        iq = -window_mean(t, ivin, end - IQ_WINDOW, end)
-    return {
+    with _about("the ground current"):
+        iq = -window_mean(t, ivin + iout, end - IQ_WINDOW, end)
+    figures = {
         "settle_us": max(t_cal, t_vout) * 1e6,
         "vout_peak_v": float(np.max(vout)),
         "trim_moves": int(moves),
         "vout_err_mv": abs(final - VOUT_TARGET) * 1e3,
+        "vout_slope_mv_ms": slope,
         "iq_ua": iq * 1e6,
     }
+    if en is not None:
+        t_en = _reenabled(t, _series(t, en)[1] - half, cal_done - half)
+        if t_en is not None:
+            with _about(f"VOUT settling after EN's rise at {t_en * 1e6:.4g} us"):
+                t_vout_en = settle_time(t, vout, final, SETTLE_TOL, t_start=t_en)
+            figures["reen_settle_us"] = (max(t_cal, t_vout_en) - t_en) * 1e6
+    return figures
+
+
+def _reenabled(t, en, cal_done):
+    """The time EN rises after its last fall (en and cal_done are given minus their threshold), or None if EN never
+    falls. MeasureError if it never rises again, or if CAL_DONE is not low at some time after the fall."""
+    high = en > 0
+    falls = np.nonzero(high[:-1] & ~high[1:])[0]
+    if falls.size == 0:
+        return None
+    k = falls[-1]
+    rises = np.nonzero(~high[k + 1:-1] & high[k + 2:])[0]
+    if rises.size == 0:
+        raise MeasureError(f"EN falls at {t[k] * 1e6:.4g} us and never rises again")
+    if not np.any(cal_done[k + 1:] <= 0):
+        raise MeasureError(f"CAL_DONE stays high after EN falls at {t[k] * 1e6:.4g} us: the macro never went back "
+                           "to IDLE")
+    j = k + 1 + rises[0]
+    return _up_crossing(t, en, 0.0, j)
 
 
 @contextlib.contextmanager

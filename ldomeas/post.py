@@ -22,10 +22,17 @@ VDDAON_DEFAULT = 1.2  # V, used when neither the file nor the corner gives VDDAO
 
 
 def startup(folder):
-    """startup.dat -> settle_us, vout_peak_v, trim_moves, vout_err_mv, iq_ua."""
-    file, time, vout, cal, ivin, vddaon = "startup.dat", "time", "v(vout)", "v(cal_done)", "i(vvin)", "v(vddaon)"
+    """startup.dat and startup.par (t_stop = the run's intended end, seconds) -> settle_us, vout_peak_v, trim_moves,
+    vout_err_mv, vout_slope_mv_ms, iq_ua, and reen_settle_us when EN goes low during the run. A run whose data end
+    before t_stop (the simulator gave up and the deck still wrote what it had) fails."""
+    file, par, time, vout, cal, ivin, iout, vddaon, en = ("startup.dat", "startup.par", "time", "v(vout)",
+                                                          "v(cal_done)", "i(vvin)", "i(vpin)", "v(vddaon)", "v(en)")
     bits = [f"v(t{i})" for i in range(6)]
-    data = read_wrdata(folder / file, [time, vout, cal, ivin, *bits])
+    data = read_wrdata(folder / file, [time, vout, cal, ivin, iout, en, *bits])
+    t_stop = read_params(folder / par, ["t_stop"])["t_stop"]
+    if not data[time][-1] >= t_stop * (1 - 1e-6):
+        raise MeasureError(f"{file} ends at {data[time][-1] * 1e6:.4g} us, before the run's end at {t_stop * 1e6:.4g} "
+                           "us: the simulation stopped early")
     notes = []
     if vddaon in data:
         supply = data[vddaon]
@@ -35,7 +42,8 @@ def startup(folder):
     else:
         supply = VDDAON_DEFAULT
         notes.append(f"note: VDDAON taken as {supply:g} V (no column {vddaon}, no SIGNOFF_VDD_AON)")
-    figures = startup_figures(data[time], data[vout], data[cal], [data[bit] for bit in bits], data[ivin], supply)
+    figures = startup_figures(data[time], data[vout], data[cal], [data[bit] for bit in bits], data[ivin],
+                              data[iout], supply, en=data[en])
     return figures, notes
 
 

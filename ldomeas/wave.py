@@ -46,6 +46,23 @@ def window_mean(t, y, t0, t1):
     return float(_trapezoid(yy, tt) / (t1 - t0))
 
 
+def window_slope(t, y, t0, t1):
+    """Least-squares slope of y over [t0, t1], in units of y per second; y linear between samples.
+
+    y is resampled at 2001 even points of the window (exact for a straight line; a sample-weighted fit would lean
+    towards wherever the simulator took short steps). The window must lie inside the run; raises MeasureError
+    otherwise.
+    """
+    t, y = _series(t, y)
+    slack = 1e-9 * (t[-1] - t[0])
+    if not t1 > t0:
+        raise MeasureError(f"an empty window [{t0:g}, {t1:g}]")
+    if t0 < t[0] - slack or t1 > t[-1] + slack:
+        raise MeasureError(f"the window [{t0:g}, {t1:g}] s is not inside the run [{t[0]:g}, {t[-1]:g}] s")
+    grid = np.linspace(max(t0, t[0]), min(t1, t[-1]), 2001)
+    return float(np.polyfit(grid - grid[0], np.interp(grid, t, y), 1)[0])
+
+
 def settle_time(t, v, final, tol, t_start=0.0):
     """The first time after which |v - final| <= tol*|final| holds to the end of the run.
 

@@ -8,8 +8,8 @@ import pytest
 from scipy.optimize import brentq
 
 from ldomeas import (MeasureError, count_edges, crossing, first_rise, high_from, middlebrook, phase_margin, psrr_db,
-                     read_params, read_wrdata, settle_time, startup_figures, undershoot_mv, up_us, window_mean, worst,
-                     worst_abs)
+                     read_params, read_wrdata, settle_time, startup_figures, undershoot_mv, up_us, window_mean,
+                     window_slope, worst, worst_abs)
 
 CASES = Path(__file__).parent / "cases" / "ldomeas"
 
@@ -175,11 +175,12 @@ def _pwl(t, points):
 
 
 def startup_waves(vout_final=1.203, cal_at=60e-6, late_move=False, bump=False):
-    """A synthetic start-up: VOUT overshoots to 1.25 V, settles exponentially; the SAR moves bits before cal_at."""
+    """A synthetic start-up: VOUT overshoots to 1.25 V, settles exponentially; the SAR moves bits before cal_at.
+    VIN delivers 1 mA until 88 us, then 10.05 mA of which 10 mA leaves through the VOUT pin (ground current 50 uA)."""
     t = np.unique(np.concatenate([np.linspace(0, 100e-6, 20001), [cal_at, cal_at + 1e-9]]))
     vout = np.where(t < 15e-6, 1.25 * t / 15e-6, vout_final + (1.25 - vout_final) * np.exp(-(t - 15e-6) / 2e-6))
-    if bump:  # a disturbance that leaves the 1% band from 80 to 85 us
-        vout = vout - _pwl(t, [(0, 0), (80e-6, 0), (81e-6, 0.05), (84e-6, 0.05), (85e-6, 0), (1, 0)])
+    if bump:  # a disturbance that leaves the 1% band from 70 to 75 us
+        vout = vout - _pwl(t, [(0, 0), (70e-6, 0), (71e-6, 0.05), (74e-6, 0.05), (75e-6, 0), (1, 0)])
     cal = _pwl(t, [(0, 0), (cal_at, 0), (cal_at + 1e-9, 1.2), (1, 1.2)])
     bits = []
     for i in range(6):
@@ -188,35 +189,103 @@ def startup_waves(vout_final=1.203, cal_at=60e-6, late_move=False, bump=False):
                              (1, 0)]))
     if late_move:
         bits[2] = bits[2] + _pwl(t, [(0, 0), (70e-6, 0), (70e-6 + 1e-9, 1.2), (75e-6, 1.2), (75e-6 + 1e-9, 0), (1, 0)])
-    ivin = _pwl(t, [(0, -1e-3), (88e-6, -1e-3), (88e-6 + 1e-9, -50e-6), (1, -50e-6)])
-    return t, vout, cal, bits, ivin
+    ivin = _pwl(t, [(0, -1e-3), (88e-6, -1e-3), (88e-6 + 1e-9, -10.05e-3), (1, -10.05e-3)])
+    iout = _pwl(t, [(0, 0), (88e-6, 0), (88e-6 + 1e-9, 10e-3), (1, 10e-3)])
+    return t, vout, cal, bits, ivin, iout
 
 
 def test_startup_figures():
-    t, vout, cal, bits, ivin = startup_waves()
-    fig = startup_figures(t, vout, cal, bits, ivin, 1.2)
+    t, vout, cal, bits, ivin, iout = startup_waves()
+    fig = startup_figures(t, vout, cal, bits, ivin, iout, 1.2)
     assert fig["vout_peak_v"] == pytest.approx(1.25, abs=1e-6)
     assert fig["vout_err_mv"] == pytest.approx(3.0, abs=1e-3)
     assert fig["settle_us"] == pytest.approx(60.0, abs=0.01)  # CAL_DONE is later than VOUT (about 23 us)
     assert fig["trim_moves"] == 0
-    assert fig["iq_ua"] == pytest.approx(50.0, abs=1e-6)  # the last 10 us, not the 1 mA before 88 us
+    # the last 10 us, not the 1 mA before 88 us; VIN's current less the pin's (a swapped sign gives 20050)
+    assert fig["iq_ua"] == pytest.approx(50.0, abs=1e-6)
+    assert fig["vout_slope_mv_ms"] == pytest.approx(0.0, abs=1e-3)
+    assert "reen_settle_us" not in fig
 
 
 def test_startup_vout_later_than_cal_and_moves():
-    t, vout, cal, bits, ivin = startup_waves(vout_final=1.195, cal_at=30e-6, late_move=True, bump=True)
-    fig = startup_figures(t, vout, cal, bits, ivin, np.full_like(t, 1.2))
+    t, vout, cal, bits, ivin, iout = startup_waves(vout_final=1.195, cal_at=30e-6, late_move=True, bump=True)
+    fig = startup_figures(t, vout, cal, bits, ivin, iout, np.full_like(t, 1.2))
     assert fig["vout_err_mv"] == pytest.approx(5.0, abs=1e-3)
-    # VOUT re-enters 1% of 1.195 at the bump's trailing edge: 85 us - 1 us * (0.01195 / 0.05).
-    assert fig["settle_us"] == pytest.approx(85.0 - 0.01195 / 0.05, abs=0.01)
+    # VOUT re-enters 1% of 1.195 at the bump's trailing edge: 75 us - 1 us * (0.01195 / 0.05).
+    assert fig["settle_us"] == pytest.approx(75.0 - 0.01195 / 0.05, abs=0.01)
     assert fig["trim_moves"] == 4 * 2 + 2  # bits 2 to 5 still move after CAL_DONE at 30 us, and bit 2's late pulse
-    t, vout, cal, bits, ivin = startup_waves(cal_at=60e-6, late_move=True)
-    assert startup_figures(t, vout, cal, bits, ivin)["trim_moves"] == 2
+    t, vout, cal, bits, ivin, iout = startup_waves(cal_at=60e-6, late_move=True)
+    assert startup_figures(t, vout, cal, bits, ivin, iout)["trim_moves"] == 2
 
 
 def test_startup_refuses_cal_done_never_high():
-    t, vout, cal, bits, ivin = startup_waves()
+    t, vout, cal, bits, ivin, iout = startup_waves()
     with pytest.raises(MeasureError):
-        startup_figures(t, vout, 0 * cal, bits, ivin)
+        startup_figures(t, vout, 0 * cal, bits, ivin, iout)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_startup_vout_slope(sign):
+    """VOUT drifts linearly over the last 30 us: 3 mV/ms is measured and passes, 8 mV/ms (either way) fails; a
+    larger move before the last 20 us does not count."""
+    t, vout, cal, bits, ivin, iout = startup_waves()
+    for rate, ok in ((3.0, True), (8.0, False)):
+        drift = sign * rate * np.clip(t - 70e-6, 0, None)  # V/s = mV/ms
+        step = np.where(t < 79e-6, 0.0, sign * 0.004)  # a 4 mV step at 79 us, before the window
+        v = vout + drift + step
+        if ok:
+            fig = startup_figures(t, v, cal, bits, ivin, iout)
+            assert fig["vout_slope_mv_ms"] == pytest.approx(sign * rate, rel=1e-3)
+        else:
+            with pytest.raises(MeasureError, match="still moves"):
+                startup_figures(t, v, cal, bits, ivin, iout)
+
+
+def test_window_slope_exact_and_refuses_outside():
+    t = np.concatenate([np.linspace(0, 1, 11), np.linspace(1.001, 2, 3000)])  # uneven steps
+    y = 2.0 - 0.5 * t
+    assert window_slope(t, y, 0.5, 2.0) == pytest.approx(-0.5, rel=1e-9)
+    with pytest.raises(MeasureError):
+        window_slope(t, y, 1.5, 2.5)
+    with pytest.raises(MeasureError):
+        window_slope(t, y, 1.0, 1.0)
+
+
+def reen_waves(cal_back=150e-6, vout_back=160e-6, cal_low=True, en_back=True):
+    """A start-up, then EN low from 100 to 105 us: CAL_DONE (high from 40 us) falls at 101 us and rises again at
+    cal_back; VOUT sags to 1.1 V and returns linearly to 1.2 V at vout_back."""
+    t = np.unique(np.concatenate([np.linspace(0, 250e-6, 25001), [cal_back, cal_back + 1e-9]]))
+    vout = _pwl(t, [(0, 0), (40e-6, 0), (80e-6, 1.2), (101e-6, 1.2), (110e-6, 1.1), (vout_back - 30e-6, 1.1),
+                    (vout_back, 1.2), (1, 1.2)])
+    en = _pwl(t, [(0, 1.2), (100e-6, 1.2), (100e-6 + 1e-9, 0), (105e-6, 0), (105e-6 + 1e-9, 1.2 if en_back else 0),
+                  (1, 1.2 if en_back else 0)])
+    back = [(cal_back, 0), (cal_back + 1e-9, 1.2), (1, 1.2)]
+    cal = _pwl(t, [(0, 0), (40e-6, 0), (40e-6 + 1e-9, 1.2)] + ([(101e-6, 1.2), (101e-6 + 1e-9, 0)] + back
+                                                                if cal_low else [(1, 1.2)]))
+    bits = [0 * t for _ in range(6)]
+    ivin = -60e-6 + 0 * t
+    return t, vout, cal, bits, ivin, 0 * t, en
+
+
+def test_reenable_settle_both_orders():
+    # VOUT (160 us, entering the 1% band 3.6 us earlier) later than CAL_DONE (150 us): from EN's rise at 105 us
+    t, vout, cal, bits, ivin, iout, en = reen_waves()
+    fig = startup_figures(t, vout, cal, bits, ivin, iout, en=en)
+    assert fig["reen_settle_us"] == pytest.approx(160 - 3.6 - 105, abs=0.01)
+    assert fig["settle_us"] == pytest.approx(160 - 3.6, abs=0.01)
+    # CAL_DONE (170 us) later than VOUT (140 us)
+    t, vout, cal, bits, ivin, iout, en = reen_waves(cal_back=170e-6, vout_back=140e-6)
+    fig = startup_figures(t, vout, cal, bits, ivin, iout, en=en)
+    assert fig["reen_settle_us"] == pytest.approx(170 - 105, abs=0.01)
+
+
+def test_reenable_refuses_no_recalibration_and_no_rise():
+    t, vout, cal, bits, ivin, iout, en = reen_waves(cal_low=False)
+    with pytest.raises(MeasureError, match="never went back to IDLE"):
+        startup_figures(t, vout, cal, bits, ivin, iout, en=en)
+    t, vout, cal, bits, ivin, iout, en = reen_waves(en_back=False)
+    with pytest.raises(MeasureError, match="never rises again"):
+        startup_figures(t, vout, cal, bits, ivin, iout, en=en)
 
 
 def test_undershoot():

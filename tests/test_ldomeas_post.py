@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from ldomeas.post import main
-from test_ldomeas import exact_margin, injection, startup_waves, two_pole
+from test_ldomeas import exact_margin, injection, reen_waves, startup_waves, two_pole
 
 ROOT = Path(__file__).resolve().parents[1]
 # The line signoff reads as a figure, and its number (from signoff's spice.py).
@@ -92,24 +92,67 @@ def test_loop_files_on_other_frequencies_fail(tmp_path, capsys):
     assert code == 1 and not found and "same frequencies" in err
 
 
+def write_startup(folder, t, columns, t_stop=None):
+    """startup.dat, and startup.par as the deck's echo writes it (t_stop: the end of t unless given)."""
+    wrdata(folder / "startup.dat", ("time", t), columns)
+    (folder / "startup.par").write_text(f"t_stop = {t[-1] if t_stop is None else t_stop:.6E}\n")
+
+
+def startup_columns(waves, en=None):
+    t, vout, cal, bits, ivin, iout = waves
+    en = np.full_like(t, 1.2) if en is None else en
+    return t, {"v(vout)": vout, "v(cal_done)": cal, **{f"v(t{i})": bit for i, bit in enumerate(bits)},
+               "i(vvin)": ivin, "i(vpin)": iout, "v(en)": en}
+
+
 def test_startup_entry_with_and_without_vddaon(tmp_path, capsys):
-    t, vout, cal, bits, ivin = startup_waves(late_move=True)
-    columns = {"v(vout)": vout, "v(cal_done)": cal, **{f"v(t{i})": bit for i, bit in enumerate(bits)}, "i(vvin)": ivin}
-    wrdata(tmp_path / "startup.dat", ("time", t), columns)
+    t, columns = startup_columns(startup_waves(late_move=True))
+    write_startup(tmp_path, t, columns)
     code, found, out, _ = run("startup", tmp_path, capsys, {"SIGNOFF_VDD_AON": "1.08"})
     assert code == 0 and "VDDAON taken from the corner, 1.08 V" in out
     assert found == pytest.approx({"settle_us": 60.0, "vout_peak_v": 1.25, "trim_moves": 2, "vout_err_mv": 3.0,
-                                   "iq_ua": 50.0}, abs=0.01)
-    wrdata(tmp_path / "startup.dat", ("time", t), {**columns, "v(vddaon)": np.full_like(t, 1.2)})
+                                   "vout_slope_mv_ms": 0.0, "iq_ua": 50.0}, abs=0.01)
+    write_startup(tmp_path, t, {**columns, "v(vddaon)": np.full_like(t, 1.2)})
     code, found, out, _ = run("startup", tmp_path, capsys)
     assert code == 0 and "note" not in out and found["trim_moves"] == 2
 
 
-def test_startup_entry_missing_column_fails(tmp_path, capsys):
-    t, vout, cal, bits, ivin = startup_waves()
-    wrdata(tmp_path / "startup.dat", ("time", t), {"v(vout)": vout, "v(cal_done)": cal, "i(vvin)": ivin})
+def test_startup_entry_cut_short_or_without_par_fails(tmp_path, capsys):
+    """The simulator gave up at 100 us of a 200 us run and the deck wrote what it had; or startup.par is missing."""
+    t, columns = startup_columns(startup_waves())
+    write_startup(tmp_path, t, columns, t_stop=200e-6)
     code, found, out, err = run("startup", tmp_path, capsys)
-    assert code == 1 and not found and out == "" and "no column v(t0)" in err
+    assert code == 1 and not found and out == "" and "before the run's end at 200 us" in err
+    (tmp_path / "startup.par").unlink()
+    code, found, out, err = run("startup", tmp_path, capsys)
+    assert code == 1 and not found and "startup.par: no such file" in err
+
+
+def test_startup_entry_reenable(tmp_path, capsys):
+    t, vout, cal, bits, ivin, iout, en = reen_waves()
+    t, columns = startup_columns((t, vout, cal, bits, ivin, iout), en)
+    write_startup(tmp_path, t, {**columns, "v(vddaon)": np.full_like(t, 1.2)})
+    code, found, _, _ = run("startup", tmp_path, capsys)
+    assert code == 0 and found["reen_settle_us"] == pytest.approx(160 - 3.6 - 105, abs=0.01)
+
+
+@pytest.mark.parametrize("drop", ["v(t0)", "i(vpin)", "v(en)"])
+def test_startup_entry_missing_column_fails(tmp_path, capsys, drop):
+    t, columns = startup_columns(startup_waves())
+    del columns[drop]
+    write_startup(tmp_path, t, columns)
+    code, found, out, err = run("startup", tmp_path, capsys)
+    assert code == 1 and not found and out == "" and f"no column {drop}" in err
+
+
+def test_startup_entry_drifting_vout_fails(tmp_path, capsys):
+    """VOUT falling at 12 mV/ms at the end (the pass off, the minimum load discharging 1 uF): no figure at all."""
+    t, vout, cal, bits, ivin, iout = startup_waves()
+    vout = vout - 12.0 * np.clip(t - 60e-6, 0, None)
+    t, columns = startup_columns((t, vout, cal, bits, ivin, iout))
+    write_startup(tmp_path, t, columns)
+    code, found, out, err = run("startup", tmp_path, capsys)
+    assert code == 1 and not found and out == "" and "still moves at -12 mV/ms" in err
 
 
 def test_load_step_entry(tmp_path, capsys):
