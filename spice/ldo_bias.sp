@@ -57,6 +57,6 @@ xncn nc nc vss vss sg13_hv_nmos w=0.4u l=4u            ; narrow NMOS diode: Vgs 
 * --- flat currents: PTAT part from pa, CTAT part from qm, summed at the output node
 xdp idac pa vin vin sg13_hv_pmos w=2.36u l=1u         ; PTAT share of idac: 0.197 x core current
 xdc idac qm vin vin sg13_hv_pmos w=1.45u l=4u          ; CTAT share of idac: 0.725 x Vbe/R3 (0.27:1 PTAT:CTAT is flat, tt/sc/fh)
-xsp iss pa vin vin sg13_hv_pmos w=0.5u l=1.6u          ; PTAT share of iss (same 0.27:1 mix, 0.0725 of the unit)
-xsc iss qm vin vin sg13_hv_pmos w=0.5u l=13.8u         ; CTAT share of iss
+xsp iss pb vin vin sg13_hv_pmos w=0.5u l=15.1u         ; PTAT share of iss, 71 nA at 27 C (pb's density; long L: flat with VIN and ss)
+xsc iss qm vin vin sg13_hv_pmos w=0.5u l=19.4u         ; CTAT share, 62 nA: 1.15:1 holds iss at 133 nA +-1% over -40 to 125 C
 .ends

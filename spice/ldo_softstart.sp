@@ -1,10 +1,10 @@
-* ldo_softstart: ramp capacitor on ss charged by iss (0.1 uA, joined directly; the bias's cascode may sit
-* anywhere from 0 to VIN-0.6 V and simply saturates while ss is held at VIN).
+* ldo_softstart: ramp capacitor on ss, charged by the bias's iss (133 nA, flat over process, VIN and temperature),
+* so the ramp's rate spreads only with the rppd and MIM corners (+-10% each): ss reaches 0.6 V in 33-52 us.
 * ssh_hb low holds ss at VIN (hv PMOS), ssr_h high holds ss at 0 (hv NMOS); never both (the logic).
-* 0.1 uA * 55 us / 0.6 V = 9.2 pF: four cmim units of 39 x 39 um (~2.3 pF each).
 .subckt ldo_softstart vin vss ss iss ssh_hb ssr_h
 xrj iss ss vss rppd w=2u l=1u                            $ iss joins ss (a short poly link, ~0.2 kohm, no ideal element)
-xc1 ss vss cap_cmim w=39u l=39u                         $ ramp capacitor, unit 1 of 4
+* --- ramp capacitor: 133 nA * 41 us / 0.6 V = 9.1 pF
+xc1 ss vss cap_cmim w=39u l=39u                         $ unit 1 of 4 (39 x 39 um, ~2.3 pF)
 xc2 ss vss cap_cmim w=39u l=39u                         $ unit 2
 xc3 ss vss cap_cmim w=39u l=39u                         $ unit 3
 xc4 ss vss cap_cmim w=39u l=39u                         $ unit 4
