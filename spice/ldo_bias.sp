@@ -44,6 +44,8 @@ xr3 qa vss vss rppd w=0.5u l=1200u                     ; R3 ~ 620 kohm rppd: I_c
 xm1 qm qb qa vss sg13_hv_nmos w=2u l=1u                ; follower: sets qa = Vbe and carries Vbe/R3 + base current
 xm3 qm qm vin vin sg13_hv_pmos w=2u l=4u               ; PMOS mirror diode of the CTAT loop
 xm4 qb qm vin vin sg13_hv_pmos w=2u l=4u               ; copies the current into Q1's collector
+xcq qb vss cap_cmim w=18u l=18u                        ; 0.5 pF on the loop's high-impedance node: without it the
+*                                                        loop rang at ~125 MHz on each VIN kick and transients stalled at Q1
 
 * --- distribution
 xpbn pb nb vss vss sg13_hv_nmos w=1u l=4u              ; 1 uA into the pb diode
