@@ -1,13 +1,16 @@
 ductrim-ldo start-up: the whole regulator with its calibration logic, 200 us from the start of a 10 us VIN ramp
-* t = 0: VIN ramp starts, EN high, reset released (architecture: sequence and start-up budget).
+* t = 0: VIN ramp starts with EN high; RST_N is held low for the first 4 us (8 clock cycles), as the chip's
+* power-on reset does, so the logic starts from its reset state.
 * Param rload: the load resistor (120 ohm = 10 mA at 1.2 V; 1e9 = no load). Params tramp (VIN ramp time) and tstop
-* (run length) serve the recorded 1 ms ramp run (make ramp1ms); tdip and vdip (a 10 us VIN dip to vdip from tdip) and
-* ten (EN low for 5 us from ten) serve the recorded brown-out and EN runs (make dip, make entoggle); by default they
-* fall after the run. Writes startup.dat for ldomeas.
+* (run length) serve the 1 ms ramp run (make ramp1ms); tdip and vdip (a 10 us VIN dip to vdip from tdip) and ten
+* (EN low for 5 us from ten) serve the brown-out and re-enable runs (make dip, make entoggle, row reenable_*); by
+* default they fall after the run. Writes startup.dat and, in startup.par, the run's intended end (so that a run cut
+* short by the simulator fails in ldomeas).
 .include ../spice/ldo_top.sp
 .include ../spice/ldo_core.sp
 .include inc/cal_logic.sp
 .param rload=1e9 tramp=10u tstop=200u tdip=1 vdip=2.0 ten=1
+.csparam tstop={tstop}
 
 * --- supplies through real source impedances
 vvin vin_s 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+2u} {vdip} {tdip+10u} {vdip} {tdip+12u} {vdd})
@@ -21,19 +24,20 @@ vclk clk_s 0 pulse(0 {vdd_aon} 250n 1n 1n 249n 500n)
 xbclk clk clk_s vddaon 0 sg13g2_buf_1
 ven en_s 0 pwl(0 {vdd_aon} {ten} {vdd_aon} {ten+1n} 0 {ten+5u} 0 {ten+5u+1n} {vdd_aon})
 xben en en_s vddaon 0 sg13g2_buf_1
-vrst rst_s 0 {vdd_aon}
+vrst rst_s 0 pwl(0 0 4u 0 {4u+1n} {vdd_aon})
 xbrst rst_n rst_s vddaon 0 sg13g2_buf_1
 * --- the macro and its logic
-xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 ldo_top
+xldo vin 0 vref vpin vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 ldo_top
 xcal vddaon 0 clk rst_n en cmp vok on cal ssh ssr stb t0 t1 t2 t3 t4 t5 cal_done ldo_cal_logic vaon={vdd_aon}
-* --- output: 1 uF with its ESR (10 mohm) and ESL (0.5 nH), and the load
+* --- output pin (vpin reads the current out of the macro), 1 uF with its ESR (10 mohm) and ESL (0.5 nH), the load
+vpin vpin vout 0
 lesl vout c1 0.5n
 resr c1 c2 0.01
 cout c2 0 1u
 rl vout 0 {rload}
 
-.option method=gear
-.save v(vout) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvin) v(vddaon)
+.option method=gear reltol=1e-4
+.save v(vout) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvin) i(vpin) v(vddaon) v(en)
 .tran 20n {tstop} 0 50n
 .control
 set num_threads=1
@@ -41,6 +45,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata startup.dat v(vout) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvin) v(vddaon)
+wrdata startup.dat v(vout) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvin) i(vpin) v(vddaon) v(en)
+echo "t_stop = $&tstop" > startup.par
 .endc
 .end

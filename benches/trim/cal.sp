@@ -1,7 +1,8 @@
 trim bench, phase 1: the power-up calibration with the logic (d_cosim stand-in), VIN already up
 * Filled in and run by ldomeas.trim (python3 -m ldomeas.trim) in the run folder; the fields between at-signs are its.
 * t = 0: VIN starts a @TRAMP@ ramp to its value (a fast ramp: the operating point with VIN up and the macro off
-* does not converge, see docs/failures.md), EN high and RST_N released (through kit buffers, real edges), as in
+* does not converge, see docs/failures.md) and EN rises; RST_N is held low for the first 4 us (8 clock cycles), as
+* the chip's power-on reset does, so the logic starts from its reset state (through kit buffers, real edges), as in
 * benches/startup.sp. The logic waits for vok (UVLO) and then 16 cycles. The run stops 1 us after CAL_DONE rises
 * (or at @TSTOP@ if it never does; ldomeas.trim then fails). Pass held off while calibrating: no load needed.
 * Writes cal.dat: time, CAL_DONE, the six trim lines, and out, dio, stb (to see the SAR settle).
@@ -27,10 +28,10 @@ rvaon vaon_s vddaon 1
 * doubled the run's Newton iterations (measured 9502 -> 4220 over 12 us) and change no analog node.
 vclk clk_s 0 pulse(0 {vdd_aon} 250n 1n 1n 249n 500n)
 rclk clk_s clk 1
-* --- EN and RST_N high from t = 0, each through a kit buffer (real edges)
+* --- EN high from t = 0, RST_N low for 4 us, each through a kit buffer (real edges)
 ven en_s 0 pwl(0 0 1n {vdd_aon})
 xben en en_s vddaon 0 sg13g2_buf_1
-vrst rst_s 0 pwl(0 0 1n {vdd_aon})
+vrst rst_s 0 pwl(0 0 4u 0 {4u+1n} {vdd_aon})
 xbrst rst_n rst_s vddaon 0 sg13g2_buf_1
 * --- the logic
 xcal vddaon 0 clk rst_n en cmp vok on cal ssh ssr stb t0 t1 t2 t3 t4 t5 cal_done ldo_cal_logic vaon={vdd_aon}
