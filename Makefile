@@ -30,13 +30,20 @@ signoff: cosim
 
 test: unit signoff
 
+# signoff sim judges every row of the bench at the forced point (rows defined at no load too), so its verdict does not
+# gate the plot; ldomeas.post does: it fails when the simulation failed or stopped before its end.
+PLOT_RUN := build/plot/spec/startup/tt_rload_120.0
 plot: cosim
-	signoff sim $(CONFIG) startup --corner tt --at rload=120 --out build/plot
-	$(PYTHON) scripts/plot_startup.py build/plot/spec/startup/tt_rload_120.0/startup.dat docs/startup_tt.png \
+	rm -rf build/plot
+	signoff sim $(CONFIG) startup --corner tt --at rload=120 --out build/plot || true
+	$(PYTHON) -m ldomeas.post startup --dir $(PLOT_RUN)
+	$(PYTHON) scripts/plot_startup.py $(PLOT_RUN)/startup.dat docs/startup_tt.png \
 		--title "Start-up, tt, 10 mA (schematic; make plot)"
 
 ramp1ms: cosim
+	rm -rf build/ramp1ms
 	signoff sim recorded/ductrim_recorded.toml startup --corner tt --at rload=1e9 --at tramp=1e-3 --at tstop=1.15e-3 --out build/ramp1ms | tee build/ramp1ms.log
+	$(PYTHON) -m ldomeas.post startup --dir build/ramp1ms/spec/startup/tt_*
 	$(PYTHON) scripts/plot_startup.py build/ramp1ms/spec/startup/tt_*/startup.dat \
 		docs/startup_1ms_tt.png --title "Start-up on a 1 ms VIN ramp, tt, no load (schematic; make ramp1ms)"
 
@@ -55,14 +62,18 @@ clean:
 # in the middle of the calibration, both at tt with no load.
 .PHONY: dip entoggle
 dip: cosim
+	rm -rf build/dip
 	signoff sim recorded/ductrim_recorded.toml startup --corner tt --at rload=1e9 --at tdip=120e-6 --at vdip=2.0 \
 		--at tstop=320e-6 --out build/dip | tee build/dip.log
+	$(PYTHON) -m ldomeas.post startup --dir build/dip/spec/startup/tt_*
 	$(PYTHON) scripts/plot_startup.py build/dip/spec/startup/tt_*/startup.dat docs/startup_dip_tt.png \
 		--title "VIN dip to 2.0 V at 120 us, tt, no load (schematic; make dip)"
 
 entoggle: cosim
+	rm -rf build/entoggle
 	signoff sim recorded/ductrim_recorded.toml startup --corner tt --at rload=1e9 --at ten=22e-6 --at tstop=260e-6 \
 		--out build/entoggle | tee build/entoggle.log
+	$(PYTHON) -m ldomeas.post startup --dir build/entoggle/spec/startup/tt_*
 	$(PYTHON) scripts/plot_startup.py build/entoggle/spec/startup/tt_*/startup.dat docs/startup_entoggle_tt.png \
 		--title "EN low 22-27 us (mid-calibration), tt, no load (schematic; make entoggle)"
 

@@ -33,6 +33,8 @@ def main():
                                    gridspec_kw={"height_ratios": [3, 1]})
     ax1.plot(t, data["v(vout)"], label="VOUT")
     ax1.plot(t, data["v(cal_done)"], label="CAL_DONE", linewidth=0.8)
+    if "v(en)" in data and np.ptp(data["v(en)"]) > half:  # EN, where the run toggles it
+        ax1.plot(t, data["v(en)"], label="EN", linewidth=0.8, linestyle="--")
     ax1.axhspan(1.2 * 0.985, 1.2 * 1.015, color="green", alpha=0.15, label="1.2 V +-1.5%")
     ax1.set_ylabel("V")
     ax1.legend(loc="lower right", fontsize=8)
