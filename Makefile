@@ -31,11 +31,13 @@ signoff: cosim
 test: unit signoff
 
 # signoff sim judges every row of the bench at the forced point (rows defined at no load too), so its verdict does not
-# gate the plot; ldomeas.post does: it fails when the simulation failed or stopped before its end.
-PLOT_RUN := build/plot/spec/startup/tt_rload_120.0
+# gate the plot; ldomeas.post does: it fails when the simulation failed or stopped before its end. Every parameter
+# that some start-up row sets is pinned, so that one run is made, not one for each row's own point.
+PLOT_AT := --at rload=120 --at temp=27 --at ten=1 --at tstop=200e-6
+PLOT_RUN := build/plot/spec/startup/tt_rload_120.0_temp_27.0_ten_1.0_tstop_0.0002
 plot: cosim
 	rm -rf build/plot
-	signoff sim $(CONFIG) startup --corner tt --at rload=120 --out build/plot || true
+	signoff sim $(CONFIG) startup --corner tt $(PLOT_AT) --out build/plot || true
 	$(PYTHON) -m ldomeas.post startup --dir $(PLOT_RUN)
 	$(PYTHON) scripts/plot_startup.py $(PLOT_RUN)/startup.dat docs/startup_tt.png \
 		--title "Start-up, tt, 10 mA (schematic; make plot)"
