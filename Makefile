@@ -66,14 +66,14 @@ clean:
 dip: cosim
 	rm -rf build/dip
 	signoff sim recorded/ductrim_recorded.toml startup --corner tt --at rload=1e9 --at tdip=120e-6 --at vdip=2.0 \
-		--at tstop=320e-6 --out build/dip | tee build/dip.log
+		--at tstop=500e-6 --out build/dip | tee build/dip.log
 	$(PYTHON) -m ldomeas.post startup --dir build/dip/spec/startup/tt_*
 	$(PYTHON) scripts/plot_startup.py build/dip/spec/startup/tt_*/startup.dat docs/startup_dip_tt.png \
 		--title "VIN dip to 2.0 V at 120 us, tt, no load (schematic; make dip)"
 
 entoggle: cosim
 	rm -rf build/entoggle
-	signoff sim recorded/ductrim_recorded.toml startup --corner tt --at rload=1e9 --at ten=22e-6 --at tstop=260e-6 \
+	signoff sim recorded/ductrim_recorded.toml startup --corner tt --at rload=1e9 --at ten=22e-6 --at tstop=420e-6 \
 		--out build/entoggle | tee build/entoggle.log
 	$(PYTHON) -m ldomeas.post startup --dir build/entoggle/spec/startup/tt_*
 	$(PYTHON) scripts/plot_startup.py build/entoggle/spec/startup/tt_*/startup.dat docs/startup_entoggle_tt.png \

@@ -1,15 +1,18 @@
-ductrim-ldo start-up: the whole regulator with its calibration logic, 200 us from the start of a 10 us VIN ramp
+ductrim-ldo start-up: the whole regulator with its calibration logic, from the start of a 10 us VIN ramp
 * t = 0: VIN ramp starts with EN high; RST_N is held low for the first 4 us (8 clock cycles), as the chip's
 * power-on reset does, so the logic starts from its reset state.
-* Param rload: the load resistor (120 ohm = 10 mA at 1.2 V; 1e9 = no load). Params tramp (VIN ramp time) and tstop
-* (run length) serve the 1 ms ramp run (make ramp1ms); tdip and vdip (a 10 us VIN dip to vdip from tdip) and ten
-* (EN low for 5 us from ten) serve the brown-out and re-enable runs (make dip, make entoggle, row reenable_*); by
-* default they fall after the run. Writes startup.dat and, in startup.par, the run's intended end (so that a run cut
-* short by the simulator fails in ldomeas).
+* Param rload: the load resistor (120 ohm = 10 mA at 1.2 V; 1e9 = no load); tstop: the run's length (200 us under
+* load, 400 us at no load, unless given). Params tramp (VIN ramp time), tdip and vdip (a 10 us VIN dip to vdip from
+* tdip) and ten (EN low for 5 us from ten) serve the 1 ms ramp, brown-out and re-enable runs (make ramp1ms, make dip,
+* make entoggle, rows reenable_*); by default they fall after the run. Writes startup.dat and, in startup.par, the
+* run's intended end (so that a run cut short by the simulator fails in ldomeas).
 .include ../spice/ldo_top.sp
 .include ../spice/ldo_core.sp
 .include inc/cal_logic.sp
-.param rload=1e9 tramp=10u tstop=200u tdip=1 vdip=2.0 ten=1
+.param rload=1e9 tramp=10u tdip=1 vdip=2.0 ten=1
+* 400 us at no load: VOUT ends its ramp 2 mV above its set point and settles with a time constant of about 130 us
+* (slow_cold), which only the minimum load's 10-14 uA pulls down
+.param tstop={rload > 1e6 ? 400u : 200u}
 .csparam tstop={tstop}
 
 * --- supplies through real source impedances

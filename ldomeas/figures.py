@@ -14,9 +14,9 @@ VOUT_TARGET = 1.2  # V, the regulator's set point
 FINAL_WINDOW = 2e-6  # s, VOUT's final value is its mean over the last 2 us
 IQ_WINDOW = 10e-6  # s, the ground current is a mean over the last 10 us
 SLOPE_WINDOW = 20e-6  # s, VOUT's slope is fitted over the last 20 us
-# mV/ms: at no load the loop crosses over at 2-3.4 kHz (loop bench, 0 mA, three corners), a time constant under
-# 80 us, so a VOUT that the loop still moves at 5 mV/ms is within 0.4 mV of where it settles. A VOUT left above its
-# set point with the pass off falls at the minimum load's rate (bleed and divider, 12-14 uA into 1 uF: 12-14 mV/ms).
+# mV/ms: VOUT's slowest approach seen at no load (slow_cold) decays with about 130 us, so a VOUT still moving at
+# 5 mV/ms is within 0.7 mV of where it settles. A VOUT left above its set point with the pass off falls at the
+# minimum load's rate (bleed and divider, 10-14 uA into 1 uF: 10-14 mV/ms) and fails.
 SLOPE_MAX = 5.0
 SETTLE_TOL = 0.01  # VOUT within 1% of its final value
 STEP_BEFORE = 1e-6  # s, VOUT before a load step is its mean over the 1 us before it
