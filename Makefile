@@ -44,7 +44,7 @@ plot: cosim
 
 ramp1ms: cosim
 	rm -rf build/ramp1ms
-	signoff sim recorded/ductrim_recorded.toml startup --corner tt --at rload=1e9 --at tramp=1e-3 --at tstop=1.15e-3 --out build/ramp1ms | tee build/ramp1ms.log
+	signoff sim recorded/ductrim_recorded.toml startup --corner tt --at rload=1e9 --at tramp=1e-3 --at tstop=1.4e-3 --out build/ramp1ms | tee build/ramp1ms.log
 	$(PYTHON) -m ldomeas.post startup --dir build/ramp1ms/spec/startup/tt_*
 	$(PYTHON) scripts/plot_startup.py build/ramp1ms/spec/startup/tt_*/startup.dat \
 		docs/startup_1ms_tt.png --title "Start-up on a 1 ms VIN ramp, tt, no load (schematic; make ramp1ms)"
