@@ -5,7 +5,7 @@
 *   pc  : PMOS cascode gate of the OTA mirror, from a replica of its stack (VIN - 2.05 V at tt)
 *   nb  : gate of NMOS sinks; the reference is w=4u l=4u carrying 1 uA (tt)
 *   nc  : NMOS cascode gate, 1.07-1.26 V
-*   iss : flat 0.1 uA sourced from VIN (soft-start ramp)
+*   iss : flat 133 nA sourced from VIN (soft-start ramp)
 *   idac: flat 1 uA sourced from VIN into the trim DAC's diode (the DAC's unit then tracks the pair's gm = ln4/R)
 .subckt ldo_bias vin vss on_h pb pc nb nc iss idac
 * --- enable: on_h low holds every loop off and draws nothing
@@ -45,8 +45,8 @@ xr3 qa vss vss rppd w=0.5u l=1200u                     ; R3 ~ 620 kohm rppd: I_c
 xm1 qm qb qa vss sg13_hv_nmos w=2u l=1u                ; follower: sets qa = Vbe and carries Vbe/R3 + base current
 xm3 qm qm vin vin sg13_hv_pmos w=2u l=4u               ; PMOS mirror diode of the CTAT loop
 xm4 qb qm vin vin sg13_hv_pmos w=2u l=4u               ; copies the current into Q1's collector
-xcq qb vss cap_cmim w=20u l=20u                        ; ~0.6 pF: dominant pole of the loop at Q1's collector, so
-*                                                        the loop settles without ringing when enabled with VIN up
+xcq qb vss cap_cmim w=20u l=20u                        ; 0.6 pF on the loop's high-impedance node: without it the
+*                                                        loop rang at ~125 MHz on each VIN kick and transients stalled at Q1
 
 * --- distribution
 xpbn pb nb vss vss sg13_hv_nmos w=4u l=4u              ; 1 uA into the pb diode
@@ -67,6 +67,6 @@ xncn nc nc vss vss sg13_hv_nmos w=0.3u l=4.8u          ; narrow long NMOS diode:
 * --- flat currents: PTAT part from pa, CTAT part from qm, summed at the output node
 xdp idac pa vin vin sg13_hv_pmos w=2.36u l=1u         ; PTAT share of idac: 0.197 x core current
 xdc idac qm vin vin sg13_hv_pmos w=1.45u l=4u          ; CTAT share of idac: 0.725 x Vbe/R3 (0.27:1 PTAT:CTAT is flat, tt/sc/fh)
-xsp iss pa vin vin sg13_hv_pmos w=0.5u l=1.6u          ; PTAT share of iss (same 0.27:1 mix, 0.0725 of the unit)
-xsc iss qm vin vin sg13_hv_pmos w=0.5u l=13.8u         ; CTAT share of iss
+xsp iss pb vin vin sg13_hv_pmos w=0.5u l=15.1u         ; PTAT share of iss, 71 nA at 27 C (pb's density; long L: flat with VIN and ss)
+xsc iss qm vin vin sg13_hv_pmos w=0.5u l=19.4u         ; CTAT share, 62 nA: 1.15:1 holds iss at 133 nA +-1% over -40 to 125 C
 .ends
