@@ -69,8 +69,8 @@ LOAD_MAX = 0.010  # A
 LOAD_STEP = 0.0005  # A
 
 NGSPICE_TIMEOUT = 1500  # s, each deck
-# transient decks: fast options first, then the safe ones after a 'timestep too small'
-TRAN_OPTIONS = ("method=gear reltol=1e-3 klu rshunt=1e12", "method=gear reltol=1e-4 rshunt=1e12")
+# transient decks: one set of options for every run (no fallback that changes the accuracy between runs)
+TRAN_OPTIONS = "method=gear reltol=1e-4 rshunt=1e12 klu"
 # log lines that void a run (besides a non-zero exit)
 FATAL = re.compile(r"(^Error|error:|simulation\(s\) aborted|Timestep too small|timestep too small|"
                    r"Transient op failed|no such vector|is not available|doAnalyses: (?!pause requested)|"
@@ -317,15 +317,8 @@ class Bench:
         return log
 
     def run_tran(self, name, template, fields, pauses=False):
-        """run() with TRAN_OPTIONS[0], again with TRAN_OPTIONS[1] if the first stops on 'timestep too small'."""
-        try:
-            return self.run(name, template, {**fields, "options": TRAN_OPTIONS[0]}, pauses)
-        except MeasureError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            self.notes.append(f"note: {name}: 'timestep too small' with {TRAN_OPTIONS[0]}; run again with "
-                              f"{TRAN_OPTIONS[1]}")
-        return self.run(name, template, {**fields, "options": TRAN_OPTIONS[1]}, pauses)
+        """run() with TRAN_OPTIONS."""
+        return self.run(name, template, {**fields, "options": TRAN_OPTIONS}, pauses)
 
     def draws(self, name):
         """The macro's drawn values from NAME.lst (written by the deck's `listing e`); the file is removed after."""

@@ -37,9 +37,7 @@ resr c1 c2 0.01
 cout c2 0 1u
 
 .option @OPTIONS@
-* the options: first "method=gear reltol=1e-3 klu" (2x faster; the decisions are on mV, far above the integration
-* error), and if that run stops on 'timestep too small' (the bias's HBT, seen once) "method=gear reltol=1e-4";
-* both with rshunt=1e12 as the DC decks (operating-point convergence, < 1 nV at the input).
+* the options (ldomeas.trim's TRAN_OPTIONS): gear, reltol 1e-4 and rshunt 1e12 in every run, as the DC decks
 .control
 set num_threads=1
 set wr_singlescale
