@@ -82,30 +82,22 @@ def psrr(folder):
     return {"psrr_1k_db": psrr_db(data[freq], data[h], 1e3), "psrr_1m_db": psrr_db(data[freq], data[h], 1e6)}, []
 
 
-# Least current that counts as running, per branch of the bias and per process: about half of each branch's final
-# current in the schematic run of benches/bias_start.sp at the corner of that process (10 us ramp; tt / slow_cold /
-# fast_hot): the beta multiplier's copy xna 0.98 / 0.67 / 1.47 uA, the Vbe/R loop's follower xm1 1.10 / 1.15 /
-# 0.91 uA, idac 1.02 / 0.99 / 0.98 uA. At the other temperature end or with the other passives the branches move by
-# under 30%, so the floors stay under them; a loop that is dead ends near zero everywhere.
-BIAS_FLOORS = {
-    "tt": {"icore": 0.49e-6, "ictat": 0.55e-6, "ibias": 0.51e-6},
-    "ss": {"icore": 0.335e-6, "ictat": 0.575e-6, "ibias": 0.50e-6},
-    "ff": {"icore": 0.735e-6, "ictat": 0.455e-6, "ibias": 0.49e-6},
-}
+# Least current that counts as running, per branch of the bias: half the lowest final current of each branch over
+# 72 schematic runs of benches/bias_start.sp at the crossings (ss, tt and ff each with wcs, typical and bcs
+# passives; -40 and 125 C; VIN 2.5 and 3.6 V; enabled before VIN and 50 us after it): the beta multiplier's copy xna
+# 0.67-1.54 uA, the Vbe/R loop's follower xm1 0.77-1.40 uA, idac 0.80-1.24 uA, alike for the three processes
+# (temperature and the passives set the spread). A loop that is dead ends near zero everywhere.
+BIAS_FLOORS = {"icore": 0.33e-6, "ictat": 0.38e-6, "ibias": 0.40e-6}
 
 
-def bias_start(folder, process=None):
+def bias_start(folder):
     """bias_start.dat (VIN, idac and each loop's branch current) and bias_start.par (ton = the enable step, s) ->
-    up_us, the latest of the three branches to come up (ldomeas.figures.up_us), judged against the floors of the
-    run's process (SIGNOFF_PROCESS)."""
+    up_us, the latest of the three branches to come up (ldomeas.figures.up_us), each judged against its floor."""
     file, par, time, vin, step = "bias_start.dat", "bias_start.par", "time", "v(vin)", "ton"
     names = ("ibias", "icore", "ictat")
-    process = process or os.environ.get("SIGNOFF_PROCESS")
-    if process not in BIAS_FLOORS:
-        raise MeasureError(f"no branch floors for the process {process!r} (known: {', '.join(BIAS_FLOORS)})")
     data = read_wrdata(folder / file, [time, vin, *names])
     t_on = read_params(folder / par, [step])[step]
-    floors = BIAS_FLOORS[process]
+    floors = BIAS_FLOORS
     delay, which = up_us(data[time], data[vin], [(n, data[n], floors[n]) for n in names], t_on)
     notes = [f"note: branch {n} ends at {abs(data[n][-1]):.3g} A, under its floor {floors[n]:g} A: it never came up"
              for n in names if abs(data[n][-1]) < floors[n]]

@@ -176,8 +176,7 @@ def test_psrr_entry(tmp_path, capsys):
     assert found["psrr_1m_db"] == pytest.approx(60 - 10 * np.log10(1 + 100 ** 2) + 10 * np.log10(1.01), abs=0.05)
 
 
-def test_bias_start_entry(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+def test_bias_start_entry(tmp_path, capsys):
     t = np.linspace(0, 40e-6, 4001)
     vin = np.interp(t, [0, 10e-6, 1], [0, 3.3, 3.3])
     up = np.interp(t, [0, 11e-6, 13e-6, 1], [0, 0, -1e-6, -1e-6])
@@ -191,11 +190,13 @@ def test_bias_start_entry(tmp_path, capsys, monkeypatch):
     wrdata(tmp_path / "bias_start.dat", ("time", t), {**columns, "icore": 1e-9 + 0 * up})
     code, found, _, _ = run("bias_start", tmp_path, capsys)
     assert code == 0 and found == pytest.approx({"up_us": 30.5}, abs=1e-3)
-    # an unknown process has no floors and fails
-    monkeypatch.setenv("SIGNOFF_PROCESS", "noprocess")
+    # a branch just under its floor (icore 0.33 uA) is dead, just over it is up
+    wrdata(tmp_path / "bias_start.dat", ("time", t), {**columns, "icore": 0.32e-6 + 0 * up})
     code, found, _, _ = run("bias_start", tmp_path, capsys)
-    assert code != 0 and not found
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    assert code == 0 and found == pytest.approx({"up_us": 30.5}, abs=1e-3)
+    wrdata(tmp_path / "bias_start.dat", ("time", t), {**columns, "icore": 0.34e-6 + 0 * up})
+    code, found, _, _ = run("bias_start", tmp_path, capsys)
+    assert code == 0 and found == pytest.approx({"up_us": 6.4}, abs=1e-3)
     # without its .par file, or without a branch's column, the entry fails
     (tmp_path / "bias_start.par").unlink()
     code, found, _, _ = run("bias_start", tmp_path, capsys)
