@@ -4,7 +4,7 @@
 *   pb  : gate of PMOS sources at VIN; the reference is w=2u l=4u carrying 1 uA (tt)
 *   pc  : PMOS cascode gate of the OTA mirror, from a replica of its stack (VIN - 2.05 V at tt)
 *   nb  : gate of NMOS sinks; the reference is w=4u l=4u carrying 1 uA (tt)
-*   nc  : NMOS cascode gate, 1.07-1.26 V
+*   nc  : NMOS cascode gate, from a replica of the cascode over an rppd drop
 *   iss : flat 133 nA sourced from VIN (soft-start ramp)
 *   idac: flat 1 uA sourced from VIN into the trim DAC's diode (the DAC's unit then tracks the pair's gm = ln4/R)
 .subckt ldo_bias vin vss on_h pb pc nb nc iss idac
@@ -61,8 +61,12 @@ xpcn pc pcf vss vss sg13_hv_nmos w=4u l=4u             ; the 1 uA sink of the pc
 xpcd pcd pcd vin vin sg13_hv_pmos w=16u l=1u ng=2       ; replica of the mirror's source diode at its density
 xpcr pcd pcr vss rppd w=0.5u l=630u                     ; Vx: 1 uA x 0.33 Mohm, the mirror's Vdsat plus 60-150 mV
 xpcc pc pc pcr vin sg13_hv_pmos w=12u l=0.5u ng=2       ; replica of the mirror cascode at its density, body at VIN
-xncp nc pb vin vin sg13_hv_pmos w=2u l=4u              ; 1 uA into the nc diode
-xncn nc nc vss vss sg13_hv_nmos w=0.3u l=4.8u          ; narrow long NMOS diode: nc 1.07-1.26 V at 1 uA (cascode gate)
+* --- nc: the folding nodes' level (I x R_n, 0.21 V cold to 0.33 V hot) plus Vgs of a replica of the NMOS cascodes at their density,
+*     so the folding nodes sit 0.1 V above the sinks' Vdsat at every corner and stay under out's floor at 10 mA
+xncp nc pb vin vin sg13_hv_pmos w=1.6u l=4u            ; 0.8 uA PTAT ...
+xncq nc qm vin vin sg13_hv_pmos w=0.36u l=4u           ; ... plus 0.2 uA CTAT: the drop on R_n rises with the sinks' Vdsat
+xncc nc nc ncs vss sg13_hv_nmos w=2.8u l=1u            ; replica of the NMOS cascodes at their density (1 uA against 2.8 uA in 8 um)
+xncr ncs vss vss rppd w=0.5u l=590u                    ; R_n ~0.3 Mohm: the folding nodes' level
 
 * --- flat currents: PTAT part from pa, CTAT part from qm, summed at the output node
 xdp idac pa vin vin sg13_hv_pmos w=2.36u l=1u         ; PTAT share of idac: 0.197 x core current
