@@ -38,8 +38,10 @@ DEV = {
     "xpcr":  ("r", 0.5, 630, 7, "pcd pcr"),
     "xcq":   ("c", 20, 20, 1, "qb vss"),
     "xpcd":  ("p", 16, 1, 2, "pcd pcd vin vin"),
-    "xncp":  ("p", 2, 4, 1, "nc pb vin vin"),
-    "xncn":  ("n", 0.3, 4.8, 1, "nc nc vss vss"),
+    "xncp":  ("p", 1.6, 4, 1, "nc pb vin vin"),
+    "xncq":  ("p", 0.36, 4, 1, "nc qm vin vin"),
+    "xncc":  ("n", 2.8, 1, 1, "nc nc ncs vss"),
+    "xncr":  ("r", 0.5, 590, 7, "ncs vss"),
     "xdp":   ("p", 2.36, 1, 1, "idac pa vin vin"),
     "xdc":   ("p", 1.45, 4, 1, "idac qm vin vin"),
     "xsp":   ("p", 0.5, 15.1, 1, "iss pb vin vin"),
@@ -478,17 +480,17 @@ def build_groups():
     # the two long weak pull-ups (l = 50 um) in a row of their own
     g["bias_pv"] = Group("bias_pv", "p", "vin", [single("xs0", "xs6"),
                                                  single("xinvp", "xoffp", "xoffq", "xm3", "xm4", "xpbp", "xpcd", "xncp",
-                                                        "xdp", "xdc", "xsp", "xsc", "xpcf", "xpcg", "xpcc")])
+                                                        "xdp", "xdc", "xsp", "xsc", "xpcf", "xpcg", "xpcc", "xncq")])
     # 1:4 about a common centre: xpb1 xpb2 | xpa | xpb3 xpb4, the 4x devices in wells at their source rs
     g["bias_rs0"] = Group("bias_rs0", "p", "rs", single("xpb1", "xpb2"))
     g["bias_pa"] = Group("bias_pa", "p", "vin", single("xpa"))
     g["bias_rs1"] = Group("bias_rs1", "p", "rs", single("xpb3", "xpb4"))
     g["bias_n"] = Group("bias_n", "n", "vss", single("xinvn", "xoffn", "xna", "xnb", "xs5", "xs3", "xs7", "xs8", "bias:xm1",
-                                                      "xpbn", "xpcn", "xpcm", "xncn", "xs1", "xs2"))
+                                                      "xpbn", "xpcn", "xpcm", "xncc", "xs1", "xs2"))
     g["bias_q"] = Group("bias_q", "q", "vss", ["xq1"])
     # --- passives
     # side by side, each chain in order, R_z reversed so that both of out's heads meet in the middle
-    g["res"] = Group("res", "r", "vss", ["xr1", "xr3", "xpcr"] + [f"xrz{k}" for k in range(4, 0, -1)]
+    g["res"] = Group("res", "r", "vss", ["xr1", "xr3", "xpcr", "xncr"] + [f"xrz{k}" for k in range(4, 0, -1)]
                      + [f"xrl{k}" for k in range(1, 9)])
     g["cz"] = Group("cz", "c", "vss", ["xcz"])
     g["cq"] = Group("cq", "c", "vss", ["xcq"])
