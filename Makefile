@@ -27,8 +27,11 @@ setup:
 unit:
 	$(PYTHON) -m pytest -q
 
-signoff: cosim
-	signoff run $(CONFIG)
+# every configuration in signoff/ (the limits file is included by them, not run): the regulator, then the drawn core
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: cosim layout
+	status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 test: unit signoff
 

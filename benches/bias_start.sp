@@ -36,11 +36,11 @@ xbleed vin vout 0 pb ldo_bleed
 xuvlo vin 0 vref on_h pb vok_h ldo_uvlo
 vpiss iss iss_d 0
 xss vin 0 ss iss_d vin vin ldo_softstart
-.option method=gear reltol=1e-4 rshunt=1e11
-* rshunt 1e11 (10 pA/V on each node, under 0.01% of any branch here) carries the HBT through its turn-on at VIN ~1.5 V on
-* a 1 ms ramp, where 1e12 stopped on "timestep too small"
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(vin) v(on_h) v(tonv) i(vprobe) i(vpiss) @n.xbias.xna.nsg13_hv_nmos[ids] @n.xbias.xm1.nsg13_hv_nmos[ids]
-.tran 10n {max(tramp, ton) + 30u} 0 {tramp/200}
+.tran 10n {max(tramp, ton) + 30u} 0 {min(tramp/200, 0.5u)}
+* steps of at most 0.5 us: with 5 us steps on the 1 ms ramp the HBT's turn-on (VIN 1.5-1.8 V) stopped on "timestep
+* too small" at one corner or another, whatever the options
 .control
 set num_threads=1
 run

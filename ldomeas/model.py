@@ -366,7 +366,7 @@ class Bench:
     # ---------------------------------------------------------------- block runs
     def ota(self):
         lo, hi = VREF - OTA_SPAN, VREF + OTA_SPAN
-        self.run("ota", {**self.fields(), "core": ROOT / "spice/ldo_core.sp", "dvin": DVIN, "vaon": self.vdd_aon,
+        self.run("ota", {**self.fields(), "dvin": DVIN, "vaon": self.vdd_aon,
                          "xcore": core_instance("xcore", core_nodes()),
                          "lo": f"{lo:.6g}", "hi": f"{hi:.6g}", "step": f"{OTA_STEP:.6g}"})
         cols = ["v(inp)", "v(vref)", "v(out)", "v(dio)"]
@@ -380,7 +380,7 @@ class Bench:
         return res
 
     def ota_ac(self, vbal):
-        self.run("ota_ac", {**self.fields(), "core": ROOT / "spice/ldo_core.sp", "vbal": f"{vbal:.9g}",
+        self.run("ota_ac", {**self.fields(), "vbal": f"{vbal:.9g}",
                             "xcore": core_instance("xcore", core_nodes())})
         d = read_wrdata(self.dir / "ota_ac.dat", ["frequency", "h"])
         return corner_frequency(d["frequency"], d["h"])
@@ -392,7 +392,7 @@ class Bench:
         lines = [
             f"model bench, block run: {MC_COPIES} copies of the error amplifier (ldo_core, code 32), kit mismatch on",
             "* Written by ldomeas.model: each copy draws its own mismatch (fixed seed); one DC sweep of the shared inp.",
-            f".include {header}", f".include {self.netlist}", f".include {ROOT / 'spice/ldo_core.sp'}",
+            f".include {header}", f".include {self.netlist}",
             "vvin vin_s 0 {vdd}", "rvin vin_s vin 0.1", "vvref vref_s 0 0.6", "rvref vref_s vref 1k",
             "vinp inp_s 0 0.6", "rinp inp_s inp 1k", "vvaon vaon_s 0 {vdd_aon}", "rvaon vaon_s vddaon 1",
             "von on_s 0 {vdd}", "ron on_s on_h 1k", "vlo lo_s 0 0", "rlo lo_s lo 1k", "vhi hi_s 0 {vdd_aon}",
@@ -429,7 +429,7 @@ class Bench:
         return out
 
     def top(self):
-        self.run("top", {**self.fields(), "top": ROOT / "spice/ldo_top.sp", "core": ROOT / "spice/ldo_core.sp",
+        self.run("top", {**self.fields(), "top": ROOT / "spice/ldo_top.sp",
                          "ties": ROOT / "benches/inc/run_ties.sp", "imax": IMAX, "istep": ISTEP})
         d = read_wrdata(self.dir / "top.dat", ["v(vout)"])
         return next(iter(d.values())), d["v(vout)"]

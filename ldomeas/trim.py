@@ -284,7 +284,7 @@ class Bench:
             (self.dir / "cal_logic.sp").write_text(trim_net.logic_standin(trim_net.read(ROOT / "benches/inc/cal_logic.sp")))
 
     def fields(self):
-        return {"header": self.header, "netlist": self.netlist, "core": ROOT / "spice/ldo_core.sp"}
+        return {"header": self.header, "netlist": self.netlist}
 
     def ties(self, controls, code=None):
         """Kit tie-cell lines: controls {net: 0/1}, and the code's six lines if given."""

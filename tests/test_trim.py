@@ -252,7 +252,7 @@ def test_fill_and_logic_standin():
 
 def test_templates_fill_completely():
     """Every deck template is filled by exactly the fields the bench gives it."""
-    common = {"header": "h", "netlist": "n", "core": "c"}
+    common = {"header": "h", "netlist": "n"}
     own = {"cal": ["half", "tstop", "tramp", "options"], "offs": ["sweeps"], "run": ["ties", "analyses"],
            "latch": ["span", "vcm", "vlp0", "vlp1", "tstop", "ties", "options"]}
     for name, fields in own.items():

@@ -7,7 +7,6 @@ model bench, block run 1: the error amplifier alone (ldo_core: bias, OTA, trim D
 * d(dio)/dVIN (ota_vin.dat).
 .include @HEADER@
 .include @NETLIST@
-.include @CORE@
 .param dvin=0
 vvin vin_s 0 {vdd+dvin}
 rvin vin_s vin 0.1

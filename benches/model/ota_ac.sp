@@ -2,7 +2,6 @@ model bench, block run 2: the error amplifier at its balance point, AC: the OTA'
 * Filled in and run by ldomeas.model. As ota.sp at code 32, inp at the crossing found there (@VBAL@ V), AC on inp.
 .include @HEADER@
 .include @NETLIST@
-.include @CORE@
 vvin vin_s 0 {vdd}
 rvin vin_s vin 0.1
 vvref vref_s 0 0.6

@@ -3,7 +3,6 @@ model bench, the whole transistor regulator: VOUT over the load in RUN at code 3
 .include @HEADER@
 .include @NETLIST@
 .include @TOP@
-.include @CORE@
 .include @TIES@
 vvin vin_s 0 {vdd}
 rvin vin_s vin 0.1

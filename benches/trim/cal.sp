@@ -8,7 +8,6 @@ trim bench, phase 1: the power-up calibration with the logic (d_cosim stand-in),
 * Writes cal.dat: time, CAL_DONE, the six trim lines, and out, dio, stb (to see the SAR settle).
 .include @HEADER@
 .include @NETLIST@
-.include @CORE@
 .include ldo_top_tb.sp
 .include cal_logic.sp
 

@@ -6,7 +6,6 @@ trim bench, phase 3: the comparator latch's own input offset, strobed at 2 MHz u
 * The calibration configuration holds the rest of the macro as in SAR. Writes latch.dat: clk_h, lat_p - lat_n, cmp.
 .include @HEADER@
 .include @NETLIST@
-.include @CORE@
 .include ldo_top_tb.sp
 
 * --- the macro, FIRST of all instances (every deck of the bench draws its mismatch in the same order)

@@ -8,7 +8,6 @@ trim bench, phase 2: the OTA's input offset at several trim codes, calibration c
 * one mismatch draw for all codes). Writes offs_cNN.dat per code: sweep, inp, inn (vref), out, dio.
 .include @HEADER@
 .include @NETLIST@
-.include @CORE@
 .include ldo_top_tb.sp
 
 * --- the macro, FIRST of all instances (every deck of the bench draws its mismatch in the same order)

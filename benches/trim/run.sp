@@ -5,7 +5,6 @@ trim bench, phase 4: VOUT over 0 to 10 mA in RUN with the found trim code held b
 * session (option temp: the same mismatch draw). Writes run_tNN.dat: load, vout, out, dio, vref.
 .include @HEADER@
 .include @NETLIST@
-.include @CORE@
 .include ldo_top_tb.sp
 
 * --- the macro, FIRST of all instances (every deck of the bench draws its mismatch in the same order)
