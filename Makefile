@@ -30,7 +30,7 @@ unit:
 # every configuration in signoff/ (the limits file is included by them, not run): the regulator, then the drawn core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: cosim layout
+signoff: cosim extract
 	status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 test: unit signoff

@@ -15,3 +15,12 @@ layout-png: layout
 .PHONY: core-signoff
 core-signoff: layout
 	signoff run signoff/ldo_core.toml
+
+# The extracted core for the simulations: Magic's netlist (signoff extract) with the HBT's self-heating off, as in
+# the schematic (selft=0): Magic cannot carry the parameter, and the self-heating thermal node stalled the DC decks.
+EXTRACTED := build/extracted/ldo_core.selft0.spice
+.PHONY: extract
+extract: layout
+	signoff extract signoff/ldo_core.toml ldo_core
+	sed 's/ npn13g2 nx=1$$/ npn13g2 nx=1 selft=0/' build/extracted/ldo_core.spice > $(EXTRACTED)
+	test "$$(grep -ci 'npn13g2 nx=1 selft=0$$' $(EXTRACTED))" = 1 || { echo "extract: expected one npn13g2 line in build/extracted/ldo_core.spice" >&2; rm -f $(EXTRACTED); exit 1; }

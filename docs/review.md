@@ -1,10 +1,13 @@
 # Review table
 
-Each finding of the design review of the first plan ("Design review of the architecture (first plan)") and each case
-of the second review of the plan, with the run or test that shows it handled, its result, and the run that made
-the result. All circuit figures come from the schematic (transistor-level SPICE of the blocks, kit models, estimated
-wire loads); nothing is drawn yet. "CI run" means `signoff run signoff/ductrim_ldo.toml` as `.ci/run` calls it;
-"signoff sim" means one bench at one corner, run while designing.
+Each finding of the design reviews (of the first plan, of the first cut, of the second phase's plan, and of this
+phase's changes), with the run or test that shows it handled, its result, and the run that made the result. The
+figures in the tables of the first review and its two cases (R1-R9, cases 1 and 2) come from the first cut's CI run
+on the schematic (commit f515dd8); the README gives this phase's CI figures. Later figures say whether they come
+from the schematic (transistor-level SPICE of the blocks, kit models, estimated wire loads), from the extracted core
+(the drawn ldo_core, capacitance extracted by Magic, inside the schematic of the other blocks) or from the model.
+"CI run" means `signoff run` on each configuration in signoff/ as `.ci/run` calls it; "signoff sim" means one bench
+at one corner, run while designing.
 
 ## First review (R1-R9)
 
@@ -44,6 +47,52 @@ wire loads); nothing is drawn yet. "CI run" means `signoff run signoff/ductrim_l
 - In the trim bench's calibration deck the clock reaches the logic without the kit buffer (it feeds only the
   co-simulated logic's input bridge); the start-up bench keeps it.
 
+## Review of the first cut (C1-C12)
+
+| id | finding | run or test | result | run that made it |
+|---|---|---|---|---|
+| C1 | start-up settled in 125.7 us at ss, 125 C, VIN 2.5 V, 10 mA: the soft-start's rate spread 2:1 over the crossings | iss made flat over temperature (133 nA +-1% from -40 to 125 C: a PTAT share off pb on a long L and a CTAT share off the Vbe/R loop, 1.15:1), so the ramp spreads only with the rppd and MIM corners (ss reaches 0.6 V in 32.6-51.7 us, 1.59:1, over 54 crossings of process, VIN, temperature and passives); project row startup_settle_crossing (ss, wcs passives, 125 C, VIN 2.5 V, 10 mA, max 110 us) | 104.0 us at that crossing (CAL_DONE 38.3 us, ramp 23.1 mV/us); the fastest crossing (ff, bcs, -40 C, 2.5 V) 77.5 us with 42.0 mA of inrush plus load against 134 mA of pass capability; inrush at ss, bcs, 125 C, 2.5 V: 42.2 mA against 53.1 mA, 26% to spare, not the plan's 30% (pending: inrush_spare) | `signoff sim signoff/ductrim_ldo.toml startup --corner slow_cold --at temp=125 --at rload=120`, `--corner fast_hot --at temp=-40 --at vdd=2.5 --at rload=120`; imax at the same points (schematic); the ss-bcs case by the review of this phase (V2) |
+| C2 | EN toggled with VIN up stopped the start-up deck ("timestep too small" at the bias's HBT) | the Vbe/R loop rang at about 125 MHz on each VIN kick (latch strobes) with nothing but device capacitance on its collector node: a 0.6 pF MIM there makes it the loop's dominant pole; every start-up and calibration deck runs at gear, reltol 1e-4 from the start; the trim bench's fallback to other options is gone (one set for every run); rows reenable_settle (max 100 us: the start-up budget less the VIN ramp) and reenable_overshoot (1.32 V) at tt, EN low 150-155 us at 10 mA | both failing cases finish (no load: re-enabled in 29.8 us; 10 mA: 80.1 us); the row's point: 80.3 us, peak 1.197 V; at ss, bcs passives, 125 C, 2.5 V: 74.6 us | `signoff sim signoff/ductrim_ldo.toml startup --corner tt --at ten=150e-6 --at tstop=300e-6 --at rload=120` (schematic); CI run |
+| C3 | the bias start-up figure could not fail at slow_cold: with the core's start-up leg cut, idac (0.856 uA) stayed above its floor on the Vbe/R loop alone | benches/bias_start.sp saves each loop's own branch current (the beta multiplier's NMOS copy xna, the Vbe/R loop's follower xm1) beside idac; ldomeas.post holds each to a floor of half its lowest value over 72 crossing runs (0.33, 0.38, 0.40 uA), and up_us is the latest branch to come up (a branch under its floor counts as not up by the end of the run) | healthy: 0 us at every corner on 10 us and 1 ms ramps and at the passive crossings; with tests/faults/bias_startup_cut.patch on a copy: bias_startup 80 us (tt and slow_cold, 1 ms ramp), 6.4 us (fast_hot, 10 us ramp), bias_restart 30 us at every corner | `signoff sim signoff/ductrim_ldo.toml bias_start --corner C` on main and on a patched copy (schematic leaves); tests/test_ldomeas.py::test_up_us, tests/test_ldomeas_post.py::test_bias_start_entry |
+| C4 | the bias bench loaded pb with 44% of the macro's gate area and never enabled with VIN up | the bench hangs the buffer (driving the pass gate, with the divider and 1 uF), the minimum load and the UVLO on pb as ldo_top does, and brings on through a kit buffer and the level shifter; param ton steps on with VIN at its final value; project row bias_restart (on 50 us after VIN is up, max 5 us) | re-enable within 1.82 / 2.38 / 1.68 us (tt / slow_cold / fast_hot), all three branches up | bias_start bench, rows bias_startup and bias_restart (schematic leaves) |
+| C5 | no bench applied a reset | RST_N held low 0-4 us through the kit buffer in the start-up deck and in the trim bench's calibration deck | every start-up and calibration in the CI run starts from the logic's reset state; CAL_DONE at 35.3-35.8 us in the trim bench | CI run (schematic with the extracted core) |
+| C6 | the mirror cascode bias pc did not track: mirror devices in triode at slow_cold (Vds 78 mV, Vdsat 126 mV), the output cascode at fast_hot with no load (47 mV against 283 mV) | pc from a replica stack at the mirror's own densities: a source-diode replica, an rppd drop Vx from a 1 uA of 0.6:0.4 PTAT:CTAT (the mirror's Vdsat plus 60-150 mV), a cascode replica with its body at VIN; source diodes 4x wider, which holds the no-load point of out - dio at +0.03 to +0.14 V; cascodes w=32u. The buffer's current source is judged at 10 mA only: at no load the pass gate sits within 0.2 V of VIN hot, where that source only pulls up (loop crossover near 1 kHz there) | new bench sat and project row sat_margin (min 50 mV at every corner: RUN at 0 and 10 mA, calibrating): see the CI figures in the README; before the repair -43 / -58 / -235 mV (tt / slow_cold / fast_hot) | `signoff sim signoff/ductrim_ldo.toml sat --corner C` (schematic leaves); CI run |
+| C7 | the folding sinks were out of saturation at every corner (folding nodes 0.15-0.32 V against Vdsat 0.21-0.35 V) | the nb reference and its copies 4x wider (near weak inversion: the sinks' Vdsat 0.13-0.22 V); NMOS cascodes w=8u; nc from a replica of the NMOS cascode over an rppd drop of a 0.8:0.2 PTAT:CTAT 1 uA, so the folding nodes sit at 0.24-0.35 V, 0.1 V above the sinks' Vdsat and under out's floor at 10 mA; the DAC units' drains follow the folding nodes through their switches, judged with VDDAON at 1.08 V, ss, -40 C (slow_cold) | sinks >= 101 mV and the output NMOS cascode >= 150 mV at 10 mA over the CI corners and the crossings run; DAC units >= 140 mV | sat bench (schematic leaves); `make passives` and the crossings of V1 |
+| C8 | VOUT accuracy was judged without mismatch | project row vout_accuracy_mismatch: trim.vout_err_mv with samples = 30 and no `at`, so it shares the 30 runs of offset_trimmed | 2.95-4.65 mV of 18 over 30 seeds at tt (worst seed 9), schematic, before the core was drawn; the CI figure is in the README | `signoff sim signoff/ductrim_ldo.toml trim --corner tt --samples 30 --at vdd=3.3 --at temp=27`; CI run |
+| C9 | the trim DAC's mismatch escaped every row | bench dac_steps: the offset at seven codes gives every carry step from the bit weights (ldomeas/dac.py); project row dac_step_max (30 seeds, max 1.3 mV: the search's residual lies between 0 and the step at the found code, plus the latch's 0.2 mV at most, within 1.5 mV) | largest step 0.935 mV over 30 seeds at tt (seed 27), schematic; the seven-code prediction matched a 64-code sweep of one seed within 12 uV | `signoff sim signoff/ductrim_ldo.toml dac_steps --corner tt --samples 30`; tests/test_dac.py |
+| C10 | the loop bench was a hand copy of ldo_top | ldo_top brings the divider's tap (fb) and the selector's input (fbs) out as two pins, joined by every deck outside the macro; the loop bench breaks the loop between them; tests/test_benches.py | phase margin and crossover identical to 5 digits at all 8 points at tt, PSRR and undershoot unchanged | `signoff sim signoff/ductrim_ldo.toml loop psrr load_step --corner tt` (schematic, before and after) |
+| C11 | `make setup plot` failed on a fresh clone | iq_ua is the ground current (VIN's current less the VOUT pin's), the same as the quiescent current at no load and meaningful at 10 mA; the post's own checks, not signoff's verdict at the forced 10 mA, gate the plot; a simulation error still fails | `env -i PATH="$PATH" HOME=$(mktemp -d) make setup plot` in a fresh clone: exit 0, docs/startup_tt.png written; a planted bad subcircuit gave exit 2 | fresh clone, this phase (the README's two commands, rerun before stopping) |
+| C12 | the no-load VOUT error was read while VOUT still drifted (-12 mV/ms at 200 us, ff, -40 C, 2.5 V) | the start-up bench fits VOUT's slope over its last 20 us (vout_slope_mv_ms) and fails the run's figures above 5 mV/ms; no-load runs last 400 us (VOUT ends its ramp about 2 mV high and settles in about 130 us, with only the minimum load to pull it down); the settled VOUT with the code held is the trim bench's vout_err_mv | ff, -40 C, 2.5 V, no load: fails at 200 us (-12 mV/ms), passes at 400 us (-0.34 mV/ms, 3.42 mV); tt and slow_cold at 200 us read -10.4 and -9.8 mV/ms | `signoff sim signoff/ductrim_ldo.toml startup --corner fast_hot --at temp=-40 --at vdd=2.5 --at rload=1e9 --at tstop=400e-6` (schematic); tests test_startup_vout_slope, test_startup_entry_drifting_vout_fails |
+
+## Second review of the plan (D1-D5)
+
+| id | finding | run or test | result | run that made it |
+|---|---|---|---|---|
+| D1 | no pc gives xm2 and xm2c their margins where out sits far above dio | the no-load point moved down (wide source diodes), pc and nc from replica stacks (C6, C7); each corner's own gain sets its VOUT error | row sat_margin at every corner; at the crossings (schematic): ss with bcs passives -40 C 95 mV, 125 C 56 mV; ff with wcs passives 125 C 2.5 V 77 mV, 3.6 V 49.8 mV (pending: sat_margin_crossings); ss 125 C 2.5 V wcs 70 mV; ff 125 C 2.5 V bcs 63 mV | sat bench, `make passives` and `signoff sim ... sat` at those points |
+| D2 | an rppd current into a MIM cannot hold the soft-start within +-20% | the budget takes the passives' spread (1.59:1 over 54 crossings); iss flat over temperature | settle 104.0 us at the slowest crossing (<= 110); inrush spare 26% at ss, bcs, 125 C (pending: inrush_spare) | see C1 |
+| D3 | ldo_core listed without its leaves' files defines none of its subcircuits | ldo_core is a [[cell]] in both configurations with its layout and the four schematic files; the leaves stay listed for the benches that use them alone (bias_start, sat, uvlo, the model's stage bench); no deck or command bench includes spice/ldo_core.sp (signoff supplies the extracted core) | ldo_core.toml: DRC 0, LVS match; every row of ductrim_ldo.toml that instantiates ldo_top or ldo_core runs on the extracted core | CI run |
+| D4 | device probes cannot run on the extracted core; a layout fault needs a build step | the sat and bias_start benches instantiate the schematic leaves and say so in their rows; the layout fault carries build = "make layout" and sits in ldo_core.toml, where LVS catches it | fault layout_mirror_well (one output-side mirror well tied to the diode side's source): caught by LVS | CI run (ldo_core.toml) |
+| D5 | the new rows did not fit CI | the crossing and re-enable rows at one corner each, the other crossings recorded (`make passives`, the review's grid); the DAC's steps from seven codes a sample; the trim bench's DC decks on KLU | CI's wall and processor times are in the README; the processor time is over the 150 minutes aimed at (pending: ci_processor_time) | CI run |
+
+## Review of this phase's changes (V1-V5)
+
+One reviewer, with no part in the work, read the specification, the plan and this phase's changes and ran the
+benches over a grid of crossings (every process against every passive corner, -40/27/125 C, VIN 2.5/3.6 V, VDDAON
+1.08/1.32 V), in a copy of the project (schematic). Findings, each with its failing case:
+
+| id | failing case | fix | result after the fix | run that made it |
+|---|---|---|---|---|
+| V1 | the output NMOS cascode fell out of saturation at ss, 125 C, VIN 2.5 V, 10 mA: -66 mV with bcs passives, -0.6 mV with typical ones (nc, a strong-inversion diode on a PTAT current, rose 0.41 V over the crossings) | nc from a replica of the NMOS cascode over an rppd drop (C7) | 56 mV at ss, bcs passives, 125 C, 2.5 V (the row's bound is 50) | `signoff sim recorded/ductrim_recorded.toml sat --corner ss_bcs --at temp=125` (schematic) |
+| V2 | inrush plus load 42.2 mA against 53.1 mA of pass capability at ss, bcs passives, 125 C, 2.5 V: 26% to spare, not 30% | not fixed: the clocked ramp (a fixed charge a clock cycle) would remove the passives' spread | open (pending: inrush_spare) | the review's start-up and imax runs at that crossing |
+| V3 | bias_startup read 30.5 us at ff, wcs passives, -40 C while the bias ran: the floors were keyed by process and set from one corner each | floors of half the lowest branch current over 72 crossing runs, alike for every process | 0 us at ff_wcs, -40 C; the fault still caught at every corner (C3) | `signoff sim recorded/ductrim_recorded.toml bias_start --corner ff_wcs --at temp=-40` |
+| V4 | no-load start-ups at the crossings could not be read at 200 us (VOUT still moving) | no-load runs last 400 us (C12) | ff, wcs, -40 C, no load, 400 us: settle 97.2 us, slope -0.09 mV/ms | the review's start-up runs |
+| V5 | calibrating at VIN 2.40 V (the UVLO's lowest rising threshold) the pc sink keeps 31 mV at ss, bcs passives, -40 C | not fixed (below the specified 2.5 V; the trimmed offset there is held by the row trim_at_uvlo) | 30 mV (pending: sat_margin_crossings) | `signoff sim recorded/ductrim_recorded.toml sat --corner ss_bcs --at vdd=2.4` |
+
+The reviewer also noted, without a failing run: ldo_top's fb and fbs pins must be joined by the integrator (an open
+fbs leaves the amplifier's input floating in RUN; the datasheet says so); the sat bench judges code 32 only (codes 0
+and 63 gave 51.0 and 49.6 mV at ff, wcs, 125 C, 3.6 V, no load); the folding sinks near weak inversion raise their
+share of the untrimmed offset (the untrimmed sigma over 30 seeds went from 1.19 to 0.92 mV at slow_cold, see below).
+
 ## Other recorded runs
 - Phase margin at the soft-start's inrush current plus full load (32 mA), both ESR ends: 60.9 deg (tt), 63.3 deg
   (slow_cold), 63.7 deg (fast_hot) at 10 mohm; 75-77 deg at 100 mohm; crossover 0.40-0.49 MHz (`make inrush`:
@@ -56,6 +105,19 @@ wire loads); nothing is drawn yet. "CI run" means `signoff run signoff/ductrim_l
   ramp to 0.6 V in 60.5 / 49.5 us at 0.1 uA; input-selector on-resistance 2.0 / 3.3 kohm. Nothing stopped working.
   Passives against transistors (resistor and capacitor corners opposite to the transistors') were not run.
 
+- Passives against transistors (`make passives`; schematic): ss devices with bcs passives at -40 C and ff devices
+  with wcs passives at 125 C, VIN 2.5 V: level-up shifter 6.8 / 8.2 ns, level-down 0.98 / 0.55 ns, latch trip points
+  -10.5 to -7.5 / -11.5 to -8.5 mV, UVLO 2.429 / 2.423 V rising with 90 / 89 mV of hysteresis, input selector 2.0 /
+  3.3 kohm, bias up at once on both ramps; nothing stopped working. The soft-start's ramp at those two is in C1.
+- Offsets with 30 seeds after the repairs (`make seeds`; schematic, before the core was drawn): slow_cold (VIN 2.5 V,
+  -40 C) trimmed worst 0.875 mV (seed 13), untrimmed sigma 0.918 mV, codes 28-34, VOUT with the code held at 125 C
+  7.06 mV at worst; fast_hot (3.6 V, 125 C) trimmed worst 0.647 mV (seed 9), sigma 0.937 mV, codes 28-35, held-code
+  VOUT 4.19 mV. No code railed.
+- The review's grid (V1-V5, schematic): loop at 216 points (9 process and passive corners, -40/125 C, 2.5/3.6 V, 0,
+  0.1 and 10 mA, both ESR ends) at least 59.2 deg; PSRR at 1 kHz at least 52.3 dB (before the nc repair) and at 1 MHz
+  58.4 dB; LSB 0.476-0.594 mV with tracking at most 8.96%; UVLO 2.42-2.43 V with 80-99 mV of hysteresis.
+
 ## Not run yet
-- Passives against transistors at the crossings.
-- Everything on an extracted layout: the core is not drawn yet.
+- The start-up at the passive crossings after the nc repair (the review's runs came before it), and 30 seeds at the
+  crossings.
+- Offsets with 30 seeds on the extracted core at slow_cold and fast_hot (the CI run draws its 30 seeds at tt).
