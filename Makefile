@@ -2,7 +2,7 @@
 #   make setup    the Python packages the measurements, tests and plots import (numpy, scipy, pytest, matplotlib,
 #                 klayout)
 #   make cosim    the calibration logic compiled for ngspice's d_cosim (Icarus)
-#   make plot     the regulator's start-up at the typical corner (schematic), plot in docs/startup_tt.png
+#   make plot     the regulator's start-up at the typical corner (extracted core), plot in docs/startup_tt.png
 #   make test     the README's test command: unit tests, then the whole sign-off run
 #   make ramp1ms  recorded run (not in CI): start-up on a 1 ms VIN ramp at tt (review finding R5)
 #   make dip, make entoggle  recorded runs: VIN dip after CAL_DONE, EN low mid-calibration (review finding R5)
@@ -40,12 +40,12 @@ test: unit signoff
 # that some start-up row sets is pinned, so that one run is made, not one for each row's own point.
 PLOT_AT := --at rload=120 --at temp=27 --at ten=1 --at tstop=200e-6
 PLOT_RUN := build/plot/spec/startup/tt_rload_120.0_temp_27.0_ten_1.0_tstop_0.0002
-plot: cosim
+plot: cosim extract
 	rm -rf build/plot
 	signoff sim $(CONFIG) startup --corner tt $(PLOT_AT) --out build/plot || true
 	$(PYTHON) -m ldomeas.post startup --dir $(PLOT_RUN)
 	$(PYTHON) scripts/plot_startup.py $(PLOT_RUN)/startup.dat docs/startup_tt.png \
-		--title "Start-up, tt, 10 mA (schematic; make plot)"
+		--title "Start-up, tt, 10 mA (extracted core; make plot)"
 
 ramp1ms: cosim
 	rm -rf build/ramp1ms

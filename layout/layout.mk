@@ -21,6 +21,6 @@ core-signoff: layout
 EXTRACTED := build/extracted/ldo_core.selft0.spice
 .PHONY: extract
 extract: layout
-	signoff extract signoff/ldo_core.toml ldo_core
+	signoff extract layout/extract.toml ldo_core
 	sed 's/ npn13g2 nx=1$$/ npn13g2 nx=1 selft=0/' build/extracted/ldo_core.spice > $(EXTRACTED)
 	test "$$(grep -ci 'npn13g2 nx=1 selft=0$$' $(EXTRACTED))" = 1 || { echo "extract: expected one npn13g2 line in build/extracted/ldo_core.spice" >&2; rm -f $(EXTRACTED); exit 1; }

@@ -116,3 +116,91 @@ runs (or plain ngspice runs of a block) at the corner named, made while designin
   extracting.
 - **Flow: the fast corner's RC scale came out 0.80 instead of 0.89**: OpenRCX's adjust_rc rescales from the
   original extraction. Fix: extract once, pass absolute factors.
+
+## Second phase: repairs, corners and the drawn core
+
+Met while closing the corners and drawing the core. Figures come from single-bench `signoff sim` runs on the
+schematic (or, where said, on the extracted core) at the corner named, made while designing; none is a CI figure.
+
+### Circuits and benches
+
+- **ldo_ota and ldo_bias: the mirror and its cascodes out of saturation.** The sat bench (new) read -43 / -58 / -235 mV
+  of Vds - Vdsat at tt / slow_cold / fast_hot. Cause: pc came from a strong-inversion replica with its body on its
+  source (VIN - pc nearly constant at 2.13-2.19 V), while the cascodes have their bodies at VIN and the mirror runs in
+  weak inversion; and with out 0.28 V above dio at fast_hot with no load, Vsg(M) could not hold xm2 and xm2c both.
+  Fix: pc from a replica stack at the mirror's own densities with an rppd drop Vx between the source-diode and
+  cascode replicas, and 4x wider source diodes, which move the no-load point down to +0.08 to +0.15 V.
+- **ldo_bias: the first pc replica, fed with a PTAT current, gave Vx 0.19 V cold and 0.39 V hot.** The mirror kept
+  8 mV cold and the output cascode -13 mV hot. A flat current turned it the other way (0.34 V cold, 0.24 V hot) and
+  put pc at 0.18 V at slow_cold, where its NMOS sink (at the nb reference's strong-inversion density) fell into
+  triode. Fix: a 0.6:0.4 PTAT:CTAT 1 uA from PMOS copies into an NMOS diode of low density (w=4u l=4u).
+- **ldo_ota: the folding sinks out of saturation at every corner.** The folding nodes sat at 0.15-0.32 V against a
+  Vdsat of 0.21-0.35 V: the nb reference (w=1u l=4u at 1 uA) runs in strong inversion and every sink copies its
+  density. Raising nc alone left the NMOS output cascode in triode at 10 mA with ss devices at 125 C (out 0.68 V).
+  Fix: the nb reference and its copies 4x wider (sinks w=48u, Vdsat 0.1-0.2 V), NMOS cascodes w=8u, nc re-set from a
+  longer diode; a CTAT share in nc's current was tried and dropped (it raised nc cold, 5 mV left at ss with bcs
+  passives).
+- **ldo_bias: bias_start stopped with "timestep too small" at the HBT once pb carried its real loads.** On a 1 ms ramp
+  at slow_cold (VIN 1.8 V) and fast_hot (VIN 0.38 V), and at the enable step with VIN up at tt. Cause: the enable
+  edge couples the start-up nodes and the HBT's base below ground while its collector sits at 8 mV, and the Vbe/R
+  loop's collector node had no capacitance of its own; the deck's tiny cshunt and default reltol did not carry
+  Newton through it. Fix: a MIM on the loop's collector node (its dominant pole) and reltol=1e-4 from the start in the
+  bench, as the trim bench has; cshunt dropped.
+- **imax: the 300 mA sweep no longer reached a 2% drop at tt and fast_hot** once the folding nodes and out's window
+  moved (the measure found nothing). Fix: sweep to 600 mA.
+- **sat bench: ngspice drops vectors made in one operating point's plot at the next `op`.** Fix: the per-point
+  minima are kept in shell variables.
+- **ldo_bias: nc from a strong-inversion diode on a PTAT current rose 0.41 V over the crossings** (0.96 V with ff
+  devices, wcs passives, -40 C; 1.37 V with ss devices, bcs passives, 125 C), lifting the folding nodes to 0.5 V hot
+  while out fell to 0.61 V at 10 mA with ss devices at 125 C and VIN 2.5 V: the output NMOS cascode in triode (-66 mV,
+  found by the review of this phase). Fix: nc from a replica of the cascode over an rppd drop of a 0.8:0.2
+  PTAT:CTAT 1 uA; a flat current gave folding nodes that fell with temperature, a pure PTAT one left 25 mV cold.
+- **bias_start: the 1 ms ramp stopped on "timestep too small" at the HBT's turn-on (VIN 1.5-1.8 V)** at one corner
+  or another, whatever the options (rshunt 1e12, 1e11, 1e10, gmin, trap each failed somewhere). Cause: 5 us steps
+  across the Vbe/R loop's turn-on. Fix: steps of at most 0.5 us.
+- **bias floors keyed by process failed a running bias** at ff devices with wcs passives, -40 C (the beta
+  multiplier's copy at 0.67 uA against a floor of 0.735 uA set at fast_hot). Fix: half the lowest branch current over
+  72 crossing runs, alike for every process.
+- **ldo_softstart: the ramp's rate spread 1.94:1.** Cause: iss's PTAT:CTAT mix was set flat across the three CI
+  corners, where temperature and passives move together; at fixed passives iss fell 24% from -40 to 125 C. Fix: a
+  mix flat over temperature (133 nA +-1%), the PTAT share from pb on a long L; the passives leave 1.59:1.
+- **ldo_bias: the Vbe/R loop rang at about 125 MHz on each VIN kick** (latch strobes) for about three cycles, and
+  transients stalled at Q1. Fix: a 0.6 pF MIM on the loop's collector node.
+- **startup: the quiescent figure read 61.9 uA with the pass off.** VOUT sat above its set point, so the output
+  capacitor, not VIN, fed the minimum load. Fix: the ground current (VIN's current less the VOUT pin's), 70.6 uA at
+  tt with no load.
+- **startup: no-load VOUT still moved at 200 us** (-10.4 mV/ms at tt, -9.8 at slow_cold): VOUT ends its ramp about
+  2 mV high and settles in about 130 us with only the minimum load to pull it down. Fix for now: no-load runs of
+  400 us and a slope bound of 5 mV/ms.
+- **make plot failed on a fresh clone**: signoff judged the quiescent row at the forced 10 mA. Fix: the post's own
+  checks gate the plot.
+- **trim: the options fell back from reltol 1e-3 to 1e-4 on "timestep too small"** in two runs of six. Fix: one set
+  (gear, reltol 1e-4, rshunt 1e12, KLU) for every run; a run costs about 40% more.
+- **trim, model: the extracted core's HBT ran with self-heating** (Magic's netlist carries no selft=0), and the DC
+  decks stopped ("The temperature limiting function received NaN"). Fix: the project's extracted netlist adds
+  selft=0 to the one HBT line (`make extract`).
+- **dac_steps: each code change forced a fresh operating point** with gmin stepping (32 s a sample). Fix: one DC
+  sweep walks the codes, the input going up and down in turn (13 s).
+- **dac_steps: `wrdata lsb_c$code.dat`** read `code.dat` as the variable's name. Fix: `{$code}`.
+- **trim: calibrating from a WAIT-state operating point** (kit multiplexers, a fast clock before the search) found
+  the same code but took 80% longer. Not kept.
+- **trim: the latch's offset by binary search** depends on the latch's history, so it is not the ramp's figure. Not
+  kept.
+
+### The drawn core
+
+- **Bent rppd segments came out longer than the schematic in LVS**: Magic counts 2w + ps for each bend. Fix: legs of
+  (L - b(2w + ps))/(b + 1); the kit's model counts bends smaller, so a drawn 580 um segment simulates about 0.5% low.
+- **Off-grid shapes**: group offsets were not snapped and rppd legs were given to 1 nm. Fix: 5 nm offsets, 10 nm legs.
+- **pSD.b between neighbouring PMOS PCells.** Fix: one pSD box over each group's fingers.
+- **NW.e1** (0.62 um round an n+ tie in thick oxide). Fix: NWell 0.7 um beyond the ring.
+- **Metal ends and minimum areas** (M4.c1, M4.d, M2.d, Metal5 via arrays off centre). Fix: ends extended, bars at
+  least 0.5 um, vias centred.
+- **The estimated wire loads in ldo_core.sp failed LVS** (ideal capacitors). Fix: removed; the core's wiring now
+  comes from extraction.
+- **The first drawn core cost 16 deg of phase margin at 10 mA** (53.6 against 69.6 deg at tt): out carried 268 fF and
+  dio 328 fF of wiring. Fix: bars span only their vias, R_L, R_z and C_z in the amplifier's band, tracks 0.6 um and
+  spines 1.5 um apart: out 53 fF, dio 114 fF.
+- **KLayout swallowed SystemExit**, so a failed build looked clean. Fix: the script prints the error and exits 1.
+- **Riser allocation ran out of room** at the HBT's emitter after a size change. Fix: bars with the least room choose
+  first, on a 50 nm step.
