@@ -28,18 +28,24 @@ def _series(t, *ys):
     return (t, *ys)
 
 
-def window_mean(t, y, t0, t1):
-    """Time-weighted mean of y over [t0, t1]: (1/(t1-t0)) * integral of y dt, y linear between samples.
-
-    The window must lie inside the run (to 1e-9 of its span); raises MeasureError otherwise.
-    """
+def _window(t, y, t0, t1):
+    """t and y as series, and the window [t0, t1] clipped to the run; MeasureError if it is empty or lies outside
+    the run (by more than 1e-9 of its span)."""
     t, y = _series(t, y)
     slack = 1e-9 * (t[-1] - t[0])
     if not t1 > t0:
         raise MeasureError(f"an empty window [{t0:g}, {t1:g}]")
     if t0 < t[0] - slack or t1 > t[-1] + slack:
         raise MeasureError(f"the window [{t0:g}, {t1:g}] s is not inside the run [{t[0]:g}, {t[-1]:g}] s")
-    t0, t1 = max(t0, t[0]), min(t1, t[-1])
+    return t, y, max(t0, t[0]), min(t1, t[-1])
+
+
+def window_mean(t, y, t0, t1):
+    """Time-weighted mean of y over [t0, t1]: (1/(t1-t0)) * integral of y dt, y linear between samples.
+
+    The window must lie inside the run (to 1e-9 of its span); raises MeasureError otherwise.
+    """
+    t, y, t0, t1 = _window(t, y, t0, t1)
     inside = (t > t0) & (t < t1)
     tt = np.concatenate([[t0], t[inside], [t1]])
     yy = np.concatenate([[np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]])
@@ -53,13 +59,8 @@ def window_slope(t, y, t0, t1):
     towards wherever the simulator took short steps). The window must lie inside the run; raises MeasureError
     otherwise.
     """
-    t, y = _series(t, y)
-    slack = 1e-9 * (t[-1] - t[0])
-    if not t1 > t0:
-        raise MeasureError(f"an empty window [{t0:g}, {t1:g}]")
-    if t0 < t[0] - slack or t1 > t[-1] + slack:
-        raise MeasureError(f"the window [{t0:g}, {t1:g}] s is not inside the run [{t[0]:g}, {t[-1]:g}] s")
-    grid = np.linspace(max(t0, t[0]), min(t1, t[-1]), 2001)
+    t, y, t0, t1 = _window(t, y, t0, t1)
+    grid = np.linspace(t0, t1, 2001)
     return float(np.polyfit(grid - grid[0], np.interp(grid, t, y), 1)[0])
 
 

@@ -1,8 +1,10 @@
-# ductrim-ldo datasheet (first cut, schematic)
+# ductrim-ldo datasheet
 
 A 1.2 V, 10 mA PMOS-pass linear regulator macro on IHP SG13G2 that trims its own error-amplifier offset at
-power-up. Figures below come from the schematic (transistor-level SPICE of every block on the kit's models, with
-estimated wire loads); none comes from a drawn or extracted layout yet. Each names the run that made it.
+power-up. The core (bias, error amplifier, trim DAC) is drawn (layout/ldo_core.py: 239 x 569 um, DRC clean and
+LVS-matched); the other blocks are schematics with estimated wire loads. Figures below say where they come from:
+the extracted core inside the schematic of the other blocks, the schematic alone (rows that probe devices), the
+model, or the logic's simulators. Each names the run that made it.
 
 ## Pins
 | pin | direction | level | function |
@@ -16,6 +18,7 @@ estimated wire loads); none comes from a drawn or extracted layout yet. Each nam
 | EN | input | VDDAON | enable; low returns the regulator to IDLE |
 | VOUT | output | 1.2 V | regulated output, 0-10 mA, 1 uF external capacitor with 10-100 mohm ESR |
 | CAL_DONE | output | VDDAON | high once the trim code is frozen and the soft-start has begun |
+| FB, FBS | output, input | 0.6 V | the divider's tap (FB) and the input selector's feedback input (FBS): join them at the macro's edge; the pair exists so that a bench can open the loop there. An open FBS leaves the amplifier's input floating in RUN |
 
 ## Calibration sequence (t = 0: VIN ramp starts, EN high, reset released)
 1. **IDLE** (on = 0, cal = 1, ssr = 1, trim = 32). The pass gate is held at VIN by the buffer's hold-off switch
@@ -32,9 +35,10 @@ estimated wire loads); none comes from a drawn or extracted layout yet. Each nam
    The search ends at the largest code that does not overshoot: the residual is 0 to 1 LSB (about 0.5 mV).
 4. **PREP** (2 cycles): the soft-start capacitor is reset to 0 while the pass is still held off; the code is frozen.
 5. **RUN** (cal = 0, CAL_DONE = 1): the input selector puts the feedback on the amplifier, the buffer drives the pass
-   gate, and VOUT follows twice the lower of VREF and the soft-start ramp (a cmim capacitor charged by a current
-   that is flat over process and temperature): 0 to 1.2 V in about 50 us, ending without overshoot. EN low, reset
-   or vok low returns to IDLE; the trim code is never written outside SAR.
+   gate, and VOUT follows twice the lower of VREF and the soft-start ramp (a cmim capacitor charged by a 133 nA
+   current flat over temperature, so the ramp spreads only with the passives' corners): 0 to 1.2 V in 33-52 us,
+   ending without overshoot. EN low, reset
+   or vok low returns to IDLE; the trim code changes only in SAR and on a return to IDLE, which reloads 32.
 
 ## Performance (schematic, CI run of 2026-12-25; worst over the tt, slow_cold and fast_hot corners)
 | figure | value | condition |

@@ -46,6 +46,15 @@ at one corner, run while designing.
   0.58 mV), not +-0.5 LSB; the trimmed-offset budget of 1.5 mV still holds with the latch included.
 - In the trim bench's calibration deck the clock reaches the logic without the kit buffer (it feeds only the
   co-simulated logic's input bridge); the start-up bench keeps it.
+- This phase: `ldo_top` has two more pins, fb (the divider's tap) and fbs (the input selector's feedback input),
+  joined outside the macro, so that the loop bench opens the loop on the macro's own netlist (C10).
+- pc and nc come from replica stacks in `ldo_bias` (a replica of each cascode at its own density over an rppd drop,
+  with a source-diode replica for pc); the nb reference runs 4x wider, near weak inversion (C6, C7, V1).
+- The soft-start takes the plan's second way: a 133 nA iss flat over temperature into the MIM ramp, its spread left
+  to the passives (1.59:1), not a clocked ramp (C1, D2).
+- The Vbe/R loop has a 0.6 pF MIM on its collector node, its dominant pole (C2).
+- The regulator's rows simulate the extracted core through the project's netlist: Magic's extraction with the HBT's
+  selft=0 added, as in the schematic (`make extract`; Magic's netlist carries no such parameter).
 
 ## Review of the first cut (C1-C12)
 
