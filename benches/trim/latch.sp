@@ -44,7 +44,8 @@ set wr_vecnames
 option numdgt=10
 listing e > latch.lst
 save v(xldo.clk_h) v(lat_p) v(lat_n) v(cmp)
-tran 1n @TSTOP@ 0 20n
+* steps of at most 5 ns: with 20 ns two of 30 seeds stopped on "timestep too small" at the bias's HBT mid-ramp
+tran 1n @TSTOP@ 0 5n
 wrdata latch.dat v(xldo.clk_h) v(lat_p) v(lat_n) v(cmp)
 .endc
 .end

@@ -7,8 +7,10 @@ node while both inputs sit at the 0.6 V reference and the pass device is held of
 search in the always-on 1.2 V domain sets a current-steering trim DAC in the amplifier's folding nodes, freezes the
 code, raises CAL_DONE and lets VOUT ramp up on a soft-start.
 
-Everything here is transistor level on the kit's devices (schematic; nothing is drawn yet), hand-written SPICE, one
-block a file in `spice/`, with the reason for each size beside the device. The calibration logic is synthesisable
+Everything here is transistor level on the kit's devices, hand-written SPICE, one block a file in `spice/`, with the
+reason for each size beside the device. The core (`ldo_core`: bias, error amplifier, trim DAC) is drawn by one
+klayout.db script on the kit's PCells (`layout/ldo_core.py`), DRC clean and LVS-matched; the regulator's rows
+simulate its extracted netlist inside the schematic of the other blocks. The calibration logic is synthesisable
 SystemVerilog (`rtl/ldo_cal.sv`), co-simulated with the transistors through ngspice's d_cosim (Icarus).
 
 ```
@@ -23,7 +25,8 @@ SystemVerilog (`rtl/ldo_cal.sv`), co-simulated with the transistors through ngsp
  ldo_cal (SystemVerilog, VDDAON, 2 MHz; clk rst_n en cmp vok) ─► on cal ssh ssr stb ─► ldo_lsup (x5) ─► VIN-level controls
                                                             └─► trim[5:0], CAL_DONE
 ```
-The drawn core will be `ldo_core` (bias, error amplifier, trim DAC); `ldo_top` holds the macro.
+`ldo_core` (bias, error amplifier, trim DAC) is the drawn core; `ldo_top` holds the macro, with two more pins, FB
+(the divider's tap) and FBS (the input selector's feedback input), joined outside it (a bench opens the loop there).
 
 ## Results
 
@@ -77,13 +80,16 @@ sequence.
   `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 - ngspice 45 (with d_cosim and the ivlng bridge), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts
   (`$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT` (models for ngspice, sg13g2_stdcell).
-- Python 3.11 with numpy and scipy (the measurements, `ldomeas/`), pytest and matplotlib (tests, plots).
+- KLayout 0.30 (the core's layout script, IHP's PCells), Magic and Netgen (extraction and LVS through signoff).
+- Python 3.11 with numpy and scipy (the measurements, `ldomeas/`), pytest and matplotlib (tests, plots) and the
+  klayout module (the rule script, `layout/rules.py`).
 
 ## Two commands
 On a fresh machine, from the project root:
 
     make setup plot    # installs the Python packages, runs the start-up at tt (10 mA), writes docs/startup_tt.png
-    make setup test    # installs the Python packages, runs the unit tests, then `signoff run` whole
+    make setup test    # installs the Python packages, runs the unit tests, draws and extracts the core, then
+                       # `signoff run` whole on each configuration in signoff/ (the regulator, the drawn core)
 
 `make test` is the test command that CI (`.ci/run`) calls. It runs every bench at the tt, slow_cold and fast_hot
 corners, with a fixed-seed mismatch run for the trimmed offset, and prints the verdict; `signoff/pending` lists
@@ -93,13 +99,19 @@ what is not met or not built yet. CI's wall time: 1596 s (27 minutes) on 8 cores
 - `spice/`: the blocks (one subcircuit a file), `ldo_core.sp` and `ldo_top.sp`; `gen_trimdac.py` types out the DAC's
   regular netlist (`ldo_trimdac.sp` is its output).
 - `rtl/`: the calibration logic and its d_cosim wrapper; `tests/logic/`: its self-checking bench and reset test.
-- `benches/`: plain ngspice decks (startup, loop, psrr, load_step, bias_start, uvlo, lsb, imax) and the command
+- `benches/`: plain ngspice decks (startup, loop, psrr, load_step, bias_start, uvlo, lsb, imax, sat, dac_steps,
+  core/gain) and the command
   benches (`logic.sh`; the trim search and the model are Python commands in `ldomeas/`).
 - `ldomeas/`: the measurements (numpy, scipy); `tests/`: their unit tests on synthetic waveforms.
 - `flow/`: the logic through the kit's stock OpenROAD flow.
-- `signoff/`: the configuration, the locked limits (an unchanged copy) and `pending`.
+- `layout/`: the core's layout script (`ldo_core.py`, `make layout` writes build/gds/ldo_core.gds, never committed),
+  the project's rule script (`rules.py`: LU.b and the wide-metal spacing), the extraction-only configuration
+  (`extract.toml`, `make extract`) and the layout picture's script.
+- `signoff/`: the regulator's configuration (kind models, with the locked limits: an unchanged copy), the drawn
+  core's (`ldo_core.toml`, kind analog: DRC, LVS and one row on the core alone) and `pending`.
 - `docs/`: the review table (`review.md`), design failures (`failures.md`), the datasheet and plots.
 - `model/`: the Verilog-A model of the regulator (compiled by OpenVAF at each run of the model bench).
 - `benches/blocks/` and `recorded/ductrim_recorded.toml`: each block's shortest bench and the long runs kept out of CI
   (the 1 ms VIN ramp, the VIN dip, EN low mid-calibration, the inrush phase margin, 30 seeds at slow_cold and
-  fast_hot, the blocks at the crossings), run with `signoff sim` as make targets.
+  fast_hot, the blocks at the crossings, the passives against the transistors), run with `signoff sim` as make
+  targets; they simulate the core's schematic.
