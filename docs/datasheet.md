@@ -40,20 +40,22 @@ model, or the logic's simulators. Each names the run that made it.
    ending without overshoot. EN low, reset
    or vok low returns to IDLE; the trim code changes only in SAR and on a return to IDLE, which reloads 32.
 
-## Performance (schematic, CI run of 2026-12-25; worst over the tt, slow_cold and fast_hot corners)
+## Performance (CI run of 2026-12-25 on commit fdc2225, extracted core inside the schematic of the other blocks unless said; worst over the tt, slow_cold and fast_hot corners)
 | figure | value | condition |
 |---|---|---|
-| VOUT after calibration | 1.2 V within 4.8 mV (0.4%) | 0-10 mA, VIN 2.5-3.6 V, -40 to 125 C |
-| input offset after the trim, latch included | 0.74 mV at worst | 30 fixed seeds, tt |
-| input offset before the trim (reset code 32) | sigma 1.23 mV | 30 fixed seeds, tt |
-| trim step at the input | 0.48-0.58 mV (range at least +-15 mV) | -40, 27, 125 C at every corner |
-| phase margin | 71.5 deg at 0 and 10 mA; 60.2 deg at 0.1 and 1 mA | ESR 10 and 100 mohm |
-| crossover at 10 mA | 233-256 kHz | loop bench |
-| PSRR at 10 mA | 57.5 dB at 1 kHz, 53.1 dB at 1 MHz | |
-| start-up: CAL_DONE and VOUT within 1% | 98.4 us | 10 us VIN ramp, full and no load |
-| start-up overshoot | 1.205 V peak | |
-| load step 0 to 10 mA in 1 us | 19.2 mV undershoot | ESR 100 mohm |
-| quiescent current | 61.9 uA | no load, tt |
-| output current within 2% of the no-load VOUT | 66 mA | slow_cold (260 mA tt) |
-| UVLO | rises at 2.42-2.43 V, 83-98 mV hysteresis | 1 ms ramp |
-| model against transistors | 0.27 mV at worst | VOUT over 0-10 mA |
+| VOUT after calibration | 1.2 V within 5.2 mV (0.43%) | 0-10 mA, VIN 2.5-3.6 V, -40 to 125 C, nominal part |
+| VOUT with the code found at the other temperature end | within 5.9 mV | 10 seeds each way, tt |
+| input offset after the trim, latch included | see the README (CI run on 91f69f3) | 30 fixed seeds, tt |
+| trim step at the input | 0.48-0.58 mV (range at least +-15 mV); largest step with mismatch 1.02 mV | -40, 27, 125 C; 30 seeds at tt |
+| amplifier DC gain at the calibration point | 147-154 V/V | core alone (signoff/ldo_core.toml) |
+| phase margin | 64.2 deg at 0 and 10 mA; 59.3 deg at 0.1 and 1 mA | ESR 10 and 100 mohm |
+| PSRR at 10 mA | 70.1 dB at 1 kHz, 54.7 dB at 1 MHz | |
+| start-up: CAL_DONE and VOUT within 1% | 96.0 us; 102.3 us at ss, 125 C, 2.5 V, 10 mA | 10 us VIN ramp, full and no load |
+| re-enable (EN low 5 us with VIN up) | settled 80.3 us after EN's rise, peak 1.197 V | tt, 10 mA |
+| start-up overshoot | 1.204 V peak | |
+| load step 0 to 10 mA in 1 us | 17.0 mV undershoot | ESR 100 mohm |
+| quiescent (ground) current | 73.9 uA | no load, tt |
+| output current within 2% of the no-load VOUT | 82 mA | slow_cold (344 mA at tt) |
+| UVLO | rises at 2.42-2.43 V, 83-98 mV hysteresis | 1 ms ramp, schematic |
+| bias start-up | every branch up at once on 10 us and 1 ms ramps; 2.4 us after an enable with VIN up | schematic |
+| model against transistors | 0.17 mV at worst | VOUT over 0-10 mA |
