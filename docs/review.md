@@ -87,7 +87,8 @@ at one corner, run while designing.
 
 One reviewer, with no part in the work, read the specification, the plan and this phase's changes and ran the
 benches over a grid of crossings (every process against every passive corner, -40/27/125 C, VIN 2.5/3.6 V, VDDAON
-1.08/1.32 V), in a copy of the project (schematic). Findings, each with its failing case:
+1.08/1.32 V), in a copy of the project (schematic); its configuration and grid scripts are kept in recorded/grid/
+(`signoff sim recorded/grid/xing.toml BENCH --corner ss_bcs ...`). Findings, each with its failing case:
 
 | id | failing case | fix | result after the fix | run that made it |
 |---|---|---|---|---|
