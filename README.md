@@ -36,13 +36,15 @@ capacitance only, the HBT's selft=0 added as in the schematic) inside the schema
 marked "schematic" probe devices and instantiate the schematic leaves; "model", "Icarus" and "flow" name their tools.
 "Worst" is the worst over the tt, slow_cold (ss, 2.5 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 125 C, bcs
 passives) corners and the row's conditions. The run on commit fdc2225 gave every figure below but the trimmed
-offset's: 2 of its 30 seeds stopped on "timestep too small" in the latch deck (fixed in the next commit, 91f69f3,
-by steps of at most 5 ns); the trimmed-offset figures come from the CI run on that commit (see the end of this
-section).
+offset's: 2 of its 30 seeds stopped on "timestep too small" in the trim bench's latch deck (fixed in commit 91f69f3
+by steps of at most 5 ns); the three rows marked "run on 91f69f3" come from the 30 samples of the CI run on that
+commit (see the end of this section).
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
 | vout_accuracy: \|VOUT - 1.2 V\| after calibration, 0-10 mA, VIN 2.5/3.6 V, -40/125 C | <= 18 mV | 5.21 mV | slow_cold, 125 C, 2.5 V | extracted |
+| offset_trimmed: input offset after the trim, latch included, 30 fixed seeds (run on 91f69f3) | <= 1.5 mV | 0.648 mV | tt, seed 22 | extracted |
+| offset_untrimmed: sigma at the reset code (stretch, reported; run on 91f69f3) | - | 0.91 mV | tt, 30 seeds | extracted |
 | phase_margin: 0 and 10 mA, ESR 10 and 100 mohm | >= 50 deg | 64.2 deg | slow_cold, 10 mA, 10 mohm | extracted |
 | stability: 0.1 and 1 mA, both ESR ends | >= 45 deg | 59.3 deg | tt, 0.1 mA, 10 mohm | extracted |
 | psrr_1khz at 10 mA | >= 45 dB | 70.1 dB | slow_cold | extracted |
@@ -66,6 +68,7 @@ The project's own rows, same run:
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
+| vout_accuracy_mismatch: VOUT after calibration over 0-10 mA, 30 fixed seeds (run on 91f69f3) | <= 18 mV | 4.94 mV | tt, seed 13 | extracted |
 | vout_heldcode: code found at one temperature end, VOUT at the other, 10 seeds each way | <= 18 mV | 5.93 mV | tt, trimmed at -40 C, seed 5 | extracted |
 | trim_at_uvlo: trimmed offset when calibrating at VIN = 2.40 V | <= 1.5 mV | 0.61 mV | slow_cold | extracted |
 | dac_step_max: largest trim step with mismatch, 30 seeds | <= 1.3 mV | 1.02 mV | tt, seed 7 | extracted |

@@ -67,7 +67,7 @@ at one corner, run while designing.
 | C5 | no bench applied a reset | RST_N held low 0-4 us through the kit buffer in the start-up deck and in the trim bench's calibration deck | every start-up and calibration in the CI run starts from the logic's reset state; CAL_DONE at 35.3-35.8 us in the trim bench | CI run (schematic with the extracted core) |
 | C6 | the mirror cascode bias pc did not track: mirror devices in triode at slow_cold (Vds 78 mV, Vdsat 126 mV), the output cascode at fast_hot with no load (47 mV against 283 mV) | pc from a replica stack at the mirror's own densities: a source-diode replica, an rppd drop Vx from a 1 uA of 0.6:0.4 PTAT:CTAT (the mirror's Vdsat plus 60-150 mV), a cascode replica with its body at VIN; source diodes 4x wider, which holds the no-load point of out - dio at +0.03 to +0.14 V; cascodes w=32u. The buffer's current source is judged at 10 mA only: at no load the pass gate sits within 0.2 V of VIN hot, where that source only pulls up (loop crossover near 1 kHz there) | new bench sat and project row sat_margin (min 50 mV at every corner: RUN at 0 and 10 mA, calibrating): see the CI figures in the README; before the repair -43 / -58 / -235 mV (tt / slow_cold / fast_hot) | `signoff sim signoff/ductrim_ldo.toml sat --corner C` (schematic leaves); CI run |
 | C7 | the folding sinks were out of saturation at every corner (folding nodes 0.15-0.32 V against Vdsat 0.21-0.35 V) | the nb reference and its copies 4x wider (near weak inversion: the sinks' Vdsat 0.13-0.22 V); NMOS cascodes w=8u; nc from a replica of the NMOS cascode over an rppd drop of a 0.8:0.2 PTAT:CTAT 1 uA, so the folding nodes sit at 0.24-0.35 V, 0.1 V above the sinks' Vdsat and under out's floor at 10 mA; the DAC units' drains follow the folding nodes through their switches, judged with VDDAON at 1.08 V, ss, -40 C (slow_cold) | sinks >= 101 mV and the output NMOS cascode >= 150 mV at 10 mA over the CI corners and the crossings run; DAC units >= 140 mV | sat bench (schematic leaves); `make passives` and the crossings of V1 |
-| C8 | VOUT accuracy was judged without mismatch | project row vout_accuracy_mismatch: trim.vout_err_mv with samples = 30 and no `at`, so it shares the 30 runs of offset_trimmed | 2.95-4.65 mV of 18 over 30 seeds at tt (worst seed 9), schematic, before the core was drawn; the CI figure is in the README | `signoff sim signoff/ductrim_ldo.toml trim --corner tt --samples 30 --at vdd=3.3 --at temp=27`; CI run |
+| C8 | VOUT accuracy was judged without mismatch | project row vout_accuracy_mismatch: trim.vout_err_mv with samples = 30 and no `at`, so it shares the 30 runs of offset_trimmed | 2.95-4.65 mV of 18 over 30 seeds at tt (worst seed 9), schematic, before the core was drawn; on the extracted core 4.94 mV at worst (seed 13) | `signoff sim signoff/ductrim_ldo.toml trim --corner tt --samples 30 --at vdd=3.3 --at temp=27`; CI run |
 | C9 | the trim DAC's mismatch escaped every row | bench dac_steps: the offset at seven codes gives every carry step from the bit weights (ldomeas/dac.py); project row dac_step_max (30 seeds, max 1.3 mV: the search's residual lies between 0 and the step at the found code, plus the latch's 0.2 mV at most, within 1.5 mV) | largest step 0.935 mV over 30 seeds at tt (seed 27), schematic; the seven-code prediction matched a 64-code sweep of one seed within 12 uV | `signoff sim signoff/ductrim_ldo.toml dac_steps --corner tt --samples 30`; tests/test_dac.py |
 | C10 | the loop bench was a hand copy of ldo_top | ldo_top brings the divider's tap (fb) and the selector's input (fbs) out as two pins, joined by every deck outside the macro; the loop bench breaks the loop between them; tests/test_benches.py | phase margin and crossover identical to 5 digits at all 8 points at tt, PSRR and undershoot unchanged | `signoff sim signoff/ductrim_ldo.toml loop psrr load_step --corner tt` (schematic, before and after) |
 | C11 | `make setup plot` failed on a fresh clone | iq_ua is the ground current (VIN's current less the VOUT pin's), the same as the quiescent current at no load and meaningful at 10 mA; the post's own checks, not signoff's verdict at the forced 10 mA, gate the plot; a simulation error still fails | `env -i PATH="$PATH" HOME=$(mktemp -d) make setup plot` in a fresh clone: exit 0, docs/startup_tt.png written; a planted bad subcircuit gave exit 2 | fresh clone, this phase (the README's two commands, rerun before stopping) |
