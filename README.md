@@ -93,6 +93,13 @@ logic routed by the stock OpenROAD flow, from `make flow`). The datasheet (`docs
 the calibration sequence; `docs/review.md` the review findings with their runs, `docs/failures.md` the design
 failures; `signoff/pending` what is still open.
 
+CI's time: no whole `.ci/run` of this phase had finished when this was written. In the run on fdc2225 (clean clone,
+empty HOME, 8 cores shared with other simulations) the regulator's sign-off stage alone took 2969 s (49.5 minutes)
+of wall time, over the 30 minutes aimed at; the run on 91f69f3 had finished the trim bench's 30 seeds (above) and
+most of the other benches when this section was written. Its processor time was not measured whole; by the benches'
+run counts it is over the 150 minutes aimed at (signoff/pending: ci_processor_time). `.ci/run` prints both times
+at its end.
+
 ## What the project needs
 - `signoff` (installed; `signoff help`): the project's sign-off. Only a last line `SIGNOFF PASS` is signed off;
   `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
@@ -111,7 +118,7 @@ On a fresh machine, from the project root:
 
 `make test` is the test command that CI (`.ci/run`) calls. It runs every bench at the tt, slow_cold and fast_hot
 corners, with fixed-seed mismatch runs for the trimmed offset and the DAC's steps, and prints the verdicts;
-`signoff/pending` lists what is not met or not built yet. CI's times: see the end of the Results section.
+`signoff/pending` lists what is not met or not built yet. CI's times: below.
 
 ## Layout of the project
 - `spice/`: the blocks (one subcircuit a file), `ldo_core.sp` and `ldo_top.sp`; `gen_trimdac.py` types out the DAC's
