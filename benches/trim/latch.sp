@@ -44,8 +44,9 @@ set wr_vecnames
 option numdgt=10
 listing e > latch.lst
 save v(xldo.clk_h) v(lat_p) v(lat_n) v(cmp)
-* steps of at most 5 ns: with 20 ns two of 30 seeds stopped on "timestep too small" at the bias's HBT mid-ramp
-tran 1n @TSTOP@ 0 5n
+* steps of at most 2 ns: with 20 ns two of 30 seeds, with 5 ns one more, stopped on "timestep too small" at the
+* bias's HBT at a strobe edge mid-ramp (3.78 us); with 2 ns all three finish
+tran 1n @TSTOP@ 0 2n
 wrdata latch.dat v(xldo.clk_h) v(lat_p) v(lat_n) v(cmp)
 .endc
 .end

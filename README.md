@@ -36,9 +36,9 @@ capacitance only, the HBT's selft=0 added as in the schematic) inside the schema
 marked "schematic" probe devices and instantiate the schematic leaves; "model", "Icarus" and "flow" name their tools.
 "Worst" is the worst over the tt, slow_cold (ss, 2.5 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 125 C, bcs
 passives) corners and the row's conditions. The run on commit fdc2225 gave every figure below but the trimmed
-offset's: 2 of its 30 seeds stopped on "timestep too small" in the trim bench's latch deck (fixed in commit 91f69f3
-by steps of at most 5 ns); the three rows marked "run on 91f69f3" come from the 30 samples of the CI run on that
-commit (see the end of this section).
+offset's: 2 of its 30 seeds stopped on "timestep too small" in the trim bench's latch deck (commit 91f69f3
+took steps of at most 5 ns, the next commit 2 ns); the three rows marked "run on 91f69f3" come from the 30 samples
+of the CI run on that commit, where all 30 finished (see the end of this section).
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
@@ -95,8 +95,10 @@ failures; `signoff/pending` what is still open.
 
 CI's time: no whole `.ci/run` of this phase had finished when this was written. In the run on fdc2225 (clean clone,
 empty HOME, 8 cores shared with other simulations) the regulator's sign-off stage alone took 2969 s (49.5 minutes)
-of wall time, over the 30 minutes aimed at; the run on 91f69f3 had finished the trim bench's 30 seeds (above) and
-most of the other benches when this section was written. Its processor time was not measured whole; by the benches'
+of wall time, over the 30 minutes aimed at; the run on 91f69f3 finished the trim bench's 30 seeds at tt (above), but one
+seed of the held-code row (trimmed at 125 C) stopped in the latch deck at 5 ns steps; the latch deck now takes
+steps of at most 2 ns, which carried all three failing seeds through (each rerun alone); no whole run was made on
+that last commit. Its processor time was not measured whole; by the benches'
 run counts it is over the 150 minutes aimed at (signoff/pending: ci_processor_time). `.ci/run` prints both times
 at its end.
 

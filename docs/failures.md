@@ -179,6 +179,10 @@ schematic (or, where said, on the extracted core) at the corner named, made whil
 - **trim, model: the extracted core's HBT ran with self-heating** (Magic's netlist carries no selft=0), and the DC
   decks stopped ("The temperature limiting function received NaN"). Fix: the project's extracted netlist adds
   selft=0 to the one HBT line (`make extract`).
+- **trim: the latch deck stopped on "timestep too small" at the bias's HBT** in 2 of 30 seeds on the extracted
+  core, at a strobe edge mid-ramp (3.78 us), and in one more seed with steps of 5 ns. Fix: steps of at most 2 ns in
+  the latch deck (the three seeds then finish; rshunt 1e11 also carried them, but changes the options of one deck
+  only).
 - **dac_steps: each code change forced a fresh operating point** with gmin stepping (32 s a sample). Fix: one DC
   sweep walks the codes, the input going up and down in turn (13 s).
 - **dac_steps: `wrdata lsb_c$code.dat`** read `code.dat` as the variable's name. Fix: `{$code}`.
