@@ -1,12 +1,4 @@
-* ldo_bias: constant-gm beta multiplier (PTAT in weak inversion) plus a Vbe/R loop (CTAT); their sum is a flat
-* current for the soft-start (iss) and the trim DAC (idac). Hand-written; IHP SG13G2, sg13_hv devices.
-* Ports: vin vss on_h pb pc nb nc iss idac
-*   pb  : gate of PMOS sources at VIN; the reference is w=2u l=4u carrying 1 uA (tt)
-*   pc  : PMOS cascode gate of the OTA mirror, from a replica of its stack (VIN - 2.05 V at tt)
-*   nb  : gate of NMOS sinks; the reference is w=4u l=4u carrying 1 uA (tt)
-*   nc  : NMOS cascode gate, from a replica of the cascode over an rppd drop
-*   iss : flat 133 nA sourced from VIN (soft-start ramp)
-*   idac: flat 1 uA sourced from VIN into the trim DAC's diode (the DAC's unit then tracks the pair's gm = ln4/R)
+* ldo_bias: constant-gm beta multiplier plus a Vbe/R loop, and their flat sum for the soft-start and the trim DAC
 .subckt ldo_bias vin vss on_h pb pc nb nc iss idac
 * --- enable: on_h low holds every loop off and draws nothing
 xinvp onb on_h vin vin sg13_hv_pmos w=0.5u l=0.5u      ; minimum inverter: on_h -> onb, no static current

@@ -1,5 +1,4 @@
-* ldo_bleed: minimum load on VOUT, a copy of the bias current. Hand-written; IHP SG13G2, sg13_hv.
-* Ports: vin vout vss pb
+* ldo_bleed: minimum load on VOUT, a copy of the bias current
 * At fast_hot with no load the pass gate can only reach VIN - 0.14 V (the OTA's out ceiling plus the follower's
 * Vsg), where the pass leaks several uA, more than the divider's 3.75 uA. This sink takes ~10 uA at tt and, as a
 * copy of the PTAT-like core current, ~15 uA at fast_hot where the leakage is largest, so the loop keeps control.

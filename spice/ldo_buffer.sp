@@ -1,7 +1,4 @@
-* ldo_buffer: PMOS source follower driving the pass gate; cal_h opens its drain path and pulls the gate to VIN.
-* Hand-written; IHP SG13G2, sg13_hv devices.
-* Ports: vin vss in gate pb cal_h cal_hb
-*   in: the OTA output; gate: the pass device's gate = in + Vsg(follower)
+* ldo_buffer: PMOS source follower from the amplifier's output to the pass gate
 .subckt ldo_buffer vin vss in gate pb cal_h cal_hb
 xsrc gate pb vin vin sg13_hv_pmos w=40u l=4u ng=4        ; 20 uA pull-up from the pb reference (w=2u l=4u at 1 uA)
 xsf gate in sfd gate sg13_hv_pmos w=4u l=0.45u          ; follower, body to source: gm ~0.4 mS puts the gate pole

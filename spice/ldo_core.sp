@@ -1,8 +1,4 @@
-* ldo_core: the drawn core: bias, error amplifier and trim DAC. Hand-written; IHP SG13G2.
-* Ports: vin vss vddaon on_h cal_hb inp inn ss out dio pb iss t0 t1 t2 t3 t4 t5
-*   cal_hb (VIN levels, low while calibrating) opens the error amplifier's lag network.
-*   pb and iss go out to the buffer, UVLO, minimum load and soft-start; pc, nb, nc, idac and the folding nodes stay
-*   inside.
+* ldo_core: the drawn core: bias, error amplifier and trim DAC
 .subckt ldo_core vin vss vddaon on_h cal_hb inp inn ss out dio pb iss t0 t1 t2 t3 t4 t5
 xbias vin vss on_h pb pc nb nc iss idac ldo_bias
 xota vin vss inp inn ss out dio fold_d fold_o pb pc nb nc cal_hb ldo_ota

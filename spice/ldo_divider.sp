@@ -1,5 +1,4 @@
-* ldo_divider: VOUT to fb, ratio 1/2 from interleaved equal rppd units. Hand-written; IHP SG13G2.
-* Ports: vout fb vss
+* ldo_divider: VOUT to fb, ratio 1/2 from interleaved equal rppd units
 * 8 equal units of 40 kohm (w=1u l=150u): 320 kohm total (3.75 uA at 1.2 V); 4 above fb, 4 below, interleaved in the
 * layout (ABBA ABBA) so gradients cancel; w=1u keeps the ratio's mismatch near 0.1%.
 .subckt ldo_divider vout fb vss

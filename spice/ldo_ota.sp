@@ -1,18 +1,10 @@
-* ldo_ota: error amplifier. PMOS-input folded cascode, NMOS folding sinks and cascodes, wide-swing PMOS cascode
-* mirror load; gain set by an rppd R_L from out to dio (A = gm1*R_L/2, gm1 of one input device), no current in R_L at balance.
-* Hand-written; IHP SG13G2, sg13_hv devices.
-* Ports: vin vss inp inn ss out dio fold_d fold_o pb pc nb nc cal_hb
-*   inp: feedback side (its drain is fold_d, the mirror's diode side): out rises with inp
-*   inn: VREF side; ss: soft-start PMOS in parallel with inn (the lower of inn and ss takes the pair's current)
-*   fold_d / fold_o: folding nodes (the trim DAC sinks its currents here)
-*   cal_hb: low while calibrating (VIN levels): opens the lag network, so the output settles within a strobe's
-*   settle cycles with the full DC gain
+* ldo_ota: error amplifier, a PMOS-input folded cascode whose gain R_L sets (A = gm1*R_L/2)
 .subckt ldo_ota vin vss inp inn ss out dio fold_d fold_o pb pc nb nc cal_hb
 * --- tail: 16 uA copy of the pb reference (w=2u l=4u at 1 uA); long L for output resistance
 xt1 tail pb vin vin sg13_hv_pmos w=32u l=4u ng=4
 * --- input pair: 8 uA each at the bias core's density (0.09 uA/um, L=1u): gm1 = 8 x gm(core) = 8*ln4/R (constant gm)
 * large area for matching (untrimmed sigma 1.2 mV over 30 seeds at tt), body to the common source
-xp1 fold_d inp tail tail sg13_hv_pmos w=96u l=1u ng=8
+xp1 fold_d inp tail tail sg13_hv_pmos w=96u l=1u ng=8     ; feedback input: its drain is the mirror's diode side, so out rises with inp
 xp2 fold_o inn tail tail sg13_hv_pmos w=96u l=1u ng=8
 xp3 fold_o ss tail tail sg13_hv_pmos w=96u l=1u ng=8     ; soft-start input, same size as xp2: min(inn, ss) wins
 * --- folding sinks: 12 uA each (nb reference w=4u l=4u at 1 uA, near weak inversion: Vdsat 0.1-0.2 V) = pair 8 +
