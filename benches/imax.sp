@@ -1,5 +1,5 @@
 ductrim-ldo output current capability: the load at which VOUT has fallen 2% (RUN, trim code 32)
-* Review finding R8: the pass must deliver at least 45 mA at slow_cold with VIN 2.5 V (soft-start inrush plus full
+* The pass must deliver at least 45 mA at slow_cold with VIN 2.5 V (soft-start inrush plus full
 * load), with its gate at the buffer's lowest level. DC sweep of a current sink 0 to 600 mA; prints imax_ma, the load
 * at which VOUT has fallen 2% below its no-load value (out at its floor: the loop is out of gate drive).
 .include ../spice/ldo_top.sp
@@ -21,11 +21,6 @@ iload vout 0 0
 .option rshunt=1e12
 .control
 set num_threads=1
-dc iload 0 0.6 0.001
-let v0 = v(vout)[0]
-let vlow = 0.98*v0
-meas dc iamp when v(vout)=vlow fall=1
-let imax = 1000*iamp
-echo "imax_ma = $&imax"
+.include inc/imax_meas.sp
 .endc
 .end

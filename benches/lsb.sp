@@ -2,7 +2,7 @@ ductrim-ldo trim step: the DAC's LSB at the OTA input over temperature at this c
 * The core (bias, error amplifier, trim DAC) in its calibration state: pass held off by the buffer, latch idle,
 * ss held at VIN, inn = VREF, inp driven through 2 kohm (the input selector's on-resistance) by a swept source.
 * For codes 31 and 33 at -40, 27 and 125 C: the input offset where out = dio; LSB = (offset(31) - offset(33))/2.
-* Prints lsb_min_mv, lsb_max_mv and lsb_track_pct = 100*(max-min)/(max+min) (second-review case 2: the frozen
+* Prints lsb_min_mv, lsb_max_mv and lsb_track_pct = 100*(max-min)/(max+min) (the frozen
 * correction drifts with the LSB, so the LSB must hold within +-10% over temperature).
 .include ../spice/ldo_core.sp
 .param b0=1 b1=1 b2=1 b3=1 b4=1 b5=0
@@ -36,43 +36,6 @@ xss vin 0 ss iss 0 0 ldo_softstart
 .option rshunt=1e12
 .control
 set num_threads=1
-let lsbs = vector(3)
-let k = 0
-foreach tc -40 27 125
-  alterparam b0=1
-  alterparam b5=0
-  reset
-  set temp = $tc
-  dc vinp 0.57 0.63 0.0002
-  let d = v(out) - v(dio)
-  meas dc os31 find v(inp) when d=0
-  set s31 = $&os31
-  alterparam b0=1
-  alterparam b1=0
-  alterparam b2=0
-  alterparam b3=0
-  alterparam b4=0
-  alterparam b5=1
-  reset
-  set temp = $tc
-  dc vinp 0.57 0.63 0.0002
-  let d = v(out) - v(dio)
-  meas dc os33 find v(inp) when d=0
-  let cur = ($s31 - os33)/2*1000
-  let lsbs[k] = cur
-  echo "note: LSB at $tc C is $&cur mV"
-  let k = k + 1
-  alterparam b1=1
-  alterparam b2=1
-  alterparam b3=1
-  alterparam b4=1
-  alterparam b5=0
-end
-let lmin = vecmin(lsbs)
-let lmax = vecmax(lsbs)
-let track = 100*(lmax - lmin)/(lmax + lmin)
-echo "lsb_min_mv = $&lmin"
-echo "lsb_max_mv = $&lmax"
-echo "lsb_track_pct = $&track"
+.include inc/lsb_meas.sp
 .endc
 .end
