@@ -24,24 +24,7 @@ run_tb() {  # name -> $out/name.log
   vvp -n "$out/$tb.vvp" >"$out/$tb.log" 2>&1 || { tail -20 "$out/$tb.log" >&2; die "$tb: vvp failed"; }
 }
 
-# one figure line "name = integer", found exactly once, or fail
-figure() {  # log name
-  local lines
-  lines=$(grep -E "^$2 = [0-9]+\$" "$1") || die "'$2' not found in $1"
-  [ "$(printf '%s\n' "$lines" | wc -l)" -eq 1 ] || die "'$2' printed more than once in $1"
-  printf '%s\n' "${lines##* = }"
-}
-
 run_tb tb_ldo_cal
 run_tb tb_reset
 
-fails=$(figure "$out/tb_ldo_cal.log" bench_failures) || exit 1
-checks=$(figure "$out/tb_ldo_cal.log" bench_checks) || exit 1
-unknowns=$(figure "$out/tb_reset.log" reset_unknowns) || exit 1
-[ "$checks" -gt 0 ] || die "bench ran no checks"
-
-grep -E "^FAIL" "$out/tb_ldo_cal.log" | head -20 >&2
-grep -E "^(sweep_points|cal_done_(min|max)_us) = " "$out/tb_ldo_cal.log"
-echo "bench_checks = $checks"
-echo "bench_failures = $fails"
-echo "reset_unknowns = $unknowns"
+bash benches/logic_figures.sh "$out"

@@ -55,14 +55,8 @@ for f in "$odb" "$drc_rpt" "$route_log"; do
   [[ -f $f ]] || die "missing $f"
 done
 
-# Routing violations: the router's final count in its log, and the entries in its DRC report.
-grep -q 'DRT-0198\] Complete detail routing' "$route_log" || die "detailed routing did not complete"
-log_count=$(grep -E 'DRT-0199\] +Number of violations = [0-9]+' "$route_log" | tail -n 1 |
-            sed -E 's/.*Number of violations = ([0-9]+).*/\1/')
-[[ $log_count =~ ^[0-9]+$ ]] || die "no violation count in $route_log"
-rpt_count=$(grep -c '^violation type:' "$drc_rpt" || true)
-[[ $rpt_count =~ ^[0-9]+$ ]] || die "can't count $drc_rpt"
-[[ $log_count -eq $rpt_count ]] || die "router log says $log_count violations, report lists $rpt_count"
+# Routing violations (checked before the timing run).
+route_line=$(bash "$ROOT/flow/figures.sh" route "$route_log" "$drc_rpt")
 
 # Timing of the final layout at both corners (flow/report.tcl).
 timing_log=$WORK/timing.log
@@ -74,21 +68,6 @@ if ! RESULTS_DIR=${V[RESULTS_DIR]} REPORTS_DIR=${V[REPORTS_DIR]} \
   tail -n 40 "$timing_log" >&2
   die "timing report failed (log: build/flow/timing.log)"
 fi
-grep -q '^\[ERROR' "$timing_log" && die "errors in build/flow/timing.log"
+timing_lines=$(bash "$ROOT/flow/figures.sh" timing "$timing_log")
 
-figure() {  # the number the report printed for $1, or fail
-  local v
-  v=$(sed -nE "s/^FIGURE $1 = (-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?)\$/\1/p" "$timing_log" | tail -n 1)
-  [[ -n $v ]] || die "no number for $1 in build/flow/timing.log"
-  echo "$v"
-}
-
-out=()
-out+=("route_violations = $rpt_count")
-for name in setup_slack_ns hold_slack_ns setup_slack_slow_ns setup_slack_fast_ns \
-            hold_slack_slow_ns hold_slack_fast_ns final_drc_violations \
-            max_slew_violations max_capacitance_violations max_fanout_violations; do
-  out+=("$name = $(figure "$name")")
-done
-out+=("flow_seconds = $flow_s")
-printf '%s\n' "${out[@]}"
+printf '%s\n' "$route_line" "$timing_lines" "flow_seconds = $flow_s"
