@@ -343,3 +343,140 @@ def test_log_classification():
     found = trim.FATAL.search(trim.PAUSE.sub("", abort))
     assert "timestep too small" in abort[found.start():].splitlines()[0].lower()
     assert trim.FATAL.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n") is None
+
+
+# ---------------------------------------------------------------- the worst trip point of a noisy latch, both orders
+
+STEP = 0.08 / 15          # _strobed_ramp's input step between strobes
+
+
+def _mid(k):
+    """The input half-way between strobes k and k + 1 of _strobed_ramp's default ramp."""
+    return -0.04 + (k + 0.5) * STEP
+
+
+@pytest.mark.parametrize("trip, flip, worst, band", [
+    (0.01, 3, _mid(2), 8 * STEP),       # the flipped strobe below 0, farther out than the trip: it is the worst
+    (-0.01, 12, _mid(12), 8 * STEP),    # the same mirrored: the worst is the last change, above 0
+    (0.03, 7, _mid(13), 8 * STEP),      # the flipped strobe at 0 V, the true trip farther out: the trip is the worst
+])
+def test_latch_trip_takes_the_change_farthest_from_zero(trip, flip, worst, band):
+    t, clk, vdiff, q = _strobed_ramp(trip, flip_at=flip)
+    found, width, polarity = trim.latch_trip(t, clk, vdiff, q, 1.65, 0.6)
+    assert found == pytest.approx(worst, abs=1e-5)       # each strobe's input read at its clock edge
+    assert width == pytest.approx(band, abs=1e-5)
+    assert polarity == 1
+
+
+def test_latch_trip_on_a_falling_ramp():
+    # the ramp run downwards: the same trip point and step, polarity still +1 (q high for the higher input)
+    t, clk, vdiff, q = _strobed_ramp(0.0033, v0=0.04, v1=-0.04)
+    found, step, polarity = trim.latch_trip(t, clk, vdiff, q, 1.65, 0.6)
+    assert abs(found - 0.0033) <= STEP / 2 + 1e-9 and step == pytest.approx(STEP, rel=1e-3)
+    assert polarity == 1
+
+
+# ---------------------------------------------------------------- reading latch.dat
+
+def _latch_file(path, trip, invert=False, columns=trim.LATCH_COLUMNS):
+    t, clk, vdiff, q = _strobed_ramp(trip, invert=invert)
+    vcm = 1.3
+    _write(path, columns, [t, clk, vcm + vdiff / 2, vcm - vdiff / 2, q])
+    return path
+
+
+@pytest.mark.parametrize("trip", [0.0071, -0.0213])
+def test_read_latch_known_trip(tmp_path, trip):
+    found, step, polarity = trim.read_latch(_latch_file(tmp_path / "latch.dat", trip), 1.2)
+    assert step == pytest.approx(STEP, rel=1e-3)
+    assert abs(found - trip) <= STEP / 2 + 1e-9
+    assert polarity == 1
+    assert trim.read_latch(_latch_file(tmp_path / "inv.dat", trip, invert=True), 1.2)[2] == -1
+
+
+def test_read_latch_thresholds_from_clk_and_vddaon(tmp_path):
+    # cmp's threshold is VDDAON/2: with VDDAON 3 V, q's 1.2 V high reads as 0 at every strobe: no trip point
+    with pytest.raises(MeasureError, match="outside the ramp"):
+        trim.read_latch(_latch_file(tmp_path / "latch.dat", 0.0071), 3.0)
+
+
+def test_read_latch_missing_or_garbled(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        trim.read_latch(tmp_path / "none.dat", 1.2)
+    columns = ["time", "v(xldo.clk_h)", "v(lat_p)", "v(lat_x)", "v(cmp)"]
+    with pytest.raises(MeasureError, match="no column v\\(lat_n\\)"):
+        trim.read_latch(_latch_file(tmp_path / "cols.dat", 0.0071, columns=columns), 1.2)
+    path = _latch_file(tmp_path / "nan.dat", 0.0071)
+    lines = path.read_text().splitlines()
+    lines[50] = " ".join(lines[50].split()[:-1] + ["nan"])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not finite"):
+        trim.read_latch(path, 1.2)
+
+
+# ---------------------------------------------------------------- read_cal: a trim line moving after CAL_DONE
+
+def test_read_cal_line_changing_after_done_fails(calfolder):
+    # t3 drops for one sample 0.5 us after CAL_DONE and is back by the end: the code at the end is still 45
+    with pytest.raises(MeasureError, match="t3 changes after CAL_DONE"):
+        trim.read_cal(calfolder("cal_toggle.dat"), 1.2)
+
+
+# ---------------------------------------------------------------- measure(): the figures from the four phases
+
+class FakeTrimBench:
+    """The four phases replaced by known answers: the OTA's offset falls by LSB a code from V32 at code 32."""
+
+    V32, LSB = 6.1e-3, 0.5e-3
+
+    def __init__(self, code, polarity=1):
+        self.code, self.polarity = code, polarity
+        self.notes, self.latch_args = [], None
+
+    def prepare(self):
+        pass
+
+    def vos(self, c):
+        return self.V32 - (c - 32) * self.LSB
+
+    def phase_cal(self):
+        return self.code, 27.5e-6
+
+    def phase_offsets(self, codes):
+        return {c: {"vos": self.vos(c), "gain": 80.0 + c, "dio": 1.3 + 0.001 * c} for c in codes}
+
+    def phase_latch(self, code, vcm):
+        self.latch_args = (code, vcm)
+        return 4e-3, 2e-3, self.polarity
+
+    def phase_run(self, code):
+        return [{"err": 3.0, "od0": 250.0, "od10": -240.0, "cl": 1.5, "temp": 27.0},
+                {"err": 7.5, "od0": 0.0, "od10": 0.0, "cl": 0.0, "temp": 125.0}]
+
+    def draws(self, name):
+        return {"xldo.xm1": (("delvto", "1e-3"),)}
+
+
+@pytest.mark.parametrize("code, lsb_pair", [(45, (45, 46)), (63, (62, 63)), (0, (0, 1))])
+def test_measure_figures_from_known_phases(code, lsb_pair):
+    bench = FakeTrimBench(code)
+    got = trim.measure(bench)
+    vos = bench.vos(code)
+    gain = 80.0 + code
+    assert got["code"] == code and got["railed"] == int(code in (0, 63))
+    assert got["lsb_mv"] == pytest.approx(+0.5, abs=1e-9)            # vos(c) - vos(c + 1): positive
+    assert got["offset_untrimmed_mv"] == pytest.approx(6.1, abs=1e-9)
+    assert got["offset_found_mv"] == pytest.approx(vos * 1e3, abs=1e-9)
+    assert got["offset_trimmed_mv"] == pytest.approx((abs(vos) + (4e-3 + 1e-3) / gain) * 1e3, abs=1e-9)
+    assert got["ota_gain"] == pytest.approx(gain)
+    assert got["latch_offset_mv"] == pytest.approx(4.0) and got["latch_step_mv"] == pytest.approx(2.0)
+    assert bench.latch_args == (code, pytest.approx(1.3 + 0.001 * code))   # the latch at the found code's dio
+    assert got["vout_err_mv"] == 3.0 and got["vout_heldcode_err_mv"] == 7.5 and got["heldcode_temp_c"] == 125.0
+    assert got["out_dio_0ma_mv"] == 250.0 and got["out_dio_10ma_mv"] == -240.0 and got["cl_offset_mv"] == 1.5
+    assert got["cal_done_us"] == pytest.approx(27.5)
+    assert lsb_pair == trim.lsb_pair(code)
+
+
+def test_measure_refuses_an_inverted_latch():
+    with pytest.raises(MeasureError, match="polarity"):
+        trim.measure(FakeTrimBench(45, polarity=-1))
