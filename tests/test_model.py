@@ -201,3 +201,142 @@ def test_garbled_sweep_file_fails(tmp_path):
     p.write_text("v(inp) v(vref) v(out) v(dio)\n0.59 0.6 1.0 nan\n")
     with pytest.raises(MeasureError):
         read_wrdata(p, ["v(inp)", "v(vref)", "v(out)", "v(dio)"])
+
+
+# ---------------------------------------------------------------- local slope, mismatch offsets, the drive fit's inputs
+@pytest.mark.parametrize("order", [1, -1])
+def test_local_slope_known(order):
+    x = np.linspace(0.0, 2.0, 21)
+    y = 3.0 * x ** 2 - 0.7 * x                       # slope 6x - 0.7; the secant over [1.2, 1.3] is 6*1.25 - 0.7
+    assert m.local_slope(x[::order], y[::order], 1.23) == pytest.approx(6 * 1.25 - 0.7, rel=1e-9)
+    assert m.local_slope(x[::order], -y[::order], 0.05) == pytest.approx(-(6 * 0.05 - 0.7), rel=1e-9)
+
+
+def test_local_slope_outside_sweep_fails():
+    x = np.linspace(0.0, 2.0, 21)
+    with pytest.raises(MeasureError, match="outside"):
+        m.local_slope(x, x, 2.1)
+    with pytest.raises(MeasureError, match="outside"):
+        m.local_slope(x, x, -0.01)
+
+
+def test_mc_offsets_each_copy_in_order():
+    inp = np.arange(0.59, 0.61 + 1e-9, 0.001)
+    inn = np.full_like(inp, 0.6)
+    want = [1.7e-3, -3.2e-3, 0.25e-3]
+    outs = [1.5 + 100 * (inp - 0.6 - v) for v in want]
+    dios = [np.full_like(inp, 1.5)] * 3
+    assert m.mc_offsets(inp, inn, outs, dios) == pytest.approx(want, abs=1e-9)
+    assert m.mc_offsets(inp[::-1], inn, [o[::-1] for o in outs], dios) == pytest.approx(want, abs=1e-9)
+
+
+def test_mc_offsets_copy_without_crossing_fails():
+    inp = np.arange(0.59, 0.61 + 1e-9, 0.001)
+    inn = np.full_like(inp, 0.6)
+    outs = [1.5 + 100 * (inp - 0.6), np.full_like(inp, 2.0)]
+    with pytest.raises(MeasureError, match="never crosses"):
+        m.mc_offsets(inp, inn, outs, [np.full_like(inp, 1.5)] * 2)
+
+
+def test_fit_drive_refuses_too_few_or_bad_points():
+    loads = np.linspace(0, 0.01, 4)
+    v = m.drive_law(loads, 1.78, 0.07, 7e-4, 1.5e-5)
+    with pytest.raises(MeasureError, match="at least 5"):
+        m.fit_drive(loads, v)                                         # 4 points
+    loads = np.linspace(0, 0.01, 9)
+    v = m.drive_law(loads, 1.78, 0.07, 7e-4, 1.5e-5)
+    with pytest.raises(MeasureError, match="at least 5"):
+        m.fit_drive(loads, v[:-1])                                    # lengths differ
+    with pytest.raises(MeasureError, match="at least 5"):
+        m.fit_drive(loads, np.where(loads > 0.005, np.nan, v))        # not finite
+    with pytest.raises(MeasureError, match="does not change"):
+        m.fit_drive(loads, np.full_like(loads, 1.7))
+
+
+# ---------------------------------------------------------------- the latch's share of the trimmed offset
+def test_trim_yield_latch_term():
+    # no OTA spread and a fine LSB: the SAR lands where A*vos = latch, so the trimmed bound is ~2|latch|/A;
+    # with sigma(latch) = A*0.75 mV about 2/3 of the samples fall within 1.5 mV (half the sigma: ~95 %)
+    got = m.trim_yield(0.0, 0.0, 0.05e-3, 100.0, 0.075, n=2000)
+    assert 60.0 < got < 72.0
+    assert m.trim_yield(0.0, 0.0, 0.05e-3, 100.0, 0.0375, n=2000) > 90.0
+
+
+# ---------------------------------------------------------------- measure(): parameters from known block runs
+K, V0, IB, A_IN, C_OUT = 0.05, 1.9, 14e-6, 0.06, 0.4       # stage: I = K*(V0 + A_IN*dVIN - C_OUT*dVOUT - in)^2 - IB
+MC = np.array([1.0e-3, 2.0e-3, 3.0e-3, 4.0e-3])
+AVT = ".param sg13g2_hv_nmos_delvto_mm  = 0.007\n.param sg13g2_hv_pmos_delvto_mm  = 0.0045\n"
+
+
+class FakeModelBench:
+    """The block runs replaced by known answers: OTA at code 32 (vos 1 mV, A 10), code 33 (vos 0: LSB 1 mV), VIN +
+    0.1 V (vos 1.3 mV, dio 2 mV up); a square-law stage whose input shifts by exactly 2 and 3 sweep steps for
+    DVOUT and DVIN."""
+
+    def __init__(self, tmp_path):
+        lib = tmp_path / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
+        lib.parent.mkdir(parents=True)
+        lib.write_text(AVT)
+        self.pdk_root = tmp_path
+        self.netlist = tmp_path / "cells.spice"
+        self.netlist.write_text(LATCH)
+        self.vdd = 3.3
+        self.notes = []
+        self.params = self.vbal = None
+
+    def compile_model(self):
+        return "ldo.osdi"
+
+    def ota(self):
+        return {"c32": (1.0e-3, 10.0, 1.7), "c33": (0.0, 10.0, 1.7), "vin": (1.3e-3, 10.0, 1.702)}
+
+    def ota_ac(self, vbal):
+        self.vbal = vbal
+        return 1.05e4
+
+    def mc(self):
+        return MC
+
+    def stage(self):
+        x = np.arange(0, 1651) * 0.002
+        law = lambda dvin, dvout: K * np.maximum(V0 + A_IN * dvin - C_OUT * dvout - x, 0) ** 2 - IB
+        return {"0": (x, law(0, 0)), "vout": (x, law(0, m.DVOUT)), "vin": (x, law(m.DVIN, 0))}
+
+    def model(self, osdi, params):
+        self.params = dict(params)
+        loads = np.linspace(0, m.IMAX, 41)
+        return loads, 1.2 - 0.5 * loads, (-60.0, -20.0)
+
+    def top(self):
+        loads = np.linspace(0, m.IMAX, 41)
+        vout = 1.2 - 0.5 * loads
+        vout[10] += 1.5e-3
+        vout[30] -= 1.0e-3
+        return loads[::-1], vout[::-1]
+
+
+def test_measure_parameters_from_known_blocks(tmp_path):
+    bench = FakeModelBench(tmp_path)
+    fig = m.measure(bench)
+    p = bench.params
+    gm = 2 * math.sqrt(K * (m.IAC + IB))                      # -dI/din at 10 mA
+    assert p["ro"] == pytest.approx(1 / (gm * C_OUT), rel=0.01)
+    assert fig["ro_ohm"] == pytest.approx(p["ro"])
+    assert p["kol"] == pytest.approx(A_IN / C_OUT, rel=1e-6)  # d(in needed)/dVIN over -d(in needed)/dVOUT
+    assert fig["kol"] == pytest.approx(p["kol"])
+    # (dVos/dVIN + (d(in)/dVIN - d(dio)/dVIN)/A)/beta = (3e-3 + (0.06 - 0.02)/10)/0.5
+    assert p["kline"] == pytest.approx((3e-3 + (A_IN - 0.02) / 10.0) / 0.5, rel=1e-6)
+    assert fig["kline_db"] == pytest.approx(20 * math.log10(p["kline"]), abs=1e-6)
+    assert p["vos"] == 1.0e-3 and p["a0"] == 10.0 and p["vdio"] == 1.7 and p["beta"] == 0.5
+    assert p["fa"] == 1.05e4 and bench.vbal == pytest.approx(0.601)
+    assert fig["lsb_mv"] == pytest.approx(1.0)                # vos(32) - vos(33): positive
+    sigma = float(np.std(MC, ddof=1))
+    assert fig["untrimmed_sigma_mv"] == pytest.approx(sigma * 1e3)
+    lat = math.sqrt(2 * 0.0045 ** 2 / 1 + 2 * 0.0045 ** 2 / 4 + 2 * 0.007 ** 2 / 4)
+    assert fig["latch_sigma_mv"] == pytest.approx(lat * 1e3)
+    want = m.trim_yield(1.0e-3, sigma, 1.0e-3, 10.0, lat)
+    assert fig["trim_yield_pct"] == pytest.approx(want)
+    assert want != m.trim_yield(1.0e-3, sigma, 1.0e-3, 10.0, lat / 2)      # the yield does see the latch sigma
+    assert fig["vout_match_mv"] == pytest.approx(1.5)
+    assert fig["vout_top_0ma_v"] == pytest.approx(1.2) and fig["vout_top_10ma_v"] == pytest.approx(1.195)
+    assert fig["model_psrr_1k_db"] == -60.0 and fig["model_psrr_1m_db"] == -20.0
