@@ -174,11 +174,15 @@ def local_slope(x, y, x0):
     """dy/dx at x0: the slope of the two sweep points either side of x0 (x ascending or descending)."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2 or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise MeasureError("the slope needs two sweeps of one length, at least 2 points, all finite")
     order = np.argsort(x, kind="stable")
     x, y = x[order], y[order]
     if not x[0] <= x0 <= x[-1]:
         raise MeasureError(f"{x0:g} is outside the sweep")
     k = min(max(int(np.searchsorted(x, x0)) - 1, 0), len(x) - 2)
+    if x[k + 1] == x[k]:
+        raise MeasureError("two sweep points at the same input")
     return float((y[k + 1] - y[k]) / (x[k + 1] - x[k]))
 
 
@@ -301,6 +305,8 @@ def mismatch_header(text):
 
 def mc_offsets(inp, inn, outs, dios):
     """Offsets of each copy of the mismatch run (lists of out and dio columns over one inp sweep)."""
+    if len(outs) != len(dios) or len(outs) == 0:
+        raise MeasureError(f"{len(outs)} out and {len(dios)} dio columns for the copies")
     return np.array([offset_at_crossing(inp, inn, o, d)[0] for o, d in zip(outs, dios)])
 
 

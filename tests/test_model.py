@@ -220,6 +220,17 @@ def test_local_slope_outside_sweep_fails():
         m.local_slope(x, x, -0.01)
 
 
+def test_local_slope_garbled_fails():
+    x = np.linspace(0.0, 2.0, 21)
+    y = 3.0 * x
+    with pytest.raises(MeasureError, match="finite"):
+        m.local_slope(x, np.where(x > 1.5, np.nan, y), 0.5)
+    with pytest.raises(MeasureError, match="one length"):
+        m.local_slope(x, y[:-1], 0.5)
+    with pytest.raises(MeasureError, match="same input"):
+        m.local_slope(np.r_[x[0], x], np.r_[1.0, y], 0.0)          # the first point twice, the slope taken there
+
+
 def test_mc_offsets_each_copy_in_order():
     inp = np.arange(0.59, 0.61 + 1e-9, 0.001)
     inn = np.full_like(inp, 0.6)
@@ -236,6 +247,10 @@ def test_mc_offsets_copy_without_crossing_fails():
     outs = [1.5 + 100 * (inp - 0.6), np.full_like(inp, 2.0)]
     with pytest.raises(MeasureError, match="never crosses"):
         m.mc_offsets(inp, inn, outs, [np.full_like(inp, 1.5)] * 2)
+    with pytest.raises(MeasureError, match="2 out and 1 dio"):
+        m.mc_offsets(inp, inn, [outs[0], outs[0]], [np.full_like(inp, 1.5)])      # a dio column lost
+    with pytest.raises(MeasureError, match="0 out"):
+        m.mc_offsets(inp, inn, [], [])
 
 
 def test_fit_drive_refuses_too_few_or_bad_points():
