@@ -1,7 +1,7 @@
 ductrim-ldo output current capability: the load at which VOUT has fallen 2% (RUN, trim code 32)
-* The pass must deliver at least 45 mA at slow_cold with VIN 2.5 V (soft-start inrush plus full
-* load), with its gate at the buffer's lowest level. DC sweep of a current sink 0 to 600 mA; prints imax_ma, the load
-* at which VOUT has fallen 2% below its no-load value (out at its floor: the loop is out of gate drive).
+* The pass must deliver at least 45 mA at slow_cold with VIN 2.5 V (soft-start inrush plus full load), with its
+* gate at the buffer's lowest level. DC sweep of a current sink 0 to 600 mA; prints imax_ma, the load at which VOUT
+* has fallen 2% below its no-load value (out at its floor: the loop is out of gate drive).
 .include ../spice/ldo_top.sp
 .include ../spice/ldo_core.sp
 .include inc/run_ties.sp

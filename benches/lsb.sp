@@ -2,8 +2,8 @@ ductrim-ldo trim step: the DAC's LSB at the OTA input over temperature at this c
 * The core (bias, error amplifier, trim DAC) in its calibration state: pass held off by the buffer, latch idle,
 * ss held at VIN, inn = VREF, inp driven through 2 kohm (the input selector's on-resistance) by a swept source.
 * For codes 31 and 33 at -40, 27 and 125 C: the input offset where out = dio; LSB = (offset(31) - offset(33))/2.
-* Prints lsb_min_mv, lsb_max_mv and lsb_track_pct = 100*(max-min)/(max+min) (the frozen
-* correction drifts with the LSB, so the LSB must hold within +-10% over temperature).
+* Prints lsb_min_mv, lsb_max_mv and lsb_track_pct = 100*(max-min)/(max+min) (the frozen correction drifts with the
+* LSB, so the LSB must hold within +-10% over temperature).
 .include ../spice/ldo_core.sp
 .param b0=1 b1=1 b2=1 b3=1 b4=1 b5=0
 vvin vin_s 0 {vdd}
