@@ -18,8 +18,9 @@ MISSES = {}
 
 
 def bench(rtl, out):
-    """benches/logic.sh on an RTL file -> {figure: int}; a run that does not finish fails."""
-    run = subprocess.run(["bash", "benches/logic.sh", str(rtl)], cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(out)),
+    """benches/logic.sh on an RTL file (None: the product's run) -> {figure: int}; a run that does not finish
+    fails."""
+    run = subprocess.run(["bash", "benches/logic.sh"] + ([str(rtl)] if rtl else []), cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(out)),
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, f"logic.sh failed: {run.stderr[-2000:]}"
     figures = dict(re.findall(r"^(\w+) = (\d+)$", run.stdout, re.M))
@@ -48,7 +49,7 @@ def test_the_slips_are_there():
 
 
 def test_product_rtl_passes(tmp_path):
-    fig = bench(RTL, tmp_path / "out")
+    fig = bench(None, tmp_path / "out")
     assert fig["bench_checks"] > 100_000
     assert fig["bench_failures"] == 0
     assert fig["reset_unknowns"] == 0

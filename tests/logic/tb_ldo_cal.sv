@@ -1,6 +1,5 @@
 // Self-checking bench of ldo_cal around a behavioural model of the analog, held cycle by cycle against the
-// architecture's calibration sequence (a reference written from its table, below), never against the RTL's
-// own registers.
+// calibration sequence (a reference written from its table, below), never against the RTL's own registers.
 // Model: the OTA offset is `off` LSB (fractional). A code c adds (c - 32) LSB that raise the output, so the
 // latch reads cmp = 1 (output above its diode-side node: "code too large") when (c - 32) - off > 0; the search
 // ends near code 32 + off. The latch updates cmp only on a strobe, 100 ns into the strobe cycle, and holds it
@@ -25,12 +24,13 @@ module tb_ldo_cal;
   localparam int K_SAR  = N_SYNC + N_WAIT;         // first SAR cycle, counted in edges from vok's rise
   localparam int K_STB0 = K_SAR + PH_STB;          // the MSB's strobe
   localparam int K_RUN  = K_SAR + 6 * N_BIT + N_PREP;
-  // Settle: a code change reaches the strobe after set + 3 settle cycles, PH_STB = 4 cycles (2.0 us), in the
-  // architecture's sequence. The trim bench's calibration transient (tt, 27 C, VIN 2.5 and 3.6 V, schematic,
-  // build/logic/trim_tt) shows out - dio within half an LSB at out (41 mV; 82 mV a code) of its value at the
-  // strobe SETTLE_MEASURED after each code change at worst, and within 2% of the step after 1.54 us: the model
-  // takes T_SETTLE = 1.2 us, and the bench requires exactly PH_STB cycles between a code change and its strobe.
-  localparam real T_SETTLE = 1200.0;
+  // Settle: set + 3 settle cycles, PH_STB = 4 cycles (2.0 us) from a code change to its strobe, as the sequence
+  // has it. The trim bench's calibration transient (schematic, nominal part; tt at 27 C, slow_cold and fast_hot
+  // at -40 and 125 C; VIN 2.4-3.6 V) brings out - dio within half an LSB at out (36-44 mV) of its value at the
+  // strobe 1.29 us after a code change at worst (fast_hot, 125 C, VIN 3.6 V, a 1.1 V swing): the model's latch
+  // compares the previous code when its strobe comes sooner than T_SETTLE = 1.3 us, and the bench requires
+  // exactly PH_STB cycles, 1.5 times it.
+  localparam real T_SETTLE = 1300.0;
 
   logic clk = 1'b0, clk_run = 1'b1;
   logic rst_n = 1'b0, en = 1'b0, vok = 1'b0, cmp = 1'b0;
@@ -94,7 +94,6 @@ module tb_ldo_cal;
   integer     xn = 0;                 // WAIT: cycles of vok; SAR: 0..35; PREP: 0..1
   logic [5:0] xcode = 6'd32;
   logic [1:0] xrst = 2'b00, xen = 2'b00, xvok = 2'b00;
-  bit         xcheck = 1'b1;
 
   task automatic x_idle();
     xs    = X_IDLE;
@@ -154,10 +153,9 @@ module tb_ldo_cal;
   logic stb_prev = 1'b0, done_prev = 1'b0;
   integer frozen_edges = 0;
   always @(negedge clk) if (mon) begin
-    if (xcheck)
-      check(row === x_row() && trim === xcode,
-            $sformatf("sequence: %s(%0d) expects %b code %0d, outputs %b code %0d",
-                      xs.name(), xn, x_row(), xcode, row, trim));
+    check(row === x_row() && trim === xcode,
+          $sformatf("sequence: %s(%0d) expects %b code %0d, outputs %b code %0d",
+                    xs.name(), xn, x_row(), xcode, row, trim));
     check(!(ssh && ssr), "ssh and ssr both high");
     check(!(stb && stb_prev), "stb high for more than one cycle");
     if (done_prev && cal_done && trim !== trim_prev) frozen_edges++;
