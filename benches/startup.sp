@@ -18,13 +18,17 @@ ductrim-ldo start-up: the whole regulator with its calibration logic, from the s
 * --- supplies through real source impedances
 vvin vin_s 0 pwl(0 0 {tramp} {vdd} {tdip} {vdd} {tdip+2u} {vdip} {tdip+10u} {vdip} {tdip+12u} {vdd})
 rvin vin_s vin 0.1
+* VIN's input capacitor, as in the application: 1 uF, 10 mohm ESR, 1 nH
+lcin vin cin1 1n
+rcin cin1 cin2 0.01
+cin cin2 0 1u
 vvref vref_s 0 0.6
 rvref vref_s vref 1k
 vvaon vaon_s 0 {vdd_aon}
 rvaon vaon_s vddaon 1
-* --- clock (2 MHz), EN and RST_N from the always-on domain, each through a kit buffer for real edges
-vclk clk_s 0 pulse(0 {vdd_aon} 250n 1n 1n 249n 500n)
-xbclk clk clk_s vddaon 0 sg13g2_buf_1
+* --- the logic's clock, 2 MHz (digital: it reaches no analog node)
+xclk vddaon clk ldo_cal_clock
+* --- EN and RST_N from the always-on domain, each through a kit buffer for real edges
 ven en_s 0 pwl(0 {vdd_aon} {ten} {vdd_aon} {ten+1n} 0 {ten+5u} 0 {ten+5u+1n} {vdd_aon})
 xben en en_s vddaon 0 sg13g2_buf_1
 vrst rst_s 0 pwl(0 0 4u 0 {4u+1n} {vdd_aon})
@@ -41,7 +45,8 @@ rl vout 0 {rload}
 
 .option method=gear reltol=1e-4
 .save v(vout) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvin) i(vpin) v(vddaon) v(en)
-.tran 20n {tstop} 0 50n
+* steps up to 250 ns: the clock is digital, so the settled stretch needs no finer steps (same figures as 50 ns)
+.tran 20n {tstop} 0 250n
 .control
 set num_threads=1
 run

@@ -58,15 +58,15 @@ T_HOT, T_COLD = 125.0, -40.0
 CAL_TRAMP = "2u"
 CAL_TSTOP = 45e-6
 # phase 2: sweep of the selector's input around VREF
-SWEEP_SPAN = 0.032  # V either side of VREF (untrimmed offsets to ~6 sigma, the trim range +-16 mV)
+SWEEP_SPAN = 0.020  # V either side of VREF: the trim range (+-16 mV) and untrimmed offsets to 20 sigma
 SWEEP_STEP = 0.001  # V: linear interpolation between 1 mV points is within 0.2 uV of a 0.2 mV sweep (A ~ 100)
 # phase 3: latch ramp
 LATCH_SPAN = 0.040  # V either side of the common mode
-LATCH_STROBES = 12  # 7.3 mV a strobe: 73 uV at the OTA's input through A ~ 100, and the bound adds half of it
+LATCH_STROBES = 8  # 11.4 mV a strobe: 0.08 mV at the OTA's input through A ~ 150, and the bound adds half of it
 STROBE_PERIOD = 500e-9
 # phase 4: load sweep
 LOAD_MAX = 0.010  # A
-LOAD_STEP = 0.0005  # A
+LOAD_STEP = 0.001  # A: VOUT moves monotonically with load; its error peaks at an end
 
 NGSPICE_TIMEOUT = 1500  # s, each deck
 # transient decks: one set of options for every run (no fallback that changes the accuracy between runs)

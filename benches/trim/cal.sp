@@ -18,15 +18,16 @@ xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 fb fb v
 * --- supplies through real source impedances (as benches/startup.sp)
 vvin vin_s 0 pwl(0 0 @TRAMP@ {vdd})
 rvin vin_s vin 0.1
+* VIN's input capacitor, as in the application: 1 uF, 10 mohm ESR, 1 nH
+lcin vin cin1 1n
+rcin cin1 cin2 0.01
+cin cin2 0 1u
 vvref vref_s 0 0.6
 rvref vref_s vref 1k
 vvaon vaon_s 0 {vdd_aon}
 rvaon vaon_s vddaon 1
-* --- clock 2 MHz, 1 ns edges, through 1 ohm. CLK reaches nothing of the macro, only the stand-in's digital input
-* (its adc_bridge), so the kit buffer benches/startup.sp puts on it is left out here: that buffer's own edges
-* doubled the run's Newton iterations (measured 9502 -> 4220 over 12 us) and change no analog node.
-vclk clk_s 0 pulse(0 {vdd_aon} 250n 1n 1n 249n 500n)
-rclk clk_s clk 1
+* --- the logic's clock, 2 MHz (digital: it reaches no analog node)
+xclk vddaon clk ldo_cal_clock
 * --- EN high from t = 0, RST_N low for 4 us, each through a kit buffer (real edges)
 ven en_s 0 pwl(0 0 1n {vdd_aon})
 xben en en_s vddaon 0 sg13g2_buf_1

@@ -14,6 +14,10 @@ xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 fb fb v
 * --- supplies through real source impedances (as benches/startup.sp)
 vvin vin_s 0 {vdd}
 rvin vin_s vin 0.1
+* VIN's input capacitor, as in the application: 1 uF, 10 mohm ESR, 1 nH
+lcin vin cin1 1n
+rcin cin1 cin2 0.01
+cin cin2 0 1u
 vvref vref_s 0 0.6
 rvref vref_s vref 1k
 vvsel vsel_s 0 0.6
@@ -44,9 +48,7 @@ set wr_vecnames
 option numdgt=10
 listing e > latch.lst
 save v(xldo.clk_h) v(lat_p) v(lat_n) v(cmp)
-* steps of at most 2 ns: with 20 ns two of 30 seeds, with 5 ns one more, stopped on "timestep too small" at the
-* bias's HBT at a strobe edge mid-ramp (3.78 us); with 2 ns all three finish
-tran 1n @TSTOP@ 0 2n
+tran 1n @TSTOP@ 0 20n
 wrdata latch.dat v(xldo.clk_h) v(lat_p) v(lat_n) v(cmp)
 .endc
 .end

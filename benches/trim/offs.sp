@@ -16,6 +16,10 @@ xldo vin 0 vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 fb fb v
 * --- supplies through real source impedances (as benches/startup.sp); the sweep source also through 1 kohm
 vvin vin_s 0 {vdd}
 rvin vin_s vin 0.1
+* VIN's input capacitor, as in the application: 1 uF, 10 mohm ESR, 1 nH
+lcin vin cin1 1n
+rcin cin1 cin2 0.01
+cin cin2 0 1u
 vvref vref_s 0 0.6
 rvref vref_s vref 1k
 vvsel vsel_s 0 0.6

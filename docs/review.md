@@ -103,6 +103,12 @@ fbs leaves the amplifier's input floating in RUN; the datasheet says so); the sa
 and 63 gave 51.0 and 49.6 mV at ff, wcs, 125 C, 3.6 V, no load); the folding sinks near weak inversion raise their
 share of the untrimmed offset (the untrimmed sigma over 30 seeds went from 1.19 to 0.92 mV at slow_cold, see below).
 
+## The model, the logic's bench and the datasheet (M1-M8)
+| id | finding | handled by | result | run |
+|---|---|---|---|---|
+| M5 | copies of rtl/ldo_cal.sv with EN ignored in RUN, PREP cut to one cycle, the strobe after two settle cycles, or the reset synchroniser released after one edge passed the logic bench | tests/logic/tb_ldo_cal.sv checks every output and the code each cycle against a reference written from the sequence's table: EN alone and vok alone dropped in each of cycles 1-59 after vok rises and in IDLE, PREP exactly 2 cycles, exactly 4 cycles from a code change to its strobe (1.5x the slowest settling seen, 1.29 us at fast_hot, 125 C, 3.6 V, schematic), the reset's release (2 edges); the four slips and two more (vok ignored in PREP, WAIT of 15 cycles) kept as patches in tests/slips/logic/ and applied to copies by tests/test_logic_slips.py | every slip fails the bench (42 to 17235 failed checks); the product RTL: 221770 checks, 0 failures, 0 unknowns after reset | `python3 -m pytest -q tests/test_logic_slips.py`; `bash benches/logic.sh` (Icarus) |
+| M6 | these copies passed every unit test: the trim's worst pick with min for max, the LSB's sign flipped; the model's kol and kline signs flipped, ro doubled, the latch sigma halved; several functions and the decks' own figures had no test | tests on synthetic inputs with known answers, both orders where a worst is picked, garbled inputs that must fail: the trim's latch trip, read_latch, read_cal's change after CAL_DONE, measure() on known phases; the model's local_slope, mc_offsets, fit_drive's refusals, measure() on known blocks; the logic and flow figure parsers (now benches/logic_figures.sh and flow/figures.sh); the lsb, imax and uvlo decks' measurement lines (now in benches/inc/, run on test decks with known crossings); the six slips and seven more kept as patches in tests/slips/meas/ and applied to copies by tests/test_meas_slips.py | all 13 slips caught by the unit tests; the lsb, imax and uvlo figures unchanged by the move (tt, before and after); a deck whose crossing is not found now prints no figure instead of 0 | `python3 -m pytest -q tests`; `signoff sim signoff/ductrim_ldo.toml lsb --corner tt` (and imax, uvlo; schematic) |
+
 ## Other recorded runs
 - Phase margin at the soft-start's inrush current plus full load (32 mA), both ESR ends: 60.9 deg (tt), 63.3 deg
   (slow_cold), 63.7 deg (fast_hot) at 10 mohm; 75-77 deg at 100 mohm; crossover 0.40-0.49 MHz (`make inrush`:
