@@ -26,8 +26,11 @@ vvref vref_s 0 0.6
 rvref vref_s vref 1k
 vvaon vaon_s 0 {vdd_aon}
 rvaon vaon_s vddaon 1
-* --- the logic's clock, 2 MHz (digital: it reaches no analog node)
-xclk vddaon clk ldo_cal_clock
+* --- the logic's clock, 2 MHz, through 1 ohm: it reaches only the stand-in's input bridge, no analog node of the
+* macro. 50 ns edges (crossing VDDAON/2 at 250 ns + k * 500 ns): each corner of the source is a solver breakpoint,
+* and 1 ns edges cost about 35 steps a cycle against 22
+vclk clk_s 0 pulse(0 {vdd_aon} 225n 50n 50n 200n 500n)
+rclk clk_s clk 1
 * --- EN and RST_N from the always-on domain, each through a kit buffer for real edges
 ven en_s 0 pwl(0 {vdd_aon} {ten} {vdd_aon} {ten+1n} 0 {ten+5u} 0 {ten+5u+1n} {vdd_aon})
 xben en en_s vddaon 0 sg13g2_buf_1
@@ -45,7 +48,7 @@ rl vout 0 {rload}
 
 .option method=gear reltol=1e-4
 .save v(vout) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvin) i(vpin) v(vddaon) v(en)
-* steps up to 250 ns: the clock is digital, so the settled stretch needs no finer steps (same figures as 50 ns)
+* steps up to 250 ns (the clock's flat parts are 200 ns); the figures at tt, 10 mA matched those at 50 ns
 .tran 20n {tstop} 0 250n
 .control
 set num_threads=1

@@ -71,6 +71,12 @@ LOAD_STEP = 0.001  # A: VOUT moves monotonically with load; its error peaks at a
 NGSPICE_TIMEOUT = 1500  # s, each deck
 # transient decks: one set of options for every run (no fallback that changes the accuracy between runs)
 TRAN_OPTIONS = "method=gear reltol=1e-4 rshunt=1e12 klu"
+# Step ceilings of the transient decks, tried in this order. A metastable latch decision sometimes stops a run with
+# "timestep too small" at the bias's HBT (its own convergence test holds its currents to reltol of 1 uA, a few uV
+# of Vbe, and Newton at the decision jiggles it more; every other option tried only moved the stop to other seeds),
+# and the same deck with a smaller ceiling then passes the decision. Only that stop is retried.
+TMAX = {"cal": ("50n", "17n", "6n"), "latch": ("20n", "7n", "2n")}
+HBT_STALL = re.compile(r"[Tt]imestep too small[^\n]*trouble with xldo\.xcore\.xbias_xq1")
 # log lines that void a run (besides a non-zero exit)
 FATAL = re.compile(r"(^Error|error:|simulation\(s\) aborted|Timestep too small|timestep too small|"
                    r"Transient op failed|no such vector|is not available|doAnalyses: (?!pause requested)|"
@@ -317,8 +323,18 @@ class Bench:
         return log
 
     def run_tran(self, name, template, fields, pauses=False):
-        """run() with TRAN_OPTIONS."""
-        return self.run(name, template, {**fields, "options": TRAN_OPTIONS}, pauses)
+        """run() with TRAN_OPTIONS and the template's first step ceiling; on a stop at the bias's HBT, again with
+        the next ceiling of TMAX (each retry is noted), and the error of the last one if all stop."""
+        ceilings = TMAX[template]
+        for k, tmax in enumerate(ceilings):
+            try:
+                return self.run(name, template, {**fields, "options": TRAN_OPTIONS, "tmax": tmax}, pauses)
+            except MeasureError as err:
+                if k + 1 == len(ceilings) or not HBT_STALL.search(str(err)):
+                    raise
+                self.notes.append(f"note: {name}: stopped at the bias's HBT with steps of at most {tmax}; "
+                                  f"run again with at most {ceilings[k + 1]}")
+        raise MeasureError(f"{name}: no step ceiling given")
 
     def draws(self, name):
         """The macro's drawn values from NAME.lst (written by the deck's `listing e`); the file is removed after."""

@@ -253,8 +253,8 @@ def test_fill_and_logic_standin():
 def test_templates_fill_completely():
     """Every deck template is filled by exactly the fields the bench gives it."""
     common = {"header": "h", "netlist": "n"}
-    own = {"cal": ["half", "tstop", "tramp", "options"], "offs": ["sweeps"], "run": ["ties", "analyses"],
-           "latch": ["span", "vcm", "vlp0", "vlp1", "tstop", "ties", "options"]}
+    own = {"cal": ["half", "tstop", "tramp", "options", "tmax"], "offs": ["sweeps"], "run": ["ties", "analyses"],
+           "latch": ["span", "vcm", "vlp0", "vlp1", "tstop", "ties", "options", "tmax"]}
     for name, fields in own.items():
         text = trim_net.fill((ROOT / f"benches/trim/{name}.sp").read_text(), {**common, **{f: "1" for f in fields}})
         first = next(l for l in text.splitlines() if l.lower().startswith(("x", "v", "r", "a", "l", "c")))
@@ -480,3 +480,47 @@ def test_measure_figures_from_known_phases(code, lsb_pair):
 def test_measure_refuses_an_inverted_latch():
     with pytest.raises(MeasureError, match="polarity"):
         trim.measure(FakeTrimBench(45, polarity=-1))
+
+
+# ---------------------------------------------------------------- retry of a stop at the bias's HBT
+
+STALL = ("doAnalyses: TRAN:  Timestep too small; time = 3.07729e-05, timestep = 6.25e-20: trouble with "
+         "xldo.xcore.xbias_xq1:npn13g2_nx_vbic-instance q.xldo.xcore.xbias_xq1.qnpn13g2")
+
+
+class RetryBench(trim.Bench):
+    """Bench.run_tran over a stand-in run(): fails with the given messages in turn, then passes."""
+    def __init__(self, failures):
+        self.failures, self.calls, self.notes = list(failures), [], []
+
+    def run(self, name, template, fields, pauses=False):
+        self.calls.append(fields["tmax"])
+        if self.failures:
+            raise trim.MeasureError(f"{name}.sp: the simulation failed: {self.failures.pop(0)}")
+        return "log"
+
+
+@pytest.mark.parametrize("template", ["cal", "latch"])
+def test_hbt_stall_retried_with_smaller_ceilings(template):
+    bench = RetryBench([STALL, STALL])
+    assert bench.run_tran(template, template, {}) == "log"
+    assert bench.calls == list(trim.TMAX[template])
+    assert len(bench.notes) == 2 and "stopped at the bias's HBT" in bench.notes[0]
+
+
+def test_hbt_stall_on_every_ceiling_fails():
+    bench = RetryBench([STALL] * 3)
+    with pytest.raises(trim.MeasureError, match="xbias_xq1"):
+        bench.run_tran("latch", "latch", {})
+    assert bench.calls == list(trim.TMAX["latch"])
+
+
+@pytest.mark.parametrize("message", [
+    "doAnalyses: TRAN:  Timestep too small; time = 3e-06, timestep = 1e-20: trouble with node xldo.out",
+    "Error: time reversal (1.9e-05->1.8e-05) in Icarus Shim VPI!",
+    "doAnalyses: Too many iterations without convergence"])
+def test_other_stops_are_not_retried(message):
+    bench = RetryBench([message])
+    with pytest.raises(trim.MeasureError):
+        bench.run_tran("cal", "cal", {})
+    assert bench.calls == [trim.TMAX["cal"][0]]

@@ -3,12 +3,10 @@
 .subckt ldo_cal_logic vddaon vss clk rst_n en cmp vok on cal ssh ssr stb
 + t0 t1 t2 t3 t4 t5 cal_done vaon=1.2
 
-* --- inputs
-* clk is a digital node (ldo_cal_clock below): no analog node of the macro sees the clock.
-* The analog ones: one threshold at half the AON supply (in_low = in_high: no undefined band);
+* --- inputs: one threshold at half the AON supply (in_low = in_high: no undefined band);
 * 10 ps, against the 1 ns default, so the logic sees the edge when it crosses.
-aib [%vd(rst_n vss) %vd(en vss) %vd(cmp vss) %vd(vok vss)]
-+ [d_rst_n d_en d_cmp d_vok] cal_adc
+aib [%vd(clk vss) %vd(rst_n vss) %vd(en vss) %vd(cmp vss) %vd(vok vss)]
++ [d_clk d_rst_n d_en d_cmp d_vok] cal_adc
 .model cal_adc adc_bridge in_low={vaon/2} in_high={vaon/2} rise_delay=10p fall_delay=10p
 
 * The logic. Vector bits map MSB first: i = {clk rst_n en cmp vok},
@@ -18,7 +16,7 @@ aib [%vd(rst_n vss) %vd(en vss) %vd(cmp vss) %vd(vok vss)]
 * the run folder (./cosimNNN in run.sp). Plain ngspice passes the string unexpanded and
 * lowercased ("$root/build/..."), relative to its cwd: there, run from a folder that
 * holds a symlink named '$root' to the project root.
-acal [clk d_rst_n d_en d_cmp d_vok]
+acal [d_clk d_rst_n d_en d_cmp d_vok]
 + [d_on d_cal d_ssh d_ssr d_stb d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_done] cal_vlog
 .model cal_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ldo_cal_cosim.vvp"]
 + delay=50p
@@ -44,11 +42,3 @@ xbt5  t5       b_t5   vddaon vss sg13g2_buf_1
 xbdon cal_done b_done vddaon vss sg13g2_buf_1
 .ends ldo_cal_logic
 
-* ldo_cal_clock: the logic's 2 MHz clock as a digital source, rising at 250 ns + k * 500 ns. An analog clock
-* (a pulse through 1 ohm into the stand-in's input bridge) reached nothing analog either, and its 1 ns edges
-* forced about 35 solver steps a cycle: most of a start-up run's time.
-.subckt ldo_cal_clock vddaon clk
-aosc %v(vddaon) clk cal_osc
-.model cal_osc d_osc cntl_array=[0 2] freq_array=[2e6 2e6] duty_cycle=0.5 init_phase=0
-+ rise_delay=100p fall_delay=100p
-.ends ldo_cal_clock

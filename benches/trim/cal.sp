@@ -26,8 +26,11 @@ vvref vref_s 0 0.6
 rvref vref_s vref 1k
 vvaon vaon_s 0 {vdd_aon}
 rvaon vaon_s vddaon 1
-* --- the logic's clock, 2 MHz (digital: it reaches no analog node)
-xclk vddaon clk ldo_cal_clock
+* --- the logic's clock, 2 MHz, through 1 ohm: it reaches only the stand-in's input bridge, no analog node of the
+* macro. 50 ns edges (crossing VDDAON/2 at 250 ns + k * 500 ns): each corner of the source is a solver breakpoint,
+* and 1 ns edges cost about 35 steps a cycle against 22
+vclk clk_s 0 pulse(0 {vdd_aon} 225n 50n 50n 200n 500n)
+rclk clk_s clk 1
 * --- EN high from t = 0, RST_N low for 4 us, each through a kit buffer (real edges)
 ven en_s 0 pwl(0 0 1n {vdd_aon})
 xben en en_s vddaon 0 sg13g2_buf_1
@@ -50,7 +53,7 @@ option numdgt=8
 listing e > cal.lst
 save v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(out) v(dio) v(stb)
 stop when v(cal_done) > @HALF@
-tran 20n @TSTOP@ 0 50n
+tran 20n @TSTOP@ 0 @TMAX@
 let tdone = time[length(time) - 1]
 if tdone < @TSTOP@
   let tend = tdone + 1u

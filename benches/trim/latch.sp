@@ -48,7 +48,7 @@ set wr_vecnames
 option numdgt=10
 listing e > latch.lst
 save v(xldo.clk_h) v(lat_p) v(lat_n) v(cmp)
-tran 1n @TSTOP@ 0 20n
+tran 1n @TSTOP@ 0 @TMAX@
 wrdata latch.dat v(xldo.clk_h) v(lat_p) v(lat_n) v(cmp)
 .endc
 .end
