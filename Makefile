@@ -12,6 +12,8 @@
 #   make flow     the calibration logic through the stock OpenROAD flow (also run by signoff as bench `flow`),
 #                 and a small picture of its routed layout in docs/ldo_cal_layout.png
 #   make dac      regenerate spice/ldo_trimdac.sp from its generator
+#   make datasheet  the datasheet's curves (docs/curves/) and docs/characteristics.md from a CI run's folders:
+#                 RUN (default build/signoff/ductrim_ldo), COMMIT (default HEAD), FAILED (runs that failed in CI)
 
 PYTHON ?= python3
 CONFIG := signoff/ductrim_ldo.toml
@@ -64,6 +66,15 @@ dac:
 
 clean:
 	rm -rf build
+
+# The datasheet's curves and characteristics table from the run folders of a CI run (no simulation). A run that
+# failed in that CI run is accepted only when named in FAILED (BENCH/RUN, space-separated); the table names it.
+RUN ?= build/signoff/ductrim_ldo
+COMMIT ?= $(shell git rev-parse --short HEAD)
+FAILED ?=
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(RUN) $(COMMIT) $(addprefix --failed ,$(FAILED))
 
 # Recorded runs (not in CI; results in docs/review.md): a VIN dip below the UVLO after CAL_DONE, and EN low for 5 us
 # in the middle of the calibration, both at tt with no load.
