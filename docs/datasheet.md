@@ -1,61 +1,153 @@
-# ductrim-ldo datasheet
+# ductrim-ldo: engineering notes
 
-A 1.2 V, 10 mA PMOS-pass linear regulator macro on IHP SG13G2 that trims its own error-amplifier offset at
-power-up. The core (bias, error amplifier, trim DAC) is drawn (layout/ldo_core.py: 239 x 569 um, DRC clean and
-LVS-matched); the other blocks are schematics with estimated wire loads. Figures below say where they come from:
-the extracted core inside the schematic of the other blocks, the schematic alone (rows that probe devices), the
-model, or the logic's simulators. Each names the run that made it.
+## What the macro is
+ductrim-ldo is a 1.2 V, 10 mA linear regulator macro on IHP SG13G2 for a chip's 1.2 V sg13_lv domain. It runs from
+VIN = 2.5-3.6 V, -40 to 125 C, with a 1 uF output capacitor, and trims its own error-amplifier offset at every
+power-up, so VOUT holds 1.2 V within 1.5% without a fuse or a test step.
+
+- The analog macro is `ldo_top` (spice/ldo_top.sp): the bias, the error amplifier (a PMOS-input folded cascode) and
+  the 6-bit trim DAC form the drawn core `ldo_core` (layout/ldo_core.py, DRC clean and LVS matched, extracted with
+  its capacitance); the input selector, follower buffer, PMOS pass device, divider, soft-start, StrongARM latch,
+  UVLO and level shifters are schematics with estimated wire loads.
+- The calibration logic `ldo_cal` (rtl/ldo_cal.sv) runs on the always-on 1.2 V domain at 2 MHz; it goes through the
+  stock OpenROAD flow on sg13g2_stdcell (`make flow`, docs/ldo_cal_layout.png).
+- The core's layout: docs/ldo_core_layout.png (239 x 569 um).
+
+Every figure below names its source and its run: the **extracted core** (the drawn ldo_core inside the schematic of
+the other blocks), the **schematic** (benches that use leaf blocks alone or probe devices), the **model**
+(model/ldo.va), **Icarus** (the logic's self-checking bench) or the **flow** (OpenROAD on the logic).
 
 ## Pins
+
+`ldo_top`, the analog macro. Logic-facing ports are at VDDAON levels; the level shifters inside take them to VIN.
+
 | pin | direction | level | function |
 |---|---|---|---|
-| VIN | supply | 2.5-3.6 V | input supply; every device on it is sg13_hv |
-| VSS | supply | 0 V | the one ground |
-| VREF | input | 0.6 V | reference from the chip; drives MOS gates only (no DC load) |
-| VDDAON | supply | 1.08-1.32 V | always-on domain of the calibration logic |
-| CLK | input | VDDAON | 2 MHz clock of the calibration logic |
-| RST_N | input | VDDAON | reset, asynchronous assert, synchronous release |
-| EN | input | VDDAON | enable; low returns the regulator to IDLE |
-| VOUT | output | 1.2 V | regulated output, 0-10 mA, 1 uF external capacitor with 10-100 mohm ESR |
-| CAL_DONE | output | VDDAON | high once the trim code is frozen and the soft-start has begun |
-| FB, FBS | output, input | 0.6 V | the divider's tap (FB) and the input selector's feedback input (FBS): join them at the macro's edge; the pair exists so that a bench can open the loop there. An open FBS leaves the amplifier's input floating in RUN |
+| vin | supply | 2.5-3.6 V | input supply; every device on it is sg13_hv |
+| vss | supply | 0 V | the one ground |
+| vref | input | 0.6 V | reference from the chip; drives MOS gates only (no DC load); also sets the UVLO's threshold |
+| vout | output | 1.2 V | regulated output, 0-10 mA, 1 uF external capacitor with 10-100 mohm ESR |
+| vddaon | supply | 1.08-1.32 V | always-on domain: low side of the level shifters |
+| on | input | VDDAON logic | bias on (low: bias off, pass gate held at VIN) |
+| cal | input | VDDAON logic | calibration: VREF on both amplifier inputs, pass held off, lag network open |
+| ssh | input | VDDAON logic | soft-start held at VIN (its input off) |
+| ssr | input | VDDAON logic | soft-start capacitor reset to 0 |
+| stb | input | VDDAON logic | latch strobe (one 500 ns cycle) |
+| t0..t5 | input | VDDAON logic | trim code, t0 the LSB; 32 is mid-scale |
+| cmp | output | VDDAON logic | the latch's decision: high when the amplifier's output is above its mirror's diode-side node |
+| vok | output | VDDAON logic | VIN good from the UVLO (rising threshold 2.40-2.48 V by project row uvlo_rise, about 0.1 V of hysteresis, with VREF 0.6 V) |
+| fb | output | 0.6 V | the divider's tap |
+| fbs | input | 0.6 V | the input selector's feedback input: join it to fb at the macro's edge (an open fbs leaves the amplifier's input floating in RUN); the pair lets the loop bench open the loop there |
 
-## Calibration sequence (t = 0: VIN ramp starts, EN high, reset released)
-1. **IDLE** (on = 0, cal = 1, ssr = 1, trim = 32). The pass gate is held at VIN by the buffer's hold-off switch
-   from the first millivolts of VIN; the level shifters come up with "on" low. EN high moves the logic to WAIT.
-2. **WAIT** (on = 1, cal = 1, ssh = 1). The bias starts (beta multiplier and Vbe/R loop, each with its own
-   start-up leg that then turns itself off); the UVLO compares VIN, divided, with VREF and raises vok above 2.43 V.
-   The logic counts 16 cycles (8 us) after vok for the bias and the amplifier to settle. vok low here restarts the
-   count (the UVLO needs the bias, which IDLE would turn off).
-3. **SAR** (6 bits x 6 cycles = 18 us). With the input selector putting VREF on both amplifier inputs, the
-   soft-start input held at VIN (off), the pass held off and the amplifier's lag network opened, the StrongARM
-   latch compares the amplifier's output with its mirror's diode-side node. For each bit, MSB first: set the trial
-   bit, wait three cycles, strobe for one cycle, and at the edge that ends the strobe cycle capture the latch's
-   result in one register; the bit stays 1 when the output is below the diode-side node (code still too small).
-   The search ends at the largest code that does not overshoot: the residual is 0 to 1 LSB (about 0.5 mV).
-4. **PREP** (2 cycles): the soft-start capacitor is reset to 0 while the pass is still held off; the code is frozen.
-5. **RUN** (cal = 0, CAL_DONE = 1): the input selector puts the feedback on the amplifier, the buffer drives the pass
-   gate, and VOUT follows twice the lower of VREF and the soft-start ramp (a cmim capacitor charged by a 133 nA
-   current flat over temperature, so the ramp spreads only with the passives' corners): 0 to 1.2 V in 33-52 us,
-   ending without overshoot. EN low, reset
-   or vok low returns to IDLE; the trim code changes only in SAR and on a return to IDLE, which reloads 32.
+`ldo_cal`, the calibration logic (VDDAON, sg13g2_stdcell).
 
-## Performance (CI run of 2026-12-25 on commit fdc2225, extracted core inside the schematic of the other blocks unless said; worst over the tt, slow_cold and fast_hot corners)
-| figure | value | condition |
+| port | direction | function |
 |---|---|---|
-| VOUT after calibration | 1.2 V within 5.2 mV (0.43%) | 0-10 mA, VIN 2.5-3.6 V, -40 to 125 C, nominal part |
-| VOUT with the code found at the other temperature end | within 5.9 mV | 10 seeds each way, tt |
-| input offset after the trim, latch included | see the README (CI run on 91f69f3) | 30 fixed seeds, tt |
-| trim step at the input | 0.48-0.58 mV (range at least +-15 mV); largest step with mismatch 1.02 mV | -40, 27, 125 C; 30 seeds at tt |
-| amplifier DC gain at the calibration point | 147-154 V/V | core alone (signoff/ldo_core.toml) |
-| phase margin | 64.2 deg at 0 and 10 mA; 59.3 deg at 0.1 and 1 mA | ESR 10 and 100 mohm |
-| PSRR at 10 mA | 70.1 dB at 1 kHz, 54.7 dB at 1 MHz | |
-| start-up: CAL_DONE and VOUT within 1% | 96.0 us; 102.3 us at ss, 125 C, 2.5 V, 10 mA | 10 us VIN ramp, full and no load |
-| re-enable (EN low 5 us with VIN up) | settled 80.3 us after EN's rise, peak 1.197 V | tt, 10 mA |
-| start-up overshoot | 1.204 V peak | |
-| load step 0 to 10 mA in 1 us | 17.0 mV undershoot | ESR 100 mohm |
-| quiescent (ground) current | 73.9 uA | no load, tt |
-| output current within 2% of the no-load VOUT | 82 mA | slow_cold (344 mA at tt) |
-| UVLO | rises at 2.42-2.43 V, 83-98 mV hysteresis | 1 ms ramp, schematic |
-| bias start-up | every branch up at once on 10 us and 1 ms ramps; 2.4 us after an enable with VIN up | schematic |
-| model against transistors | 0.17 mV at worst | VOUT over 0-10 mA |
+| clk | input | 2 MHz clock |
+| rst_n | input | reset: asynchronous assert, released on the second clock edge after it goes high |
+| en | input | enable, through a two-flop synchroniser; low returns the logic to IDLE from every state |
+| cmp, vok | input | from ldo_top; vok through a two-flop synchroniser, cmp captured once per bit |
+| on, cal, ssh, ssr, stb, trim[5:0] | output | to ldo_top (trim[k] to tk); every output is a flip-flop |
+| cal_done | output | high in RUN: the trim code is frozen and the soft-start ramp runs |
+
+## Calibration sequence
+
+| state | on | cal | ssh | ssr | stb | trim | cal_done | cycles at 2 MHz | leaves on |
+|---|---|---|---|---|---|---|---|---|---|
+| IDLE | 0 | 1 | 0 | 1 | 0 | 32 | 0 | - | EN high (synchronised) |
+| WAIT | 1 | 1 | 1 | 0 | 0 | 32 | 0 | 2 to synchronise vok, then 16 (8 us) | the 16th cycle of vok high; vok low restarts the count |
+| SAR | 1 | 1 | 1 | 0 | one cycle a bit | MSB first | 0 | 6 bits x 6 = 36 (18 us) | the LSB's decision; vok low: IDLE |
+| PREP | 1 | 1 | 0 | 1 | 0 | frozen | 0 | 2 (1 us) | the 2nd cycle; vok low: IDLE |
+| RUN | 1 | 0 | 0 | 0 | 0 | frozen | 1 | - | EN low, reset or vok low: IDLE |
+
+- IDLE: the pass gate is held at VIN by the buffer's hold-off switch from the first millivolts of VIN; the level
+  shifters come up with "on" low.
+- WAIT: the bias starts (beta multiplier and Vbe/R loop, each with a start-up leg that then turns itself off); the
+  UVLO compares VIN, divided, with VREF. The count gives the bias and the amplifier 8 us to settle. vok low restarts
+  the count rather than leaving WAIT, because the UVLO needs the bias, which IDLE turns off.
+- SAR: with VREF on both amplifier inputs, the soft-start input held off, the pass held off and the lag network
+  open, the latch compares the amplifier's output with its mirror's diode-side node. Each bit takes six cycles: the
+  trial bit is set on the edge that decides the bit before, the strobe comes 4 cycles (2 us) after that code
+  change and lasts one cycle, the edge that ends the strobe cycle captures cmp in one register, and the next edge
+  decides: the bit stays 1 when cmp is low (code still too small). The search ends at the largest code that does
+  not overshoot: the residual is 0 to 1 LSB (about 0.5 mV).
+- PREP: the soft-start capacitor is reset while the pass is still held off.
+- RUN: the selector puts the feedback on the amplifier, the buffer drives the pass gate, and VOUT follows twice the
+  lower of VREF and the soft-start ramp (a cmim capacitor charged by a current flat over temperature).
+- The trim code is written in SAR and on every return to IDLE, which reloads 32; it is frozen in PREP and RUN
+  (row trim_frozen: 0 edges after CAL_DONE in every start-up run).
+
+Timing from the RTL, one character a clock edge after vok rises (0.5 us each; `-` high, `_` low; W WAIT, S SAR,
+P PREP, R RUN). The logic bench (Icarus) checks each of these counts: the strobe of every bit, PREP's length and
+CAL_DONE's edge.
+
+```
+edge      0         1         2         3         4         5         6
+          0123456789012345678901234567890123456789012345678901234567890
+vok       _------------------------------------------------------------
+vok sync  __-----------------------------------------------------------
+state     WWWWWWWWWWWWWWWWWWSSSSSSSSSSSSSSSSSSSSSSSSSSSSSSSSSSSSPPRRRRR
+trim      32 until edge 18, then a trial bit each 6 edges from 18 to 48; frozen from edge 54
+stb       ______________________-_____-_____-_____-_____-_____-________
+ssh       ------------------------------------------------------_______
+ssr       ______________________________________________________--_____
+cal       --------------------------------------------------------_____
+cal_done  ________________________________________________________-----
+```
+
+- Edge 18 (9 us after vok): SAR starts with code 32 (the MSB's trial); strobes at edges 22, 28, ..., 52.
+- Edge 54 (27 us): the LSB decided, PREP. Edge 56 (28 us): RUN, CAL_DONE high.
+- At tt on a 10 us VIN ramp to 3.3 V and 10 mA, CAL_DONE rises at 36.3 us and VOUT is within 1% at 85.6 us
+  (extracted core, CI run on 91f69f3, docs/curves/startup_tt_10ma.png). The logic bench's CAL_DONE comes 27.86 us
+  after the start of its sweep runs (Icarus, same run).
+
+## Characteristics
+The table is generated: docs/characteristics.md (`make datasheet`, here from the CI run on 91f69f3), min / typ / max
+over the CI corners (tt; slow_cold: ss, wcs passives, VIN 2.5 V, -40 C; fast_hot: ff, bcs passives, VIN 3.6 V,
+125 C) and every point and seed the rows run, each with its condition, limit, source and runs, from one CI
+run. The table is the reference for every figure; the few figures quoted in these notes name their run.
+
+## Curves
+All from the CI run on 91f69f3 (`make datasheet RUN=... COMMIT=91f69f3`); each title names its run and source.
+
+- docs/curves/startup_tt_10ma.png: start-up at tt, 10 mA: VIN, VOUT, CAL_DONE and the trim code on their own axes.
+  The start-up deck saves no v(vin), so the VIN axis shows the deck's source ramp (0 to 3.3 V in 10 us), before the
+  source's 0.1 ohm and the 1 uF input capacitor.
+- docs/curves/load_step.png: the load step at every corner, ESR 100 mohm.
+- docs/curves/loop_gain_tt.png: loop gain and phase at tt, 0 and 10 mA, ESR 10 and 100 mohm.
+- docs/curves/psrr.png: PSRR over frequency at 10 mA, transistors and the model, every corner. The model's PSRR
+  does not yet follow the transistors' (its poles are not compared: pending row model_views).
+- docs/curves/vout_load_tt.png: VOUT over load at tt, at -40 and 125 C and VIN 2.5 and 3.6 V with the code found
+  there (solid) and held at the other temperature end (dashed).
+- docs/curves/vout_temp.png: VOUT at no load and 10 mA over temperature at each corner's process and VIN.
+- docs/curves/offset_hist_tt.png: untrimmed (code 32, signed) and trimmed offsets over the 30 tt seeds.
+- docs/ldo_core_layout.png: the drawn core; docs/ldo_cal_layout.png: the logic after the flow.
+
+## Application notes
+- Output capacitor: 1 uF with 10-100 mohm ESR. The loop bench runs both ends with 0.5 nH of ESL; the load-step
+  bench uses 100 mohm. A capacitor outside that ESR range has not been run.
+- Input capacitor: 1 uF (10 mohm ESR, 1 nH) at VIN beside the macro, as the start-up and trim benches use, fed
+  through 0.1 ohm. The loop, PSRR and load-step benches feed VIN through 0.1 ohm without it.
+- Reference: VREF 0.6 V, a gate load only; the benches feed it through 1 kohm. It sets VOUT (2 x VREF) and the
+  UVLO's threshold (VIN divided against VREF). The benches hold it at 0.6 V from t = 0.
+- Always-on domain: VDDAON (1.08-1.32 V) supplies the logic, its clock and reset, and the level shifters' low side.
+  The benches have it up from t = 0, before VIN.
+- EN: high enables; low returns the logic to IDLE from any state (bias off, pass gate at VIN, code 32), and a later
+  high recalibrates and soft-starts again. A VIN dip below the UVLO does the same (recorded run `make dip`,
+  schematic, docs/startup_dip_tt.png).
+- FB and FBS: join them at the macro's edge.
+- Reset: hold RST_N low until VDDAON and the clock run (the benches hold it 4 us, 8 cycles).
+
+## What has not been run
+- The re-enable rows (EN low for 5 us with VIN up, 10 mA): their start-up run did not finish in the CI run on
+  91f69f3, so the table has no figure for them.
+- One of the 10 held-code seeds at 125 C (tt, seed 1) failed in the CI run on 91f69f3 ("timestep too small" in the
+  latch deck at the HBT of the bias); the row's figures are over the other 19 runs.
+- The start-up at the passive crossings after the nc repair, and 30 seeds at the crossings.
+- Offsets with 30 seeds on the extracted core at slow_cold and fast_hot (the CI run draws its seeds at tt).
+- Open items of signoff/pending: the soft-start's spare at one crossing (inrush_spare), the saturation margins at
+  two recorded points (sat_margin_crossings), the trim's centring (trim_centring), CI's processor time
+  (ci_processor_time), the model's output impedance and PSRR comparisons and its trim on the model
+  (model_views), the fast mode (fast_mode), and Magic's netlist of the HBT (extraction_selft).
+- Not run at all: VREF or VDDAON coming up after VIN, a stopped clock, an output capacitor outside 10-100 mohm
+  ESR, the regulator's noise.
