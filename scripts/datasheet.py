@@ -322,16 +322,12 @@ def fmt(value):
 def limit_text(row):
     if row["kind"] == "characteristic":
         return "-"
-    parts = []
-    if "min" in row:
-        parts.append(f">= {row['min']:g}")
-    if "max" in row:
-        parts.append(f"<= {row['max']:g}")
-    text = ", ".join(parts) or "-"
+    parts = ([f">= {row['min']:g}"] if "min" in row else []) + ([f"<= {row['max']:g}"] if "max" in row else [])
+    text = ", ".join(parts) or "reported"
     if row.get("statistic"):
-        text = f"{row['statistic']} (reported)" if text == "-" else f"{row['statistic']} {text}"
+        text = f"{row['statistic']}: {text}"
     if row.get("stretch"):
-        text += " (stretch: reported)"
+        text += " (stretch: gates nothing)"
     return text
 
 

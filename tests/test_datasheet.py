@@ -125,3 +125,15 @@ def test_failed_names_only_failed_runs(copy, tmp_path):
     with pytest.raises(ds.SheetError, match="not in"):
         ds.build_all(copy, "abc1234", tmp_path, failed=["psrr/ss"], limits=CASE / "limits.toml",
                      project=CASE / "project.toml", extra=())
+
+
+def test_offset_curve_and_limit_text(copy, tmp_path):
+    corners, rows, runs = setup(copy)
+    ds.curve_offsets(runs, "abc1234", tmp_path)
+    assert (tmp_path / "offset_hist_tt.png").stat().st_size > 1000
+    assert ds.limit_text(rows["psrr_1khz"]) == ">= 45"
+    assert ds.limit_text(rows["offset_untrimmed"]) == "sigma: reported"
+    (copy / "spec" / "trim" / "tt_sample_3" / "command.log").write_text("offset_trimmed_mv = 0.9\n")
+    corners, rows, runs = setup(copy)
+    with pytest.raises(ds.SheetError, match="offset_untrimmed_mv"):
+        ds.curve_offsets(runs, "abc1234", tmp_path)

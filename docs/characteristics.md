@@ -10,11 +10,11 @@ Runs that failed in this CI run (named with --failed; left out of the rows below
 |---|---|---|---|---|---|---|---|---|---|
 | vout_accuracy | largest \|VOUT - 1.2 V\| after calibration over 0 to 10 mA load; 18 mV is 1.5%; both VIN ends, both temperature ends; every corner; vdd 2.5, 3.6; temp -40, 125 | 2.23 | 3.444 | 5.209 | mV | <= 18 | specification | extracted core | 12 runs of `trim`; min tt_temp_-40_vdd_3.6, max slow_cold_temp_125_vdd_2.5 |
 | offset_trimmed | \|error-amplifier input offset\| after the power-up trim, comparator latch included; worst of a fixed-seed mismatch run; corner tt; 30 fixed seeds | 0.07861 | 0.357 | 0.6475 | mV | <= 1.5 | specification | extracted core | 30 runs of `trim`; min tt_sample_14, max tt_sample_22 |
-| offset_untrimmed | spread (one sigma) of the input offset at the reset trim code, reported beside the trimmed offset; corner tt; 30 fixed seeds | - | 0.9135 | - | mV | sigma (reported) (stretch: reported) | specification | extracted core | 30 runs of `trim` |
+| offset_untrimmed | spread (one sigma) of the input offset at the reset trim code, reported beside the trimmed offset; corner tt; 30 fixed seeds | - | 0.9135 | - | mV | sigma: reported (stretch: gates nothing) | specification | extracted core | 30 runs of `trim` |
 | phase_margin | loop phase margin by Middlebrook injection at 0 and 10 mA, capacitor ESR 10 and 100 mohm; every corner; iload 0, 0.01; esr 0.01, 0.1 | 64.22 | 73.5 | 80.42 | deg | >= 50 | specification | extracted core | 12 runs of `loop`; min slow_cold_esr_0.01_iload_0.01, max fast_hot_esr_0.1_iload_0.0 |
 | stability | the loop stays stable between the load ends: 0.1 and 1 mA, both ESR ends; every corner; iload 0.0001, 0.001; esr 0.01, 0.1 | 59.27 | 66.07 | 76.5 | deg | >= 45 | specification | extracted core | 12 runs of `loop`; min tt_esr_0.01_iload_0.0001, max slow_cold_esr_0.1_iload_0.001 |
 | psrr_1khz | VIN to VOUT rejection at 1 kHz, 10 mA load; every corner | 70.07 | 74.01 | 74.82 | dB | >= 45 | specification | extracted core | 3 runs of `psrr`; min slow_cold, max fast_hot |
-| psrr_1mhz | VIN to VOUT rejection at 1 MHz, 10 mA load; every corner | 54.73 | 54.87 | 56.89 | dB | >= 25 (stretch: reported) | specification | extracted core | 3 runs of `psrr`; min slow_cold, max fast_hot |
+| psrr_1mhz | VIN to VOUT rejection at 1 MHz, 10 mA load; every corner | 54.73 | 54.87 | 56.89 | dB | >= 25 (stretch: gates nothing) | specification | extracted core | 3 runs of `psrr`; min slow_cold, max fast_hot |
 | startup_settle | from the start of a 10 us VIN ramp until CAL_DONE stays high and VOUT stays within 1% of its final value; whole circuit with its logic; every corner; rload 120, 1e+09 | 78.87 | 85.88 | 96.04 | us | <= 120 | specification | extracted core | 6 runs of `startup`; min fast_hot_rload_120.0, max slow_cold_rload_1000000000.0 |
 | startup_overshoot | highest VOUT during start-up; every corner; rload 120, 1e+09 | 1.196 | 1.2 | 1.204 | V | <= 1.32 | specification | extracted core | 6 runs of `startup`; min fast_hot_rload_120.0, max slow_cold_rload_1000000000.0 |
 | trim_frozen | edges on the trim code after CAL_DONE rises; every corner; rload 120, 1e+09 | 0 | 0 | 0 | edges | <= 0 | specification | extracted core | 6 runs of `startup`; min tt_rload_120.0, max tt_rload_120.0 |
@@ -24,7 +24,7 @@ Runs that failed in this CI run (named with --failed; left out of the rows below
 | quiescent | VIN current at no load once regulating, taken from the start-up transient; corner tt; rload 1e+09 | 73.91 | 73.91 | 73.91 | uA | <= 100 | specification | extracted core | 1 run of `startup` |
 | bias_startup | beta-multiplier bias within 5% of its final current after VIN reaches 95% of its final value (0 if already), 10 us and 1 ms VIN ramps; every corner; tramp 1e-05, 0.001 | 0 | 0 | 0 | us | <= 5 | specification | schematic | 6 runs of `bias_start`; min tt_tramp_1e-05, max tt_tramp_1e-05 |
 | model_match | largest \|VOUT(model) - VOUT(transistors)\| over 0 to 10 mA; the model's parameters come from block simulations at the same corner; every corner | 0.1137 | 0.1265 | 0.1711 | mV | <= 3 | specification | model against the extracted core | 3 runs of `model`; min slow_cold, max fast_hot |
-| model_offset_yield | share of 200 model samples whose offset after the modelled trim is within 1.5 mV; every corner | 100 | 100 | 100 | % | >= 99 (stretch: reported) | specification | model (200 samples, Python SAR) | 3 runs of `model`; min tt, max tt |
+| model_offset_yield | share of 200 model samples whose offset after the modelled trim is within 1.5 mV; every corner | 100 | 100 | 100 | % | >= 99 (stretch: gates nothing) | specification | model (200 samples, Python SAR) | 3 runs of `model`; min tt, max tt |
 | logic_bench | failed checks of the self-checking calibration-logic bench around the analog model; corner tt | 0 | 0 | 0 | checks | <= 0 | specification | Icarus | 1 run of `logic` |
 | logic_reset | outputs unknown after reset in Icarus; corner tt | 0 | 0 | 0 | outputs | <= 0 | specification | Icarus | 1 run of `logic` |
 | flow_routed | routing violations of the calibration logic on sg13g2_stdcell; corner tt | 0 | 0 | 0 | violations | <= 0 | specification | flow (OpenROAD) | 1 run of `flow` |
