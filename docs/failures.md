@@ -208,3 +208,30 @@ schematic (or, where said, on the extracted core) at the corner named, made whil
 - **KLayout swallowed SystemExit**, so a failed build looked clean. Fix: the script prints the error and exits 1.
 - **Riser allocation ran out of room** at the HBT's emitter after a size change. Fix: bars with the least room choose
   first, on a 50 nm step.
+
+### CI time and solver stops
+
+- **A start-up run took 551 s of processor time at tt, 10 mA; CI's regulator stage over 2900 s of wall time on 8
+  cores.** Cause: CLK went through a kit buffer and had 1 ns edges: every corner of the clock source is a solver
+  breakpoint, after which ngspice restarts at a tenth of the edge, and the buffer's own edges added as many steps
+  again (35 steps a cycle of 2 MHz, most of a run). CLK reaches only the logic stand-in's input bridge. Fix: CLK
+  through 1 ohm with 50 ns edges, no buffer, and steps of up to 250 ns in the start-up deck (the figures at tt, 10 mA
+  unchanged). A digital clock source (XSPICE d_osc) straight into the stand-in was tried and dropped: d_cosim cannot
+  step back, and Icarus's shim stopped every calibration with "time reversal" when ngspice rejected a step after a
+  clock event.
+- **trim: runs stopped with "timestep too small" at the bias's HBT in 2-12% of the latch and calibration decks**,
+  always within 20 ns of a strobe whose input sat near the latch's trip point, whatever the options: reltol 1e-3 or
+  1e-4, abstol 1e-10 to 1e-8, gmin, itl4 100, trap, KLU or not, and step ceilings of 2, 5, 20 ns each moved the stop
+  to other seeds. Cause: at a metastable decision Newton moves the whole circuit a little at each iteration, and the
+  HBT's own convergence test holds its currents to reltol of 1 uA (a few uV of Vbe, about 30 times tighter than the
+  node voltages' test), so the step is cut until it falls under the minimum. Q1 itself stays still (qa, qb flat to
+  0.1 mV through the stop). Fix: the trim bench runs a deck that stops there again with a smaller step ceiling
+  (calibration 50, 17, 6 ns; latch 20, 7, 2 ns), noted in the run's log; other stops are not retried. VIN's input
+  capacitor (1 uF, 10 mohm, 1 nH, as in the application) was added to the start-up and trim decks; it carried the
+  five stopped latch decks through, but one calibration deck still stopped.
+- **trim: a calibration run took about 70 s and a latch run 35-48 s** (65 runs in CI). Fix: 8 latch strobes in place
+  of 12 (11.4 mV a strobe, the bound adds half of it through the gain), the offset sweep over +-20 mV in place of
+  +-32 mV, and the load sweep in 1 mA steps. reltol 1e-3 was tried and dropped: it gave the same codes, CAL_DONE and
+  decisions as 1e-4 in 8 runs over 7 seeds and corners at 60% of the time, but the stops at the HBT came more often
+  and two of 17 runs stopped at every step ceiling. Each DC deck's operating point takes about 1600 Newton iterations
+  (gmin stepping after the direct attempt fails, even with 500 iterations allowed).

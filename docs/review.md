@@ -73,6 +73,12 @@ at one corner, run while designing.
 | C11 | `make setup plot` failed on a fresh clone | iq_ua is the ground current (VIN's current less the VOUT pin's), the same as the quiescent current at no load and meaningful at 10 mA; the post's own checks, not signoff's verdict at the forced 10 mA, gate the plot; a simulation error still fails | `env -i PATH="$PATH" HOME=$(mktemp -d) make setup plot` in a fresh clone: exit 0, docs/startup_tt.png written; a planted bad subcircuit gave exit 2 | fresh clone, this phase (the README's two commands, rerun before stopping) |
 | C12 | the no-load VOUT error was read while VOUT still drifted (-12 mV/ms at 200 us, ff, -40 C, 2.5 V) | the start-up bench fits VOUT's slope over its last 20 us (vout_slope_mv_ms) and fails the run's figures above 5 mV/ms; no-load runs last 400 us (VOUT ends its ramp about 2 mV high and settles in about 130 us, with only the minimum load to pull it down); the settled VOUT with the code held is the trim bench's vout_err_mv | ff, -40 C, 2.5 V, no load: fails at 200 us (-12 mV/ms), passes at 400 us (-0.34 mV/ms, 3.42 mV); tt and slow_cold at 200 us read -10.4 and -9.8 mV/ms | `signoff sim signoff/ductrim_ldo.toml startup --corner fast_hot --at temp=-40 --at vdd=2.5 --at rload=1e9 --at tstop=400e-6` (schematic); tests test_startup_vout_slope, test_startup_entry_drifting_vout_fails |
 
+Changed after this table (CI time, see the failures notes "CI time and solver stops"): a trim deck that stops at
+the bias's HBT ("timestep too small" at a metastable latch decision) is run again with a smaller step ceiling,
+noted in its log (tests/test_trim.py); the options (gear, reltol 1e-4, rshunt 1e12, KLU) and the ceilings are one
+fixed list for every run. The start-up deck keeps reltol 1e-4 (C2); its clock lost the kit buffer (CLK reaches only
+the logic stand-in) and takes 50 ns edges.
+
 ## Second review of the plan (D1-D5)
 
 | id | finding | run or test | result | run that made it |
