@@ -4,9 +4,9 @@
 #   make cosim    the calibration logic compiled for ngspice's d_cosim (Icarus)
 #   make plot     the regulator's start-up at the typical corner (extracted core), plot in docs/startup_tt.png
 #   make test     the README's test command: unit tests, then the whole sign-off run
-#   make ramp1ms  recorded run (not in CI): start-up on a 1 ms VIN ramp at tt (review finding R5)
-#   make dip, make entoggle  recorded runs: VIN dip after CAL_DONE, EN low mid-calibration (review finding R5)
-#   make seeds    recorded run: the trim search with 30 seeds at slow_cold and fast_hot (review finding R7)
+#   make ramp1ms  recorded run (not in CI): start-up on a 1 ms VIN ramp at tt
+#   make dip, make entoggle  recorded runs: VIN dip after CAL_DONE, EN low mid-calibration
+#   make seeds    recorded run: the trim search with 30 seeds at slow_cold and fast_hot
 #   make crossings  recorded run: each block's shortest bench at slow_cold and at fast_hot with VIN 2.5 V
 #   make inrush   recorded run: phase margin at the inrush current plus full load (32 mA)
 #   make flow     the calibration logic through the stock OpenROAD flow (also run by signoff as bench `flow`),
@@ -95,7 +95,7 @@ entoggle: cosim
 	$(PYTHON) scripts/plot_startup.py build/entoggle/spec/startup/tt_*/startup.dat docs/startup_entoggle_tt.png \
 		--title "EN low 22-27 us (mid-calibration), tt, no load (schematic; make entoggle)"
 
-# Recorded run (not in CI): the trim search with 30 fixed seeds at slow_cold and at fast_hot (review finding R7).
+# Recorded run (not in CI): the trim search with 30 fixed seeds at slow_cold and at fast_hot.
 .PHONY: seeds
 seeds: cosim
 	signoff sim recorded/ductrim_recorded.toml trim --corner slow_cold --samples 30 --at vdd=2.5 --at temp=-40 \

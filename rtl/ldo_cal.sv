@@ -1,6 +1,5 @@
 // ldo_cal: power-up offset calibration and start-up sequencer of ductrim-ldo.
-// Domain VDDAON (1.08-1.32 V), clk 2 MHz. States and outputs follow the architecture
-// ("ductrim-ldo: architecture", section "Sequence and start-up budget"):
+// Domain VDDAON (1.08-1.32 V), clk 2 MHz.
 //   state | on cal ssh ssr stb | trim      | cal_done | leaves
 //   IDLE  | 0  1   0   1   0   | 32        | 0        | EN high
 //   WAIT  | 1  1   1   0   0   | 32        | 0        | 16 cycles of vok (synced) high
