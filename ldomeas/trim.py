@@ -2,7 +2,7 @@
 
 Runs once per corner and mismatch sample, in the project root, with signoff's SIGNOFF_DIR (work folder),
 SIGNOFF_HEADER (models, .temp, .param vdd / vdd_aon, seed), SIGNOFF_NETLIST (the listed cells, kit cells too),
-SIGNOFF_TEMP and SIGNOFF_VDD_AON. Four ngspice decks (templates in benches/trim/), one after the other, one
+SIGNOFF_TEMP, SIGNOFF_VDD_AON and, for the held-code row, SIGNOFF_HELDCODE = 1. Four ngspice decks (templates in benches/trim/), one after the other, one
 thread each, all with the macro as their FIRST instance so that they draw the same mismatch (checked: see
 same_draws below):
   1. cal.sp    the power-up calibration: macro + the logic (d_cosim stand-in) -> the code on t0..t5 at the end.
@@ -10,8 +10,8 @@ same_draws below):
                crossing out = dio -> the OTA's input offset at the found code, at code 32 and at a neighbour of
                the found code (the LSB); the OTA's gain there.
   3. latch.sp  the latch inside the macro, strobed at 2 MHz under a slow input ramp -> its own input offset.
-  4. run.sp    DC in RUN with the found code on kit tie cells: VOUT over 0..10 mA at the run's temperature and
-               at the other temperature end.
+  4. run.sp    DC in RUN with the found code on kit tie cells: VOUT over 0..10 mA at the run's temperature.
+With SIGNOFF_HELDCODE = 1 only decks 1 and 4 run, and deck 4 at the other temperature end instead.
 Prints "name = number" lines (figures below) and exits 0; on any failure (a simulation error, a missing or garbled
 output, a figure that cannot be measured, decks that drew different mismatch) prints the reason on stderr, no
 figure, and exits 1.
@@ -25,7 +25,8 @@ Figures:
   lsb_mv               Vos(c) - Vos(c + 1) with c = the found code (c = 62 if the found code is 63)
   out_dio_0ma_mv, out_dio_10ma_mv   out - dio in RUN at 0 and 10 mA
   cl_offset_mv         VOUT/2 - VREF at 0 mA (closed loop)
-  vout_heldcode_err_mv as vout_err_mv, at the other temperature end (run at <= 27 C: 125 C; else -40 C)
+  vout_heldcode_err_mv as vout_err_mv, at the other temperature end (run at <= 27 C: 125 C; else -40 C); with
+                       heldcode_temp_c, code, railed, cal_done_us and run_s the only figures of a held-code run
   and, for the datasheet and review: ota_gain (d(out - dio)/d(inp) at the crossing), latch_offset_mv (signed),
   offset_found_mv (signed Vos at the found code), cal_done_us (CAL_DONE after t = 0), run_s (wall time).
 """
@@ -69,13 +70,18 @@ LOAD_MAX = 0.010  # A
 LOAD_STEP = 0.001  # A: VOUT moves monotonically with load; its error peaks at an end
 
 NGSPICE_TIMEOUT = 1500  # s, each deck
-# transient decks: one set of options for every run (no fallback that changes the accuracy between runs)
+# Transient decks: (options, step ceiling) tried in this order, the same list for every run. A metastable latch
+# decision sometimes stops a run with "timestep too small" at the bias's HBT (its own convergence test holds its
+# currents to reltol of 1 uA, a few uV of Vbe, and Newton at the decision jiggles it more; every option tried only
+# moved the stop to other seeds); the same deck with a smaller ceiling, or tighter, then passes the decision. Only
+# that stop is retried. The calibration starts at reltol 1e-3: against 1e-4 it gave the same code and CAL_DONE in 8
+# runs (7 seeds and corners), out - dio at each strobe within 0.23 mV (2 uV at the amplifier's input), in 60% of
+# the time. The latch's own ramp stays at 1e-4 (at 1e-3 it stopped at the HBT at every ceiling in 2 of 17 runs).
 TRAN_OPTIONS = "method=gear reltol=1e-4 rshunt=1e12 klu"
-# Step ceilings of the transient decks, tried in this order. A metastable latch decision sometimes stops a run with
-# "timestep too small" at the bias's HBT (its own convergence test holds its currents to reltol of 1 uA, a few uV
-# of Vbe, and Newton at the decision jiggles it more; every other option tried only moved the stop to other seeds),
-# and the same deck with a smaller ceiling then passes the decision. Only that stop is retried.
-TMAX = {"cal": ("50n", "17n", "6n"), "latch": ("20n", "7n", "2n")}
+TRAN_FAST = "method=gear reltol=1e-3 rshunt=1e12 klu"
+LADDER = {"cal": ((TRAN_FAST, "50n"), (TRAN_FAST, "17n"), (TRAN_OPTIONS, "50n"), (TRAN_OPTIONS, "17n"),
+                  (TRAN_OPTIONS, "6n")),
+          "latch": ((TRAN_OPTIONS, "20n"), (TRAN_OPTIONS, "7n"), (TRAN_OPTIONS, "2n"))}
 HBT_STALL = re.compile(r"[Tt]imestep too small[^\n]*trouble with xldo\.xcore\.xbias_xq1")
 # log lines that void a run (besides a non-zero exit)
 FATAL = re.compile(r"(^Error|error:|simulation\(s\) aborted|Timestep too small|timestep too small|"
@@ -323,18 +329,19 @@ class Bench:
         return log
 
     def run_tran(self, name, template, fields, pauses=False):
-        """run() with TRAN_OPTIONS and the template's first step ceiling; on a stop at the bias's HBT, again with
-        the next ceiling of TMAX (each retry is noted), and the error of the last one if all stop."""
-        ceilings = TMAX[template]
-        for k, tmax in enumerate(ceilings):
+        """run() with the template's first (options, step ceiling) of LADDER; on a stop at the bias's HBT, again
+        with the next one (each retry is noted), and the error of the last one if all stop."""
+        ladder = LADDER[template]
+        for k, (options, tmax) in enumerate(ladder):
             try:
-                return self.run(name, template, {**fields, "options": TRAN_OPTIONS, "tmax": tmax}, pauses)
+                return self.run(name, template, {**fields, "options": options, "tmax": tmax}, pauses)
             except MeasureError as err:
-                if k + 1 == len(ceilings) or not HBT_STALL.search(str(err)):
+                if k + 1 == len(ladder) or not HBT_STALL.search(str(err)):
                     raise
-                self.notes.append(f"note: {name}: stopped at the bias's HBT with steps of at most {tmax}; "
-                                  f"run again with at most {ceilings[k + 1]}")
-        raise MeasureError(f"{name}: no step ceiling given")
+                nxt = ladder[k + 1]
+                self.notes.append(f"note: {name}: stopped at the bias's HBT with {options}, steps of at most "
+                                  f"{tmax}; run again with {nxt[0]}, at most {nxt[1]}")
+        raise MeasureError(f"{name}: no options given")
 
     def draws(self, name):
         """The macro's drawn values from NAME.lst (written by the deck's `listing e`); the file is removed after."""
@@ -374,8 +381,7 @@ class Bench:
         self.run_tran("latch", "latch", fields)
         return read_latch(self.dir / "latch.dat", self.vdd_aon)
 
-    def phase_run(self, code):
-        temps = [self.temp, other_temperature(self.temp)]
+    def phase_run(self, code, temps):
         lines = ["save " + " ".join(RUN_COLUMNS)]
         for i, temp in enumerate(temps):
             lines.append(f"option temp={temp:g}")
@@ -448,11 +454,21 @@ def read_run(path):
     }
 
 
-def measure(bench):
-    """All four phases -> {figure: value}."""
+def measure(bench, heldcode=False):
+    """The phases -> {figure: value}.
+    heldcode=False: calibration, offsets at the reset, found and LSB codes, the latch, VOUT over load here.
+    heldcode=True: calibration, then VOUT over load with the found code held at the other temperature end only
+    (the row on the held code needs nothing else)."""
     start = time.monotonic()
     bench.prepare()
     code, t_done = bench.phase_cal()
+    common = {"code": code, "railed": int(code in (0, 2 ** BITS - 1)), "cal_done_us": t_done * 1e6}
+    if heldcode:
+        (other,) = bench.phase_run(code, [other_temperature(bench.temp)])
+        n = compare_draws({name: bench.draws(name) for name in ("cal", "run")})
+        bench.notes.append(f"note: the two decks drew identical values for all {n} elements and models of the macro")
+        return {"vout_heldcode_err_mv": other["err"], "heldcode_temp_c": other["temp"], **common,
+                "run_s": time.monotonic() - start}
     lo, hi = lsb_pair(code)
     codes = sorted({RESET_CODE, code, lo, hi})
     offs = bench.phase_offsets(codes)
@@ -460,29 +476,38 @@ def measure(bench):
     trip, step, polarity = bench.phase_latch(code, found["dio"])
     if polarity != 1:
         raise MeasureError("the latch decides 1 for inp below inn: its polarity is the opposite of ldo_latch's")
-    runs = bench.phase_run(code)
+    (here,) = bench.phase_run(code, [bench.temp])
     n = compare_draws({name: bench.draws(name) for name in ("cal", "offs", "latch", "run")})
     bench.notes.append(f"note: the four decks drew identical values for all {n} elements and models of the macro")
-    here, other = runs
     return {
         "offset_trimmed_mv": offset_bound(found["vos"], trip, found["gain"], step) * 1e3,
         "offset_untrimmed_mv": offs[RESET_CODE]["vos"] * 1e3,
         "vout_err_mv": here["err"],
-        "code": code,
-        "railed": int(code in (0, 2 ** BITS - 1)),
+        **common,
         "lsb_mv": (offs[lo]["vos"] - offs[hi]["vos"]) * 1e3,
         "out_dio_0ma_mv": here["od0"],
         "out_dio_10ma_mv": here["od10"],
         "cl_offset_mv": here["cl"],
-        "vout_heldcode_err_mv": other["err"],
         "offset_found_mv": found["vos"] * 1e3,
         "ota_gain": found["gain"],
         "latch_offset_mv": trip * 1e3,
         "latch_step_mv": step * 1e3,
-        "cal_done_us": t_done * 1e6,
-        "heldcode_temp_c": other["temp"],
         "run_s": time.monotonic() - start,
     }
+
+
+def heldcode_mode(environ):
+    """SIGNOFF_HELDCODE (a row's parameter): absent or 0 -> False, 1 -> True; anything else fails."""
+    value = environ.get("SIGNOFF_HELDCODE")
+    if value is None:
+        return False
+    try:
+        number = float(value)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_HELDCODE={value!r}: 0 or 1 expected") from None
+    if number not in (0.0, 1.0):
+        raise MeasureError(f"SIGNOFF_HELDCODE={value!r}: 0 or 1 expected")
+    return number == 1.0
 
 
 def prove(bench):
@@ -520,7 +545,7 @@ def main(argv=None):
         folder, header, netlist = signoff_inputs(args)
         bench = Bench(folder, header, netlist, env_float("SIGNOFF_TEMP"), env_float("SIGNOFF_VDD_AON"),
                       os.environ.get("PDK_ROOT", "/opt/pdk"))
-        figures = prove(bench) if args.prove else measure(bench)
+        figures = prove(bench) if args.prove else measure(bench, heldcode_mode(os.environ))
         lines = [f"{name} = {_format(value)}" for name, value in figures.items()]
     except MeasureError as error:
         print(f"ldomeas.trim: {error}", file=sys.stderr)

@@ -527,20 +527,15 @@ def vout_over_load(run, index):
 
 
 def curve_vout_load(runs, commit, out):
-    """VOUT over 0-10 mA at tt, at the trim runs' temperatures (run_t0: the code found there; run_t1: held at the
-    other temperature end)."""
+    """VOUT over 0-10 mA at tt, at the trim runs' temperatures with the code found there (run_t0)."""
     chosen = trim_nominal(runs, TYPICAL)
     if not chosen:
         raise SheetError("no trim run at tt with temp and vdd")
     fig, ax = new_figure()
     for i, run in enumerate(chosen):
         temp, vdd = run.header()["temp"], run.header()["vdd"]
-        other = run.figure("heldcode_temp_c")
         load, vout = vout_over_load(run, 0)
         ax.plot(load * 1e3, vout * 1e3, color=f"C{i}", label=f"{temp:g} C, VIN {vdd:g} V, code found there")
-        load, vout = vout_over_load(run, 1)
-        ax.plot(load * 1e3, vout * 1e3, "--", color=f"C{i}", linewidth=0.9,
-                label=f"{other:g} C, code found at {temp:g} C")
     ax.axhline(VOUT_NOMINAL * 1e3, color="grey", linewidth=0.6)
     ax.set_xlabel("load current (mA)")
     ax.set_ylabel("VOUT (mV)")

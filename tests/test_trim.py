@@ -1,6 +1,7 @@
 """Tests of the trim bench's measurements (ldomeas.trim, ldomeas.trim_net) on signals with known answers."""
 
 from pathlib import Path
+import re
 
 import numpy as np
 import pytest
@@ -449,9 +450,13 @@ class FakeTrimBench:
         self.latch_args = (code, vcm)
         return 4e-3, 2e-3, self.polarity
 
-    def phase_run(self, code):
-        return [{"err": 3.0, "od0": 250.0, "od10": -240.0, "cl": 1.5, "temp": 27.0},
-                {"err": 7.5, "od0": 0.0, "od10": 0.0, "cl": 0.0, "temp": 125.0}]
+    temp = 27.0
+
+    def phase_run(self, code, temps):
+        self.run_temps = list(temps)
+        known = {27.0: {"err": 3.0, "od0": 250.0, "od10": -240.0, "cl": 1.5},
+                 125.0: {"err": 7.5, "od0": 0.0, "od10": 0.0, "cl": 0.0}}
+        return [dict(known[t], temp=t) for t in temps]
 
     def draws(self, name):
         return {"xldo.xm1": (("delvto", "1e-3"),)}
@@ -471,10 +476,32 @@ def test_measure_figures_from_known_phases(code, lsb_pair):
     assert got["ota_gain"] == pytest.approx(gain)
     assert got["latch_offset_mv"] == pytest.approx(4.0) and got["latch_step_mv"] == pytest.approx(2.0)
     assert bench.latch_args == (code, pytest.approx(1.3 + 0.001 * code))   # the latch at the found code's dio
-    assert got["vout_err_mv"] == 3.0 and got["vout_heldcode_err_mv"] == 7.5 and got["heldcode_temp_c"] == 125.0
+    assert got["vout_err_mv"] == 3.0 and bench.run_temps == [27.0]
+    assert "vout_heldcode_err_mv" not in got
     assert got["out_dio_0ma_mv"] == 250.0 and got["out_dio_10ma_mv"] == -240.0 and got["cl_offset_mv"] == 1.5
     assert got["cal_done_us"] == pytest.approx(27.5)
     assert lsb_pair == trim.lsb_pair(code)
+
+
+def test_measure_heldcode_runs_only_the_other_end():
+    bench = FakeTrimBench(40)
+    bench.latch_args = "not run"
+    got = trim.measure(bench, heldcode=True)
+    assert bench.run_temps == [125.0] and bench.latch_args == "not run"
+    assert got["vout_heldcode_err_mv"] == 7.5 and got["heldcode_temp_c"] == 125.0 and got["code"] == 40
+    assert "offset_trimmed_mv" not in got and "vout_err_mv" not in got
+
+
+@pytest.mark.parametrize("env, want", [({}, False), ({"SIGNOFF_HELDCODE": "0"}, False),
+                                       ({"SIGNOFF_HELDCODE": "1"}, True), ({"SIGNOFF_HELDCODE": "1.0"}, True)])
+def test_heldcode_mode(env, want):
+    assert trim.heldcode_mode(env) is want
+
+
+@pytest.mark.parametrize("value", ["2", "yes", "", "0.5"])
+def test_heldcode_mode_refuses(value):
+    with pytest.raises(MeasureError):
+        trim.heldcode_mode({"SIGNOFF_HELDCODE": value})
 
 
 def test_measure_refuses_an_inverted_latch():
@@ -494,25 +521,36 @@ class RetryBench(trim.Bench):
         self.failures, self.calls, self.notes = list(failures), [], []
 
     def run(self, name, template, fields, pauses=False):
-        self.calls.append(fields["tmax"])
+        self.calls.append((fields["options"], fields["tmax"]))
         if self.failures:
             raise trim.MeasureError(f"{name}.sp: the simulation failed: {self.failures.pop(0)}")
         return "log"
 
 
 @pytest.mark.parametrize("template", ["cal", "latch"])
-def test_hbt_stall_retried_with_smaller_ceilings(template):
+def test_hbt_stall_retried_down_the_ladder(template):
     bench = RetryBench([STALL, STALL])
     assert bench.run_tran(template, template, {}) == "log"
-    assert bench.calls == list(trim.TMAX[template])
+    assert bench.calls == list(trim.LADDER[template][:3])
     assert len(bench.notes) == 2 and "stopped at the bias's HBT" in bench.notes[0]
 
 
+def test_ladders_only_tighten():
+    """Each step keeps or lowers the ceiling and keeps or tightens reltol; the latch never runs at 1e-3."""
+    def reltol(options):
+        return float(re.search(r"reltol=(\S+)", options).group(1))
+    for ladder in trim.LADDER.values():
+        for (o1, t1), (o2, t2) in zip(ladder, ladder[1:]):
+            assert reltol(o2) < reltol(o1) or (reltol(o2) == reltol(o1) and float(t2[:-1]) < float(t1[:-1]))
+    assert all(reltol(o) == 1e-4 for o, _ in trim.LADDER["latch"])
+    assert reltol(trim.LADDER["cal"][-1][0]) == 1e-4
+
+
 def test_hbt_stall_on_every_ceiling_fails():
-    bench = RetryBench([STALL] * 3)
+    bench = RetryBench([STALL] * 5)
     with pytest.raises(trim.MeasureError, match="xbias_xq1"):
-        bench.run_tran("latch", "latch", {})
-    assert bench.calls == list(trim.TMAX["latch"])
+        bench.run_tran("cal", "cal", {})
+    assert bench.calls == list(trim.LADDER["cal"])
 
 
 @pytest.mark.parametrize("message", [
@@ -523,4 +561,4 @@ def test_other_stops_are_not_retried(message):
     bench = RetryBench([message])
     with pytest.raises(trim.MeasureError):
         bench.run_tran("cal", "cal", {})
-    assert bench.calls == [trim.TMAX["cal"][0]]
+    assert bench.calls == [trim.LADDER["cal"][0]]
