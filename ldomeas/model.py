@@ -13,14 +13,15 @@ Block runs (deck templates in benches/model/, filled in and run here, one ngspic
   mc.sp      MC_COPIES copies of ldo_core at code 32, each drawing the kit's mismatch (the header's corner libraries
              turned into their _mismatch sections, fixed seed), one DC sweep -> the untrimmed offset sigma
   stage.sp   output stage alone (follower buffer, pass, bleed, the divider as VOUT's load; bias for pb), VOUT held,
-             buffer input swept -> the drive law out(I) (vt0, nut2, is, ib: the load regulation / resistive output
-             impedance), Ro (VOUT + DVOUT), d(out)/dVIN (VIN + DVIN: kline, kol)
-  The divider's ratio is NOT measured: the model keeps the design value 1/2 (a moved tap must show as a mismatch).
+             buffer input swept -> the divider's ratio fb/VOUT (beta), the drive law out(I) (vt0, nut2, is, ib:
+             the load regulation / resistive output impedance), Ro (VOUT + DVOUT), d(out)/dVIN (VIN + DVIN: kline,
+             kol)
 Comparison:
   model.sp   the model (OSDI, compiled here from model/ldo.va) with those parameters, VOUT over 0..10 mA
   top.sp     the whole transistor regulator (ldo_top in RUN at code 32 by kit tie cells), VOUT over 0..10 mA
 Figures (all from the model or the schematic, as named):
   vout_match_mv   max |VOUT(model) - VOUT(transistors)| over 0..10 mA
+  vout_err_mv     max |VOUT(model) - 1.2 V| over 0..10 mA (the model's own accuracy, at the reset code)
   trim_yield_pct  share of YIELD_SAMPLES model samples (fixed seed) whose offset after the modelled 6-bit SAR trim,
                   latch term included, is within 1.5 mV; offsets drawn with the sigma of mc.sp around this corner's
                   Vos at code 32; LSB from ota.sp; latch offset sigma from Pelgrom (kit's A_VT, the latch's W and L)
@@ -50,7 +51,7 @@ from .trim_net import fill, read, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 VREF = 0.6            # V, the benches' reference
-BETA = 0.5            # the divider's design ratio: the model's, never fitted
+VOUT_NOM = 1.2        # V, the regulated output
 RESET_CODE = 32
 BITS = 6
 OTA_SPAN, OTA_STEP = 0.020, 0.0002       # V: inp sweep +-20 mV (untrimmed offsets to ~10 sigma), 0.2 mV steps
@@ -217,6 +218,29 @@ def trim_yield(vos_mean, sigma, lsb, gain, latch_sigma, n=YIELD_SAMPLES, seed=YI
     lat = latch_sigma * rng.standard_normal(n)
     good = sum(trimmed_offset(v, lsb, gain, l) <= limit for v, l in zip(vos, lat))
     return 100.0 * good / n
+
+
+def divider_ratio(vout, fb):
+    """The divider's ratio fb/VOUT from a run with VOUT held (every point the same ratio within 1e-6)."""
+    vout = np.asarray(vout, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    if vout.size < 1 or vout.shape != fb.shape or not np.all(np.isfinite(fb)) or not np.all(vout > 0):
+        raise MeasureError("the divider run needs finite fb and positive VOUT, point for point")
+    ratio = fb / vout
+    beta = float(np.mean(ratio))
+    if not 0 < beta < 1:
+        raise MeasureError(f"the divider's ratio fb/VOUT is {beta:.4g}, not between 0 and 1")
+    if np.ptp(ratio) > 1e-6:
+        raise MeasureError(f"the divider's ratio moves by {np.ptp(ratio):.3g} over a run with VOUT held")
+    return beta
+
+
+def vout_error_mv(vout, target=VOUT_NOM):
+    """max |VOUT - target| in mV over a sweep."""
+    v = np.asarray(vout, dtype=float)
+    if v.size < 1 or not np.all(np.isfinite(v)):
+        raise MeasureError("VOUT is empty or not finite")
+    return float(np.max(np.abs(v - target)) * 1e3)
 
 
 def match_mv(load_a, vout_a, load_b, vout_b):
@@ -426,7 +450,12 @@ class Bench:
         for tag in ("0", "vout", "vin"):
             d = read_wrdata(self.dir / f"stage_{tag}.dat", ["v(in)", "i(vfix)"])
             out[tag] = (d["v(in)"], d["i(vfix)"])
-        return out
+        d = read_wrdata(self.dir / "stage_0.dat", ["v(fb)", "v(vout)"])
+        try:
+            beta = divider_ratio(d["v(vout)"], d["v(fb)"])
+        except MeasureError as error:
+            raise MeasureError(f"stage_0.dat: {error}") from None
+        return out, beta
 
     def top(self):
         self.run("top", {**self.fields(), "top": ROOT / "spice/ldo_top.sp",
@@ -457,7 +486,7 @@ def measure(bench):
     fa = bench.ota_ac(VREF + vos)
     vos_mc = bench.mc()
     sigma = float(np.std(vos_mc, ddof=1))
-    st = bench.stage()
+    st, beta = bench.stage()
     loads = np.linspace(0.0, IMAX, 41)
     drv0 = drive_curve(st["0"][0], st["0"][1], loads)
     drv_vout = drive_curve(st["vout"][0], st["vout"][1], loads)
@@ -472,9 +501,9 @@ def measure(bench):
         raise MeasureError(f"the stage at {IAC * 1e3:g} mA has gm {gm_in:.4g} S and d(in)/dVOUT {din_dvout:.4g}")
     ro = 1.0 / (gm_in * abs(din_dvout))
     kol = -din_dvin / din_dvout
-    # line regulation: VOUT/beta moves with dVos/dVIN and with (d(in needed)/dVIN - d(dio)/dVIN)/A
-    kline = (dvos_dvin + (din_dvin - ddio_dvin) / gain) / BETA
-    params = {"beta": BETA, "vos": vos, "a0": gain, "vdio": vdio, "vt0": law["vt0"], "nut2": law["nut2"],
+    # line regulation: beta*VOUT moves with dVos/dVIN and with (d(in needed)/dVIN - d(dio)/dVIN)/A
+    kline = (dvos_dvin + (din_dvin - ddio_dvin) / gain) / beta
+    params = {"beta": beta, "vos": vos, "a0": gain, "vdio": vdio, "vt0": law["vt0"], "nut2": law["nut2"],
               "is": law["is"], "ib": law["ib"], "kline": kline, "vin0": bench.vdd, "fa": fa, "ro": ro, "kol": kol,
               "iac": IAC}
     # --- comparison
@@ -487,12 +516,14 @@ def measure(bench):
     yld = trim_yield(vos, sigma, lsb, gain, lat)
     figures = {
         "vout_match_mv": match,
+        "vout_err_mv": vout_error_mv(vm),
         "trim_yield_pct": yld,
         "untrimmed_sigma_mv": sigma * 1e3,
         "untrimmed_mean_mc_mv": float(np.mean(vos_mc)) * 1e3,
         "lsb_mv": lsb * 1e3,
         "latch_sigma_mv": lat * 1e3,
         "vos_mv": vos * 1e3,
+        "beta": beta,
         "ota_gain": gain,
         "vdio_v": vdio,
         "drive_fit_resid_mv": resid * 1e3,

@@ -5,8 +5,8 @@
 // The equations (s = Laplace variable, I = the load current that leaves vout):
 //
 //   (1) the loop holds the feedback node at the reference plus the input error:
-//         VOUT/beta = VREF + Vos + (Vdrv(I) - Vdio)/A
-//       beta: the divider ratio (design value 1/2, never fitted); Vos: the OTA's input offset at the held code;
+//         beta*VOUT = VREF + Vos + (Vdrv(I) - Vdio)/A
+//       beta: the divider's ratio fb/VOUT (fitted from the divider's block run); Vos: the OTA's input offset at the held code;
 //       A: the OTA's gain d(out - dio)/d(inp); Vdio: the mirror's diode-side node, where out sits at balance;
 //       Vdrv(I): the OTA output voltage (out) that makes the output stage deliver I (next line).
 //   (2) the output stage's drive law (follower at a fixed current, so pass gate = out + constant; the pass runs from
@@ -39,7 +39,7 @@ module ldo_model(vin, vref, vout, vss);
     electrical vlp;     // VIN low-passed by 1/w2 (for the ripple transfer, eq. 5)
 
     // (1) DC transfer
-    parameter real beta = 0.5 from (0:1);          // divider ratio: the design value, never fitted
+    parameter real beta = 0.5 from (0:1);          // divider ratio fb/VOUT
     parameter real vos = 0.0;                      // OTA input offset at the held code (V)
     parameter real a0 = 100.0 from (0:inf);        // OTA gain d(out - dio)/d(inp)
     parameter real vdio = 1.7;                     // mirror diode-side node at balance (V)

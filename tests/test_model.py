@@ -201,3 +201,33 @@ def test_garbled_sweep_file_fails(tmp_path):
     p.write_text("v(inp) v(vref) v(out) v(dio)\n0.59 0.6 1.0 nan\n")
     with pytest.raises(MeasureError):
         read_wrdata(p, ["v(inp)", "v(vref)", "v(out)", "v(dio)"])
+
+
+# ---------------------------------------------------------------- divider ratio, the model's own VOUT error
+def test_divider_ratio_known():
+    vout = np.full(11, 1.2)
+    assert m.divider_ratio(vout, 0.5 * vout) == pytest.approx(0.5, abs=1e-12)
+    assert m.divider_ratio(vout, 0.625 * vout) == pytest.approx(0.625, abs=1e-12)   # the tap moved one unit
+
+
+def test_divider_ratio_garbled_fails():
+    vout = np.full(5, 1.2)
+    with pytest.raises(MeasureError):
+        m.divider_ratio(vout, vout * 1.2)                      # fb above VOUT
+    with pytest.raises(MeasureError):
+        m.divider_ratio(vout, np.array([0.6, 0.6, np.nan, 0.6, 0.6]))
+    with pytest.raises(MeasureError):
+        m.divider_ratio(vout, np.linspace(0.59, 0.61, 5))     # the ratio moves with VOUT held
+    with pytest.raises(MeasureError):
+        m.divider_ratio(vout[:3], 0.5 * vout)
+
+
+def test_vout_error_both_signs():
+    v = np.array([1.2, 1.203, 1.195, 1.199])
+    assert m.vout_error_mv(v) == pytest.approx(5.0)
+    assert m.vout_error_mv(2.4 - v) == pytest.approx(5.0)     # mirrored about 1.2 V: the high side worst
+    assert m.vout_error_mv(v[::-1]) == pytest.approx(5.0)
+    with pytest.raises(MeasureError):
+        m.vout_error_mv(np.array([]))
+    with pytest.raises(MeasureError):
+        m.vout_error_mv(np.array([1.2, np.inf]))

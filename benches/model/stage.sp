@@ -1,9 +1,9 @@
 model bench, block run 3: the output stage alone (follower buffer, pass, bleed sink, divider as VOUT's load), DC
 * Filled in and run by ldomeas.model. The bias block gives pb; the buffer's input (the OTA's out in the macro) is
 * swept through 1 kohm while a source holds VOUT at 1.2 V (the current it takes is the load the stage can carry
-* at that input). Only the divider's total resistance matters here (fb is left to it): the ratio is not measured.
-* Gives: the drive law out(I) (stage_0.dat), its VOUT dependence -> Ro (stage_vout.dat, VOUT + @DVOUT@ V) and its
-* VIN dependence -> line regulation and the open-loop VIN -> VOUT gain kol (stage_vin.dat, VIN + @DVIN@ V).
+* at that input). The divider's tap fb is read too: its ratio fb/VOUT is the model's beta.
+* Gives: beta and the drive law out(I) (stage_0.dat), its VOUT dependence -> Ro (stage_vout.dat, VOUT + @DVOUT@ V)
+* and its VIN dependence -> line regulation and the open-loop VIN -> VOUT gain kol (stage_vin.dat, VIN + @DVIN@ V).
 .include @HEADER@
 .include @NETLIST@
 .param dvin=0 dvout=0
@@ -26,9 +26,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(in) i(vfix)
+save v(in) i(vfix) v(fb) v(vout)
 dc vdrv @LO@ @HI@ @STEP@
-wrdata stage_0.dat v(in) i(vfix)
+wrdata stage_0.dat v(in) i(vfix) v(fb) v(vout)
 alterparam dvout=@DVOUT@
 reset
 dc vdrv @LO@ @HI@ @STEP@
