@@ -61,6 +61,9 @@ DVOUT = 0.01          # V: VOUT step for the stage's output resistance
 STAGE_STEP = 0.002    # V: buffer input sweep step
 IMAX, ISTEP = 0.010, 0.00025             # A: load sweep of the comparison
 IAC = 0.010           # A: load at which the dynamic parameters are taken (the PSRR bench's load)
+LAG_FMAX = 1e7        # Hz: the lag network's fit spans the amplifier's sweep up to here (the loop's range)
+LAG_FIT_DB, LAG_FIT_DEG = 1.0, 5.0       # the fit's worst misses allowed (it gives 0.2 dB and 1 deg at tt)
+ZOUT_FMIN, ZOUT_FMAX = 1e2, 1e7          # Hz: the Zout and PSRR comparison's span
 MC_COPIES = 16        # copies of the OTA in the mismatch run (about 3 s each)
 MC_SPAN, MC_STEP = 0.010, 0.001          # V: their sweep, +-10 mV (> 6 sigma) in 1 mV steps (linear there)
 YIELD_SAMPLES = 200
@@ -169,6 +172,79 @@ def corner_frequency(freq, h):
     k = int(below[0])
     t = (math.log(m[k - 1]) - math.log(level)) / (math.log(m[k - 1]) - math.log(m[k]))
     return float(math.exp(math.log(f[k - 1]) + t * (math.log(f[k]) - math.log(f[k - 1]))))
+
+
+def lag_response(freq, a0, fp, fz, fo, fh):
+    """The model's amplifier response a0*(1 + s/wz)/((1 + s/wp)(1 + s/wo)(1 + s/wh)) at freq (Hz), s = j f in Hz."""
+    s = 1j * np.asarray(freq, dtype=float)
+    return a0 * (1 + s / fz) / ((1 + s / fp) * (1 + s / fo) * (1 + s / fh))
+
+
+def fit_lag(freq, h, a0, fmax=LAG_FMAX):
+    """The amplifier's AC response h = (out - dio)/inp at freq <= fmax fitted by lag_response with the DC gain a0
+    (least squares on ln h, so magnitude and phase weigh alike). Returns ({fp, fz, fo, fh} in Hz, ascending pole,
+    zero, pole, pole; the worst magnitude error in dB; the worst phase error in degrees)."""
+    f = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if f.size != h.size or f.size < 8 or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(h)) or np.any(h == 0):
+        raise MeasureError("the amplifier's AC sweep needs at least 8 ascending frequencies and finite, non-zero h")
+    if not a0 > 0:
+        raise MeasureError(f"the amplifier's DC gain is {a0:.4g}")
+    keep = f <= fmax
+    f, h = f[keep], h[keep]
+    if f.size < 8:
+        raise MeasureError(f"fewer than 8 frequencies up to {fmax:g} Hz")
+    fa = corner_frequency(f, h)
+
+    def residual(p):
+        r = np.log(lag_response(f, a0, *np.exp(p)) / h)
+        return np.concatenate([r.real, r.imag])
+
+    best = None
+    for ratio in (2.0, 3.0, 5.0):
+        for fo in (f[-1] / 30, f[-1] / 5):
+            r = least_squares(residual, np.log([fa, ratio * fa, fo, 10 * fo]), max_nfev=4000)
+            if best is None or r.cost < best.cost:
+                best = r
+    fp, fz = np.exp(best.x[:2])
+    fo, fh = sorted(np.exp(best.x[2:]))                    # the two poles are interchangeable
+    n = f.size
+    mag = float(np.max(np.abs(best.fun[:n])) * 20 / math.log(10))
+    phase = float(np.degrees(np.max(np.abs(best.fun[n:]))))
+    if mag > LAG_FIT_DB or phase > LAG_FIT_DEG:
+        raise MeasureError(f"the lag network's fit misses the amplifier's response by {mag:.3g} dB and {phase:.3g} "
+                           f"deg (at most {LAG_FIT_DB:g} dB and {LAG_FIT_DEG:g} deg)")
+    if not fp < fz < fo < fh:
+        raise MeasureError(f"the fit is not a lag network below two poles: pole {fp:.4g}, zero {fz:.4g}, poles "
+                           f"{fo:.4g} and {fh:.4g} Hz")
+    return {"fp": float(fp), "fz": float(fz), "fo": float(fo), "fh": float(fh)}, mag, phase
+
+
+def zout_dev_db(freq_m, zm, freq_t, zt, fmin=ZOUT_FMIN, fmax=ZOUT_FMAX):
+    """The worst |20 log10 |Zm/Zt|| over fmin..fmax of two impedance sweeps on the same frequencies, and the
+    frequency where it falls. Returns (dB, Hz)."""
+    fm, zm = _sweep_pair(freq_m, zm)
+    ft, zt = _sweep_pair(freq_t, zt)
+    if fm.shape != ft.shape or not np.allclose(fm, ft, rtol=1e-6, atol=0):
+        raise MeasureError("the two impedance sweeps are not on the same frequencies")
+    if not (fm[0] <= fmin * (1 + 1e-9) and fm[-1] >= fmax * (1 - 1e-9)):
+        raise MeasureError(f"the sweeps ({fm[0]:g}..{fm[-1]:g} Hz) do not span {fmin:g}..{fmax:g} Hz")
+    keep = (fm >= fmin * (1 - 1e-9)) & (fm <= fmax * (1 + 1e-9))
+    if np.any(zm[keep] == 0) or np.any(zt[keep] == 0):
+        raise MeasureError("an impedance is 0")
+    db = 20 * np.log10(np.abs(zm[keep]) / np.abs(zt[keep]))
+    k = int(np.argmax(np.abs(db)))
+    return float(abs(db[k])), float(fm[keep][k])
+
+
+def _sweep_pair(freq, z):
+    f = np.asarray(freq, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    if f.ndim != 1 or f.shape != z.shape or f.size < 2 or np.any(np.diff(f) <= 0):
+        raise MeasureError("an AC sweep needs ascending frequencies and one value each")
+    if not np.all(np.isfinite(z)):
+        raise MeasureError("an impedance is not finite")
+    return f, z
 
 
 def local_slope(x, y, x0):
@@ -407,7 +483,7 @@ class Bench:
         self.run("ota_ac", {**self.fields(), "vbal": f"{vbal:.9g}",
                             "xcore": core_instance("xcore", core_nodes())})
         d = read_wrdata(self.dir / "ota_ac.dat", ["frequency", "h"])
-        return corner_frequency(d["frequency"], d["h"])
+        return d["frequency"], d["h"]
 
     def mc(self):
         """MC_COPIES copies of ldo_core at code 32 in one deck, with the header's mismatch sections."""
@@ -457,20 +533,27 @@ class Bench:
             raise MeasureError(f"stage_0.dat: {error}") from None
         return out, beta
 
+    def _views(self, tag):
+        """VOUT over the load, and the AC views at IAC: PSRR's h, Zout with the output capacitor and without it."""
+        d = read_wrdata(self.dir / f"{tag}_dc.dat", ["v(vout)"])
+        views = {"load": next(iter(d.values())), "vout": d["v(vout)"]}
+        for name in ("psrr", "zout", "zopen"):
+            col = "h" if name == "psrr" else "z"
+            a = read_wrdata(self.dir / f"{tag}_{name}.dat", ["frequency", col])
+            views[name] = (a["frequency"], a[col])
+        return views
+
     def top(self):
         self.run("top", {**self.fields(), "top": ROOT / "spice/ldo_top.sp",
-                         "ties": ROOT / "benches/inc/run_ties.sp", "imax": IMAX, "istep": ISTEP})
-        d = read_wrdata(self.dir / "top.dat", ["v(vout)"])
-        return next(iter(d.values())), d["v(vout)"]
+                         "ties": ROOT / "benches/inc/run_ties.sp", "imax": IMAX, "istep": ISTEP, "iac": IAC,
+                         "fmin": ZOUT_FMIN, "fmax": ZOUT_FMAX})
+        return self._views("top")
 
     def model(self, osdi, params):
         text = " ".join(f"{k}={v:.9g}" for k, v in params.items())
         self.run("model", {"header": self.header, "osdi": osdi, "params": text, "imax": IMAX, "istep": ISTEP,
-                           "iac": IAC})
-        d = read_wrdata(self.dir / "model_dc.dat", ["v(vout)"])
-        p = read_wrdata(self.dir / "model_psrr.dat", ["frequency", "h"])
-        psrr = (psrr_db(p["frequency"], p["h"], 1e3), psrr_db(p["frequency"], p["h"], 1e6))
-        return next(iter(d.values())), d["v(vout)"], psrr
+                           "iac": IAC, "fmin": ZOUT_FMIN, "fmax": ZOUT_FMAX})
+        return self._views("model")
 
 
 def measure(bench):
@@ -483,7 +566,10 @@ def measure(bench):
     lsb = vos - vos33
     dvos_dvin = (ota["vin"][0] - vos) / DVIN
     ddio_dvin = (ota["vin"][2] - vdio) / DVIN
-    fa = bench.ota_ac(VREF + vos)
+    try:
+        lag, lag_db, lag_deg = fit_lag(*bench.ota_ac(VREF + vos), gain)
+    except MeasureError as error:
+        raise MeasureError(f"ota_ac.dat: {error}") from None
     vos_mc = bench.mc()
     sigma = float(np.std(vos_mc, ddof=1))
     st, beta = bench.stage()
@@ -492,7 +578,7 @@ def measure(bench):
     drv_vout = drive_curve(st["vout"][0], st["vout"][1], loads)
     drv_vin = drive_curve(st["vin"][0], st["vin"][1], loads)
     law, resid = fit_drive(loads, drv0)
-    # Ro and kol at IAC: I(in, VIN, VOUT); d(in needed)/dX at fixed I = -(dI/dX)/(dI/din)
+    # the stage at IAC: I(in, VIN, VOUT); d(in needed)/dX at fixed I = -(dI/dX)/(dI/din)
     k = int(np.argmin(np.abs(loads - IAC)))
     gm_in = -local_slope(*st["0"], float(drv0[k]))                  # -dI/din at IAC (S)
     din_dvout = (drv_vout[k] - drv0[k]) / DVOUT
@@ -501,22 +587,33 @@ def measure(bench):
         raise MeasureError(f"the stage at {IAC * 1e3:g} mA has gm {gm_in:.4g} S and d(in)/dVOUT {din_dvout:.4g}")
     ro = 1.0 / (gm_in * abs(din_dvout))
     kol = -din_dvin / din_dvout
-    # line regulation: beta*VOUT moves with dVos/dVIN and with (d(in needed)/dVIN - d(dio)/dVIN)/A
+    # line regulation at DC: beta*VOUT moves with dVos/dVIN and with (d(in needed)/dVIN - d(dio)/dVIN)/A
     kline = (dvos_dvin + (din_dvin - ddio_dvin) / gain) / beta
-    params = {"beta": beta, "vos": vos, "a0": gain, "vdio": vdio, "vt0": law["vt0"], "nut2": law["nut2"],
-              "is": law["is"], "ib": law["ib"], "kline": kline, "vin0": bench.vdd, "fa": fa, "ro": ro, "kol": kol,
-              "iac": IAC}
+    params = {"beta": beta, "vos": vos, "kvos": dvos_dvin, "a0": gain, "vdio": vdio, "kdio": ddio_dvin, **lag,
+              "vt0": law["vt0"], "nut2": law["nut2"], "is": law["is"], "ib": law["ib"], "kin": din_dvin,
+              "kout": din_dvout, "vin0": bench.vdd, "vout0": VOUT_NOM}
     # --- comparison
-    lm, vm, psrr = bench.model(osdi, params)
-    lt, vt = bench.top()
-    match = match_mv(lm, vm, lt, vt)
+    mod = bench.model(osdi, params)
+    top = bench.top()
+    lm, vm, lt, vt = mod["load"], mod["vout"], top["load"], top["vout"]
+    psrr = {f"{who}_psrr_{tag}_db": psrr_db(*views["psrr"], f0)
+            for who, views in (("model", mod), ("top", top)) for tag, f0 in (("1k", 1e3), ("1m", 1e6))}
+    zdev, zdev_f = zout_dev_db(*mod["zout"], *top["zout"])
+    zopen, zopen_f = zout_dev_db(*mod["zopen"], *top["zopen"])
     # --- yield on the model's SAR
     avt = kit_avt(bench.pdk_root / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib")
     lat = latch_sigma(bench.netlist.read_text(errors="replace"), avt)
     yld = trim_yield(vos, sigma, lsb, gain, lat)
     figures = {
-        "vout_match_mv": match,
+        "vout_match_mv": match_mv(lm, vm, lt, vt),
         "vout_err_mv": vout_error_mv(vm),
+        "zout_dev_db": zdev,
+        "zout_dev_f_hz": zdev_f,
+        "zout_open_dev_db": zopen,
+        "zout_open_dev_f_hz": zopen_f,
+        **psrr,
+        "psrr_1k_dev_db": abs(psrr["model_psrr_1k_db"] - psrr["top_psrr_1k_db"]),
+        "psrr_1m_dev_db": abs(psrr["model_psrr_1m_db"] - psrr["top_psrr_1m_db"]),
         "trim_yield_pct": yld,
         "untrimmed_sigma_mv": sigma * 1e3,
         "untrimmed_mean_mc_mv": float(np.mean(vos_mc)) * 1e3,
@@ -528,9 +625,12 @@ def measure(bench):
         "vdio_v": vdio,
         "drive_fit_resid_mv": resid * 1e3,
         "kline_db": 20 * math.log10(abs(kline)) if kline != 0 else -200.0,
-        "ota_fa_hz": fa,
-        "model_psrr_1k_db": psrr[0],
-        "model_psrr_1m_db": psrr[1],
+        "ota_fp_hz": lag["fp"],
+        "ota_fz_hz": lag["fz"],
+        "ota_fo_hz": lag["fo"],
+        "ota_fh_hz": lag["fh"],
+        "lag_fit_db": lag_db,
+        "lag_fit_deg": lag_deg,
         "ro_ohm": ro,
         "kol": kol,
         "vout_model_0ma_v": float(vm[np.argmin(lm)]),

@@ -1,32 +1,27 @@
 // ldo.va: behavioural model of the ductrim-ldo regulator in regulation (RUN, trim code held), continuous time.
 // Hand-written Verilog-A for OpenVAF (openvaf model/ldo.va -o build/model/ldo.osdi); only ddt, no event operators.
-// Terminals: vin (supply), vref (0.6 V reference, draws nothing), vout (regulated output), vss (ground).
 //
-// The equations (s = Laplace variable, I = the load current that leaves vout):
+// The loop as the transistors close it (s = Laplace variable, dVIN = VIN - vin0, dVOUT = VOUT - vout0):
 //
-//   (1) the loop holds the feedback node at the reference plus the input error:
-//         beta*VOUT = VREF + Vos + (Vdrv(I) - Vdio)/A
-//       beta: the divider's ratio fb/VOUT (fitted from the divider's block run); Vos: the OTA's input offset at the held code;
-//       A: the OTA's gain d(out - dio)/d(inp); Vdio: the mirror's diode-side node, where out sits at balance;
-//       Vdrv(I): the OTA output voltage (out) that makes the output stage deliver I (next line).
-//   (2) the output stage's drive law (follower at a fixed current, so pass gate = out + constant; the pass runs from
-//       weak to strong inversion over 0..10 mA, an EKV interpolation):
-//         I + Ib = Is * ln^2(1 + exp((Vt0 - Vdrv)/nut2))   i.e.   Vdrv(I) = Vt0 - nut2*ln(exp(sqrt((I + Ib)/Is)) - 1)
-//       Ib: what the pass carries at no load (bleed sink + divider); Is, Vt0, nut2 (= 2 n UT): fitted.
-//       The load regulation (resistive output impedance) is the slope: Rout(I) = -dVOUT/dI = -beta^-1 A^-1 dVdrv/dI.
-//   (3) line regulation: VOUT moves by kline * (VIN - vin0) at DC (vin0: the VIN the parameters were taken at).
-//   (4) output impedance beyond DC, the loop's roll-off: above the OTA's pole fa the loop gain T(s) = T0/(1 + s/wa)
-//       falls and the closed-loop impedance rises from Rout to the open-loop stage's Ro:
-//         Zout(s) = Rout * (1 + s/wa) / (1 + s*Rout/(wa*Ro))      (T0 = Ro/Rout - 1, taken at the load iac)
-//       built as Rout (the slope of (1)-(2)) in series with Rx*s*tx/(1 + s*tx), Rx = Ro - Rout, tx = Rout/(wa*Ro).
-//   (5) PSRR, the ripple transfer VIN -> VOUT (at the open output; the output capacitor at the pins then rolls it
-//       off through Zout):
-//         H(s) = kline * (1 + s/w1) / (1 + s/w2)
-//       its two corners (the PSRR's two poles): w2 = wa*Ro/Rout, the loop's bandwidth in the ripple path, beyond
-//       which the ripple reaches the output through the open-loop stage, and w1 = w2*kline/kol, where the
-//       rejection 1/H starts to fall, kol = the open-loop stage's VIN -> VOUT gain (H(inf) = kol).
+//   (1) amplifier input error, referred to inp:
+//         e = beta*VOUT - VREF - Vos - kvos*dVIN
+//       beta: the divider's ratio fb/VOUT; Vos: the amplifier's input offset at the held code; kvos = dVos/dVIN.
+//   (2) amplifier output (out), its gain A and lag network, then the two poles above the loop's crossover:
+//         out = [Vdio + kdio*dVIN + A*e*(1 + s/wz)/(1 + s/wp)] / ((1 + s/wo)*(1 + s/wh))
+//       Vdio: the mirror's diode-side node, where out sits at balance; kdio = dVdio/dVIN; wp, wz: the lag network's
+//       pole and zero (R_L || R_z, C_z); wo, wh: the out node's pole and the next one.
+//   (3) output stage (follower at a fixed current, so pass gate = out + constant): the pass carries
+//         Ipass = Is * ln^2(1 + exp((Vt0 - d)/nut2)),   d = out - kin*dVIN - kout*dVOUT
+//       i.e. out = Vt0 - nut2*ln(exp(sqrt(Ipass/Is)) - 1) + kin*dVIN + kout*dVOUT  (an EKV interpolation from weak
+//       to strong inversion); kin, kout: how much more drive the stage needs per volt of VIN and of VOUT at a
+//       fixed current. The bleed sink and the divider take Ib from VOUT.
+//   (4) VOUT: Ipass = I + Ib, with I the load. With gm = dIpass/d(out) and T(s) = beta*A*gm*Ro*L(s),
+//       L(s) = (1 + s/wz)/((1 + s/wp)(1 + s/wo)(1 + s/wh)), Ro = 1/(gm*|kout|):
+//         Zout(s) = Ro / (1 + T(s))                          (at the pins, before the output capacitor)
+//         dVOUT/dVIN = gm*Ro*(kin - (kdio - A*kvos*(1 + s/wz)/(1 + s/wp))/((1 + s/wo)(1 + s/wh))) / (1 + T(s))
+//       at DC beta*VOUT = VREF + Vos + kvos*dVIN + (out(I) - Vdio - kdio*dVIN)/A.
 //
-// The load current is a state of the model (node il, 1 V = 1 A), as a voltage source's branch current is in MNA.
+// out is held between vss and VIN (a soft clamp, 5 mV wide) so that Newton's first steps stay bounded.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -34,57 +29,58 @@
 module ldo_model(vin, vref, vout, vss);
     inout vin, vref, vout, vss;
     electrical vin, vref, vout, vss;
-    electrical il;      // the load current I (V(il) in amperes)
-    electrical ilp;     // I low-passed by tx (for the impedance's roll-off, eq. 4)
-    electrical vlp;     // VIN low-passed by 1/w2 (for the ripple transfer, eq. 5)
+    electrical n1;      // A*e through the lag network (V)
+    electrical n2;      // after the out node's pole (V)
+    electrical n3;      // out, after the next pole (V)
 
-    // (1) DC transfer
+    // (1) input error
     parameter real beta = 0.5 from (0:1);          // divider ratio fb/VOUT
-    parameter real vos = 0.0;                      // OTA input offset at the held code (V)
-    parameter real a0 = 100.0 from (0:inf);        // OTA gain d(out - dio)/d(inp)
+    parameter real vos = 0.0;                      // amplifier input offset at the held code (V)
+    parameter real kvos = 0.0;                     // dVos/dVIN
+    // (2) amplifier
+    parameter real a0 = 100.0 from (0:inf);        // gain d(out - dio)/d(inp) at DC
     parameter real vdio = 1.7;                     // mirror diode-side node at balance (V)
-    // (2) output stage drive law
-    parameter real vt0 = 1.9;                      // Vdrv where the EKV term is 1 (V)
+    parameter real kdio = 1.0;                     // dVdio/dVIN
+    parameter real fp = 9e3 from (0:inf);          // lag network's pole (Hz)
+    parameter real fz = 26e3 from (0:inf);         // lag network's zero (Hz)
+    parameter real fo = 1e6 from (0:inf);          // out node's pole (Hz)
+    parameter real fh = 3e7 from (0:inf);          // the next pole (Hz)
+    // (3) output stage
+    parameter real vt0 = 1.9;                      // drive where the EKV term is 1 (V)
     parameter real nut2 = 0.08 from (0:inf);       // 2 n UT of the pass seen at out (V)
     parameter real is = 1e-3 from (0:inf);         // specific current (A)
-    parameter real ib = 1e-5 from (0:inf);         // pass current at no load (A)
-    // (3) line regulation
-    parameter real kline = 0.0;                    // dVOUT/dVIN at DC
+    parameter real ib = 1e-5 from [0:inf);         // bleed sink and divider (A)
+    parameter real kin = 1.0;                      // drive needed per volt of VIN at a fixed current
+    parameter real kout = -0.01;                   // drive needed per volt of VOUT at a fixed current
     parameter real vin0 = 3.3;                     // VIN at which the parameters were taken (V)
-    // (4), (5) dynamics
-    parameter real fa = 1e4 from (0:inf);          // OTA's -3 dB frequency, loaded by the buffer (Hz)
-    parameter real ro = 1e3 from (0:inf);          // open-loop output resistance of the stage at iac (ohm)
-    parameter real kol = 100.0;                    // open-loop VIN -> VOUT gain of the stage at iac
-    parameter real iac = 0.01 from (0:inf);        // load at which (4) and (5) are taken (A)
+    parameter real vout0 = 1.2;                    // VOUT at which the stage was taken (V)
 
-    real i, q, vdrv, vset, dq, rout_ac, rx, tx, w2;
+    real dvin, e, raw, out, u, q, wp, wz, wo, wh;
 
     analog begin
-        // Rout at iac, the slope of (1)-(2): dVdrv/dI = -nut2 * e^q/(e^q - 1) * dq/dI, dq/dI = 1/(2 sqrt(Is (I+Ib)))
-        q = sqrt((iac + ib) / is);
-        dq = 1.0 / (2.0 * sqrt(is * (iac + ib)));
-        rout_ac = nut2 * exp(q) / (exp(q) - 1.0) * dq / (a0 * beta);
-        rx = max(ro - rout_ac, 0.0);                           // (4) the rise from Rout to Ro
-        w2 = 2.0 * `M_PI * fa * max(ro, rout_ac) / rout_ac;    // (4), (5) w2 = wa Ro/Rout
-        tx = 1.0 / w2;                                         // (4) tx = Rout/(wa Ro)
+        wp = 2.0 * `M_PI * fp;
+        wz = 2.0 * `M_PI * fz;
+        wo = 2.0 * `M_PI * fo;
+        wh = 2.0 * `M_PI * fh;
+        dvin = V(vin, vss) - vin0;
 
-        // (2) drive law at the present load (I + Ib floored at Ib/100: the pass carries no negative current)
-        i = V(il, vss);
-        q = sqrt(max(i + ib, ib * 0.01) / is);
-        vdrv = vt0 - nut2 * ln(exp(q) - 1.0);
-        // (1): the set point, the input error included
-        vset = (V(vref, vss) + vos + (vdrv - vdio) / a0) / beta;
-        // (3) + (5): H(s) VIN = kline*(vlp + ddt(vlp)/w1) with vlp = VIN/(1 + s/w2); kline/w1 = kol/w2
-        vset = vset + kline * (V(vlp, vss) - vin0) + kol / w2 * ddt(V(vlp, vss));
+        // (1)
+        e = beta * V(vout, vss) - V(vref, vss) - vos - kvos * dvin;
+        // (2): n1 (1 + s/wp) = A e (1 + s/wz); n2 (1 + s/wo) = Vdio + kdio dVIN + n1; n3 (1 + s/wh) = n2
+        I(n1, vss) <+ V(n1, vss) + ddt(V(n1, vss)) / wp - a0 * (e + ddt(e) / wz);
+        I(n2, vss) <+ V(n2, vss) + ddt(V(n2, vss)) / wo - (vdio + kdio * dvin + V(n1, vss));
+        I(n3, vss) <+ V(n3, vss) + ddt(V(n3, vss)) / wh - V(n2, vss);
+        // out = n3 clamped softly to vss..VIN
+        raw = V(n3, vss);
+        u = raw / 0.005;
+        out = (u > 0 ? raw + 0.005 * ln(1.0 + exp(-u)) : 0.005 * ln(1.0 + exp(u)));
+        u = (out - V(vin, vss)) / 0.005;
+        out = out - (u > 0 ? out - V(vin, vss) + 0.005 * ln(1.0 + exp(-u)) : 0.005 * ln(1.0 + exp(u)));
 
-        // state rows: vlp = VIN low-passed by 1/w2; ilp = I low-passed by tx
-        I(vlp, vss) <+ V(vlp, vss) - V(vin, vss) + ddt(V(vlp, vss)) / w2;
-        I(ilp, vss) <+ V(ilp, vss) - V(il, vss) + ddt(tx * V(ilp, vss));
-
-        // the load current's row: VOUT = Vset - Rx*(I - ilp)   (eq. 4's series part; Rout is in Vset's slope)
-        I(il, vss) <+ V(vout, vss) - (vset - rx * (V(il, vss) - V(ilp, vss)));
-        // I leaves vout into the load and is drawn from vin (the pass's current)
-        I(vss, vout) <+ V(il, vss);
-        I(vin, vss) <+ V(il, vss);
+        // (3): q = ln(1 + exp((Vt0 - d)/nut2)), written to stay finite for either sign
+        u = (vt0 - (out - kin * dvin - kout * (V(vout, vss) - vout0))) / nut2;
+        q = (u > 0 ? u + ln(1.0 + exp(-u)) : ln(1.0 + exp(u)));
+        I(vin, vout) <+ is * q * q;
+        I(vout, vss) <+ ib;
     end
 endmodule

@@ -231,3 +231,74 @@ def test_vout_error_both_signs():
         m.vout_error_mv(np.array([]))
     with pytest.raises(MeasureError):
         m.vout_error_mv(np.array([1.2, np.inf]))
+
+
+# ---------------------------------------------------------------- the amplifier's lag network, Zout comparison
+LAG = {"fp": 8.8e3, "fz": 26e3, "fo": 1.8e6, "fh": 25e6}
+
+
+def test_fit_lag_recovers_a_known_response():
+    f = np.logspace(1, 8, 141)
+    h = m.lag_response(f, 150.0, **LAG)
+    got, db, deg = m.fit_lag(f, h, 150.0)
+    for key, want in LAG.items():
+        assert got[key] == pytest.approx(want, rel=0.01), key
+    assert db < 0.01 and deg < 0.1
+
+
+def test_fit_lag_pole_and_zero_not_swapped():
+    # a lead network (zero below pole) is not the amplifier's lag network: it must fail, not come back swapped
+    f = np.logspace(1, 8, 141)
+    h = m.lag_response(f, 150.0, fp=26e3, fz=8.8e3, fo=1.8e6, fh=25e6)
+    with pytest.raises(MeasureError):
+        m.fit_lag(f, h, 150.0)
+
+
+def test_fit_lag_wrong_gain_or_garbled_fails():
+    f = np.logspace(1, 8, 141)
+    h = m.lag_response(f, 150.0, **LAG)
+    with pytest.raises(MeasureError):
+        m.fit_lag(f, h, 75.0)                                  # DC gain off by 2: 6 dB miss
+    with pytest.raises(MeasureError):
+        m.fit_lag(f, -h, 150.0)                                # inverted: 180 deg miss
+    bad = h.copy()
+    bad[40] = np.nan
+    with pytest.raises(MeasureError):
+        m.fit_lag(f, bad, 150.0)
+    with pytest.raises(MeasureError):
+        m.fit_lag(f[::-1], h[::-1], 150.0)
+
+
+def test_zout_dev_both_orders():
+    f = np.logspace(2, 7, 101)
+    zt = 0.3 * (1 + 1j * f / 1e4) / (1 + 1j * f / 1e6)
+    zm = zt.copy()
+    k = int(np.argmin(np.abs(f - 1e5)))
+    zm[k] *= 1.5                                               # +3.52 dB at 100 kHz
+    zm[10] *= 0.9                                              # -0.92 dB
+    db, at = m.zout_dev_db(f, zm, f, zt)
+    assert db == pytest.approx(20 * math.log10(1.5), abs=1e-9) and at == pytest.approx(f[k])
+    db2, at2 = m.zout_dev_db(f, zt, f, zm)                     # swapped: the same size, other sign
+    assert db2 == pytest.approx(db) and at2 == at
+    zm2 = zt.copy()
+    zm2[k] *= 0.5                                              # -6.02 dB: a factor of 2 below
+    assert m.zout_dev_db(f, zm2, f, zt)[0] == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_zout_dev_span_and_garbled_fail():
+    f = np.logspace(2, 7, 101)
+    z = np.full(f.size, 0.3 + 0j)
+    with pytest.raises(MeasureError):
+        m.zout_dev_db(f[:50], z[:50], f[:50], z[:50])          # stops at 316 kHz
+    with pytest.raises(MeasureError):
+        m.zout_dev_db(f, z, f * 1.1, z)                        # not the same frequencies
+    bad = z.copy()
+    bad[3] = np.inf
+    with pytest.raises(MeasureError):
+        m.zout_dev_db(f, bad, f, z)
+    # outside fmin..fmax is not judged
+    wide = np.logspace(1, 8, 141)
+    zw = np.full(wide.size, 0.3 + 0j)
+    zw2 = zw.copy()
+    zw2[0] *= 10
+    assert m.zout_dev_db(wide, zw2, wide, zw)[0] == pytest.approx(0.0)
