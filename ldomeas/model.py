@@ -64,6 +64,12 @@ IAC = 0.010           # A: load at which the dynamic parameters are taken (the P
 LAG_FMAX = 1e7        # Hz: the lag network's fit spans the amplifier's sweep up to here (the loop's range)
 LAG_FIT_DB, LAG_FIT_DEG = 1.0, 5.0       # the fit's worst misses allowed (it gives 0.2 dB and 1 deg at tt)
 ZOUT_FMIN, ZOUT_FMAX = 1e2, 1e7          # Hz: the Zout and PSRR comparison's span
+FEED_FMAX = 3e6       # Hz: how out follows VIN is fitted up to here (the PSRR rows stop at 1 MHz)
+COUPLE_FLO, COUPLE_FHI = 1e3, 3e4        # Hz: where VIN's coupling into inp is read (a pure capacitance there)
+FEED_ORDER = 3        # real pole-zero pairs of out's fit (the stage's takes 2)
+STAGE_ORDER = 2
+FEED_ITERATIONS = 20
+FEED_FIT = 0.002      # its worst miss in out/vin: a tenth of kin - out/vin (about 0.02) at 1 MHz
 MC_COPIES = 16        # copies of the OTA in the mismatch run (about 3 s each)
 MC_SPAN, MC_STEP = 0.010, 0.001          # V: their sweep, +-10 mV (> 6 sigma) in 1 mV steps (linear there)
 YIELD_SAMPLES = 200
@@ -218,6 +224,124 @@ def fit_lag(freq, h, a0, fmax=LAG_FMAX):
         raise MeasureError(f"the fit is not a lag network below two poles: pole {fp:.4g}, zero {fz:.4g}, poles "
                            f"{fo:.4g} and {fh:.4g} Hz")
     return {"fp": float(fp), "fz": float(fz), "fo": float(fo), "fh": float(fh)}, mag, phase
+
+
+def fit_feed(freq, h, fmax=FEED_FMAX, order=FEED_ORDER):
+    """A near-unity VIN path (how out follows VIN with inp held; how much more drive the stage needs per volt of
+    VIN) fitted up to fmax by k * prod (1 + s/wz)/(1 + s/wp) with `order` real pole-zero pairs (Sanathanan-Koerner
+    iteration on the polynomial ratio; k = h at the lowest frequency). Returns (k, [(fp, fz) in Hz by ascending
+    pole], the worst |fit - h|)."""
+    f = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if f.size != h.size or f.size < 4 * order or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(h)):
+        raise MeasureError("the ripple sweep needs ascending frequencies and finite values")
+    keep = f <= fmax
+    f, h = f[keep], h[keep]
+    if f.size < 4 * order:
+        raise MeasureError(f"fewer than {4 * order} frequencies up to {fmax:g} Hz")
+    k = float(h[0].real)
+    if not abs(h[0].imag) < 0.01 * abs(k) or k == 0:
+        raise MeasureError(f"the response at {f[0]:g} Hz is {h[0]:.4g}: not a real DC value")
+    w0 = 2 * math.pi * fmax
+    s = 2j * math.pi * f / w0
+    weight = np.ones(f.size)
+    powers = np.stack([s ** i for i in range(order + 1)], 1)
+    for _ in range(FEED_ITERATIONS):
+        a = np.hstack([powers, -h[:, None] * powers[:, 1:]]) * weight[:, None]
+        b = h * weight
+        x = np.linalg.lstsq(np.vstack([a.real, a.imag]), np.concatenate([b.real, b.imag]), rcond=None)[0]
+        num, den = x[:order + 1], np.concatenate([[1.0], x[order + 1:]])
+        weight = 1 / np.abs(np.polyval(den[::-1], s))
+    poles = np.roots(den[::-1]) * w0 / (2 * math.pi)
+    zeros = np.roots(num[::-1]) * w0 / (2 * math.pi)
+    if poles.size != order or zeros.size != order:
+        raise MeasureError("the ripple fit lost a pole or a zero")
+    for name, r in (("pole", poles), ("zero", zeros)):
+        if np.any(np.abs(r.imag) > 1e-6 * np.abs(r)) or np.any(r.real >= 0):
+            raise MeasureError(f"the ripple fit has a {name} that is not real and in the left half-plane: "
+                               + ", ".join(f"{v:.4g}" for v in r))
+    pairs = list(zip(np.sort(-poles.real).tolist(), np.sort(-zeros.real).tolist()))
+    worst = float(np.max(np.abs(feed_response(f, k, pairs) - h)))
+    if worst > FEED_FIT:
+        raise MeasureError(f"the ripple fit misses by {worst:.3g} (at most {FEED_FIT:g})")
+    return k, pairs, worst
+
+
+def feed_response(freq, k, pairs):
+    """k * prod (1 + s/wz)/(1 + s/wp) over pairs [(fp, fz)] (Hz) at freq (Hz)."""
+    s = 1j * np.asarray(freq, dtype=float)
+    out = np.full(s.shape, k, dtype=complex)
+    for fp, fz in pairs:
+        out *= (1 + s / fz) / (1 + s / fp)
+    return out
+
+
+def feed_params(name, k, pairs):
+    """The model's parameters of a fitted VIN path: k<name>, f<name>1p, f<name>1z, ..."""
+    out = {f"k{name}": k}
+    for n, (fp, fz) in enumerate(pairs, 1):
+        out[f"f{name}{n}p"] = fp
+        out[f"f{name}{n}z"] = fz
+    return out
+
+
+def coupling_time(freq, h, f_lo=COUPLE_FLO, f_hi=COUPLE_FHI):
+    """A capacitive coupling h = s*tc (s = j 2 pi f) read between f_lo and f_hi: tc (s), the mean of h/s there.
+    Fails if h/s is not real and flat there within 5 %."""
+    f = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if f.shape != h.shape or not np.all(np.isfinite(h)):
+        raise MeasureError("the coupling sweep needs finite values, one a frequency")
+    keep = (f >= f_lo) & (f <= f_hi)
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError(f"fewer than 3 frequencies within {f_lo:g}..{f_hi:g} Hz")
+    r = h[keep] / (2j * math.pi * f[keep])
+    tc = float(np.mean(r.real))
+    if not tc > 0 or np.max(np.abs(r - tc)) > 0.05 * tc:
+        raise MeasureError(f"h/s is not a real, flat coupling within {f_lo:g}..{f_hi:g} Hz (mean {tc:.4g} s)")
+    return tc
+
+
+def two_port_gains(run_a, run_b):
+    """A current i = gm*x + gv*y from two AC runs (i, x, y) that each move x and y: (gm, gv) per frequency."""
+    ia, xa, ya = (np.asarray(v, dtype=complex) for v in run_a)
+    ib, xb, yb = (np.asarray(v, dtype=complex) for v in run_b)
+    det = xa * yb - xb * ya
+    if not all(v.shape == ia.shape for v in (xa, ya, ib, xb, yb)) or np.any(np.abs(det) < 1e-12):
+        raise MeasureError("the two AC runs do not separate the stage's two inputs")
+    return (ia * yb - ib * ya) / det, (xa * ib - xb * ia) / det
+
+
+def fit_pole(freq, g, fmax=LAG_FMAX):
+    """One pole fitted to g(f)/g(lowest f) up to fmax (least squares on ln). Returns (pole in Hz, worst miss in dB,
+    worst miss in degrees)."""
+    f = np.asarray(freq, dtype=float)
+    g = np.asarray(g, dtype=complex)
+    if f.size != g.size or f.size < 8 or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(g)) or np.any(g == 0):
+        raise MeasureError("the stage's AC sweep needs ascending frequencies and finite, non-zero values")
+    keep = f <= fmax
+    f, r = f[keep], g[keep] / g[0]
+    if f.size < 8:
+        raise MeasureError(f"fewer than 8 frequencies up to {fmax:g} Hz")
+
+    def residual(p):
+        d = np.log(r * (1 + 1j * f / math.exp(p[0])))
+        return np.concatenate([d.real, d.imag])
+
+    best = None
+    for start in np.logspace(-2, 2, 9) * f[-1]:
+        fit = least_squares(residual, [math.log(start)])
+        if best is None or fit.cost < best.cost:
+            best = fit
+    n = f.size
+    mag = float(np.max(np.abs(best.fun[:n])) * 20 / math.log(10))
+    phase = float(np.degrees(np.max(np.abs(best.fun[n:]))))
+    fp = float(math.exp(best.x[0]))
+    if mag > LAG_FIT_DB or phase > LAG_FIT_DEG:
+        raise MeasureError(f"one pole misses the response by {mag:.3g} dB and {phase:.3g} deg")
+    if fp > 10 * f[-1]:
+        raise MeasureError(f"the pole ({fp:.4g} Hz) lies beyond ten times the sweep's {f[-1]:.4g} Hz: not measured")
+    return fp, mag, phase
 
 
 def zout_dev_db(freq_m, zm, freq_t, zt, fmin=ZOUT_FMIN, fmax=ZOUT_FMAX):
@@ -466,12 +590,12 @@ class Bench:
     # ---------------------------------------------------------------- block runs
     def ota(self):
         lo, hi = VREF - OTA_SPAN, VREF + OTA_SPAN
-        self.run("ota", {**self.fields(), "dvin": DVIN, "vaon": self.vdd_aon,
+        self.run("ota", {**self.fields(), "vaon": self.vdd_aon,
                          "xcore": core_instance("xcore", core_nodes()),
                          "lo": f"{lo:.6g}", "hi": f"{hi:.6g}", "step": f"{OTA_STEP:.6g}"})
         cols = ["v(inp)", "v(vref)", "v(out)", "v(dio)"]
         res = {}
-        for tag in ("c32", "c33", "vin"):
+        for tag in ("c32", "c33"):
             d = read_wrdata(self.dir / f"ota_{tag}.dat", cols)
             try:
                 res[tag] = ota_fit(*(d[c] for c in cols))
@@ -479,11 +603,12 @@ class Bench:
                 raise MeasureError(f"ota_{tag}.dat: {error}") from None
         return res
 
-    def ota_ac(self, vbal):
-        self.run("ota_ac", {**self.fields(), "vbal": f"{vbal:.9g}",
+    def ota_ac(self, vbal, v10):
+        self.run("ota_ac", {**self.fields(), "vbal": f"{vbal:.9g}", "v10": f"{v10:.9g}",
                             "xcore": core_instance("xcore", core_nodes())})
         d = read_wrdata(self.dir / "ota_ac.dat", ["frequency", "h"])
-        return d["frequency"], d["h"]
+        v = read_wrdata(self.dir / "ota_vin_ac.dat", ["frequency", "hv"])
+        return (d["frequency"], d["h"]), (v["frequency"], v["hv"])
 
     def mc(self):
         """MC_COPIES copies of ldo_core at code 32 in one deck, with the header's mismatch sections."""
@@ -520,10 +645,10 @@ class Bench:
         return vos
 
     def stage(self):
-        self.run("stage", {**self.fields(), "dvin": DVIN, "dvout": DVOUT, "lo": 0, "hi": f"{self.vdd:.6g}",
+        self.run("stage", {**self.fields(), "dvout": DVOUT, "lo": 0, "hi": f"{self.vdd:.6g}",
                            "step": STAGE_STEP})
         out = {}
-        for tag in ("0", "vout", "vin"):
+        for tag in ("0", "vout"):
             d = read_wrdata(self.dir / f"stage_{tag}.dat", ["v(in)", "i(vfix)"])
             out[tag] = (d["v(in)"], d["i(vfix)"])
         d = read_wrdata(self.dir / "stage_0.dat", ["v(fb)", "v(vout)"])
@@ -532,6 +657,21 @@ class Bench:
         except MeasureError as error:
             raise MeasureError(f"stage_0.dat: {error}") from None
         return out, beta
+
+    def stage_ac(self, vdrv):
+        self.run("stage_ac", {**self.fields(), "vdrv": f"{vdrv:.9g}"})
+        a = read_wrdata(self.dir / "stage_acvin.dat", ["frequency", "ia", "ina", "vva"])
+        b = read_wrdata(self.dir / "stage_acin.dat", ["frequency", "ib", "inb", "vvb"])
+        if a["frequency"].shape != b["frequency"].shape or np.any(a["frequency"] != b["frequency"]):
+            raise MeasureError("stage_acvin.dat and stage_acin.dat are not on the same frequencies")
+        gm, gv = two_port_gains((a["ia"], a["ina"], a["vva"]), (b["ib"], b["inb"], b["vvb"]))
+        return a["frequency"], gv, gm
+
+    def fbnet(self):
+        self.run("fbnet", {**self.fields(), "xcore": core_instance("xcore", core_nodes())})
+        b = read_wrdata(self.dir / "fbnet_beta.dat", ["frequency", "hb"])
+        c = read_wrdata(self.dir / "fbnet_vin.dat", ["frequency", "hc"])
+        return b["frequency"], b["hb"], c["frequency"], c["hc"]
 
     def _views(self, tag):
         """VOUT over the load, and the AC views at IAC: PSRR's h, Zout with the output capacitor and without it."""
@@ -564,34 +704,47 @@ def measure(bench):
     vos, gain, vdio = ota["c32"]
     vos33 = ota["c33"][0]
     lsb = vos - vos33
-    dvos_dvin = (ota["vin"][0] - vos) / DVIN
-    ddio_dvin = (ota["vin"][2] - vdio) / DVIN
-    try:
-        lag, lag_db, lag_deg = fit_lag(*bench.ota_ac(VREF + vos), gain)
-    except MeasureError as error:
-        raise MeasureError(f"ota_ac.dat: {error}") from None
     vos_mc = bench.mc()
     sigma = float(np.std(vos_mc, ddof=1))
     st, beta = bench.stage()
     loads = np.linspace(0.0, IMAX, 41)
     drv0 = drive_curve(st["0"][0], st["0"][1], loads)
     drv_vout = drive_curve(st["vout"][0], st["vout"][1], loads)
-    drv_vin = drive_curve(st["vin"][0], st["vin"][1], loads)
     law, resid = fit_drive(loads, drv0)
     # the stage at IAC: I(in, VIN, VOUT); d(in needed)/dX at fixed I = -(dI/dX)/(dI/din)
     k = int(np.argmin(np.abs(loads - IAC)))
     gm_in = -local_slope(*st["0"], float(drv0[k]))                  # -dI/din at IAC (S)
     din_dvout = (drv_vout[k] - drv0[k]) / DVOUT
-    din_dvin = (drv_vin[k] - drv0[k]) / DVIN
     if not gm_in > 0 or not din_dvout < 0:
         raise MeasureError(f"the stage at {IAC * 1e3:g} mA has gm {gm_in:.4g} S and d(in)/dVOUT {din_dvout:.4g}")
     ro = 1.0 / (gm_in * abs(din_dvout))
-    kol = -din_dvin / din_dvout
-    # line regulation at DC: beta*VOUT moves with dVos/dVIN and with (d(in needed)/dVIN - d(dio)/dVIN)/A
-    kline = (dvos_dvin + (din_dvin - ddio_dvin) / gain) / beta
-    params = {"beta": beta, "vos": vos, "kvos": dvos_dvin, "a0": gain, "vdio": vdio, "kdio": ddio_dvin, **lag,
-              "vt0": law["vt0"], "nut2": law["nut2"], "is": law["is"], "ib": law["ib"], "kin": din_dvin,
-              "kout": din_dvout, "vin0": bench.vdd, "vout0": VOUT_NOM}
+    # the stage's AC run at IAC: its gate pole, and the drive it needs per volt of VIN, -gv/gm
+    f_st, gv, gm = bench.stage_ac(float(drv0[k]))
+    try:
+        fg, gate_db, gate_deg = fit_pole(f_st, gm)
+        kin, kin_pairs, kin_miss = fit_feed(f_st, -gv / gm, order=STAGE_ORDER)
+    except MeasureError as error:
+        raise MeasureError(f"stage_ac: {error}") from None
+    kol = -kin / din_dvout
+    # the feedback network's AC run: fb's pole into the amplifier's input, and VIN's coupling into inp
+    f_b, hb, f_c, hc = bench.fbnet()
+    try:
+        ff, fb_db, fb_deg = fit_pole(f_b, hb, fmax=FEED_FMAX)
+        tc = coupling_time(f_c, hc)
+    except MeasureError as error:
+        raise MeasureError(f"fbnet: {error}") from None
+    # the amplifier's AC runs: at balance (gain), and with out where the stage carries IAC (VIN ripple)
+    gain_ac, feed_ac = bench.ota_ac(VREF + vos, VREF + vos + (float(drv0[k]) - vdio) / gain)
+    try:
+        lag, lag_db, lag_deg = fit_lag(*gain_ac, gain)
+        kv, kv_pairs, feed_miss = fit_feed(*feed_ac)
+    except MeasureError as error:
+        raise MeasureError(f"ota_ac: {error}") from None
+    # line regulation at DC: the stage needs kin more drive per volt of VIN, out gives kv of it
+    kline = (kin - kv) / (gain * beta)
+    params = {"beta": beta, "ff": ff, "tc": tc, "vos": vos, "a0": gain, "vdio": vdio, **lag, **feed_params("v", kv, kv_pairs),
+              "vt0": law["vt0"], "nut2": law["nut2"], "is": law["is"], "ib": law["ib"], "fg": fg,
+              **feed_params("in", kin, kin_pairs), "kout": din_dvout, "vin0": bench.vdd, "vout0": VOUT_NOM}
     # --- comparison
     mod = bench.model(osdi, params)
     top = bench.top()
@@ -631,6 +784,14 @@ def measure(bench):
         "ota_fh_hz": lag["fh"],
         "lag_fit_db": lag_db,
         "lag_fit_deg": lag_deg,
+        "feed_kv": kv,
+        "feed_fit_miss": feed_miss,
+        "stage_kin": kin,
+        "stage_kin_miss": kin_miss,
+        "gate_pole_hz": fg,
+        "fb_pole_hz": ff,
+        "fb_couple_fs": tc * 1e15,
+        "gate_fit_db": gate_db,
         "ro_ohm": ro,
         "kol": kol,
         "vout_model_0ma_v": float(vm[np.argmin(lm)]),

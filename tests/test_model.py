@@ -302,3 +302,76 @@ def test_zout_dev_span_and_garbled_fail():
     zw2 = zw.copy()
     zw2[0] *= 10
     assert m.zout_dev_db(wide, zw2, wide, zw)[0] == pytest.approx(0.0)
+
+
+# ---------------------------------------------------------------- how out follows VIN (the ripple path)
+FEED = (0.9854, [(9.7e3, 9.8e3), (9.2e5, 8.5e5), (7.8e6, 1.06e7)])
+
+
+def test_fit_feed_recovers_known_pairs():
+    f = np.logspace(1, 8, 141)
+    h = m.feed_response(f, *FEED)
+    k, pairs, miss = m.fit_feed(f, h)
+    assert miss < 1e-4
+    assert k == pytest.approx(FEED[0], rel=1e-4)
+    # the fit reproduces kin - Hv at 1 MHz (what the PSRR there rests on) within 1 %
+    one = np.array([1e6])
+    want = 1.0003 - m.feed_response(one, *FEED)
+    assert abs((1.0003 - m.feed_response(one, k, pairs)) / want - 1)[0] < 0.01
+    assert m.feed_params("v", k, pairs)["fv2p"] == pairs[1][0]
+
+
+def test_fit_feed_rejects_a_right_half_plane_or_garbled_response():
+    f = np.logspace(1, 8, 141)
+    s = 1j * f
+    rhp = 0.98 * (1 - s / 5e5) / (1 + s / 5e5)                # an all-pass: its zero in the right half-plane
+    with pytest.raises(MeasureError):
+        m.fit_feed(f, rhp)
+    h = m.feed_response(f, *FEED)
+    bad = h.copy()
+    bad[7] = np.nan
+    with pytest.raises(MeasureError):
+        m.fit_feed(f, bad)
+    with pytest.raises(MeasureError):
+        m.fit_feed(f[::-1], h[::-1])
+    with pytest.raises(MeasureError):
+        m.fit_feed(f, h * 1j)                                  # a quarter turn at DC: not a DC value
+
+
+def test_fit_pole_known_and_garbled():
+    f = np.logspace(1, 8, 141)
+    g = 0.075 / (1 + 1j * f / 2.1e6)
+    fg, db, deg = m.fit_pole(f, g)
+    assert fg == pytest.approx(2.1e6, rel=1e-3) and db < 0.01 and deg < 0.1
+    two = 0.075 / (1 + 1j * f / 2.1e6) ** 2                    # two poles: one cannot fit them
+    with pytest.raises(MeasureError):
+        m.fit_pole(f, two)
+    with pytest.raises(MeasureError):
+        m.fit_pole(f, np.full(f.size, 0.075 + 0j))             # no pole within the sweep
+
+
+def test_two_port_gains_separate_the_inputs():
+    gm, gv = -0.075 + 0.01j, 0.0752
+    xa, ya = np.array([0.001 + 0j]), np.array([0.9925 + 0j])     # run a: VIN moves, in barely
+    xb, yb = np.array([1.0 + 0j]), np.array([-0.0075 + 0j])      # run b: in moves, VIN droops
+    ia, ib = gm * xa + gv * ya, gm * xb + gv * yb
+    got_m, got_v = m.two_port_gains((ia, xa, ya), (ib, xb, yb))
+    assert got_m[0] == pytest.approx(gm) and got_v[0] == pytest.approx(gv)
+    got_m, got_v = m.two_port_gains((ib, xb, yb), (ia, xa, ya))   # runs swapped: the same gains
+    assert got_m[0] == pytest.approx(gm) and got_v[0] == pytest.approx(gv)
+    with pytest.raises(MeasureError):
+        m.two_port_gains((ia, xa, ya), (ia * 2, xa * 2, ya * 2))  # the same direction twice
+
+
+def test_coupling_time_known_and_garbled():
+    f = np.logspace(1, 7, 121)
+    s = 2j * math.pi * f
+    h = s * 7e-10 / (1 + s / (2 * math.pi * 7e6))
+    assert m.coupling_time(f, h) == pytest.approx(7e-10, rel=1e-3)
+    assert m.coupling_time(f[::-1], h[::-1]) == pytest.approx(7e-10, rel=1e-3)
+    with pytest.raises(MeasureError):
+        m.coupling_time(f, -h)                                 # a coupling of the wrong sign
+    with pytest.raises(MeasureError):
+        m.coupling_time(f, np.full(f.size, 1e-4 + 0j))         # flat: a resistive leak, not a capacitance
+    with pytest.raises(MeasureError):
+        m.coupling_time(f[:20], h[:20])                        # stops below the window

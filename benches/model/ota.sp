@@ -1,14 +1,12 @@
 model bench, block run 1: the error amplifier alone (ldo_core: bias, OTA, trim DAC), open loop, DC
 * Filled in and run by ldomeas.model in the run folder; the fields between at-signs are its.
-* The OTA's inp swept around VREF (inn on VREF through 1 kohm, ss held at VIN as in RUN) at the reset code 32, at
-* code 33 (the LSB) and at code 32 with VIN raised by @DVIN@ V (line regulation: how Vos and dio follow VIN).
+* The OTA's inp swept around VREF (inn on VREF through 1 kohm, ss held at VIN as in RUN) at the reset code 32 and at
+* code 33 (the LSB).
 * out is loaded by the buffer (driving the pass, VOUT held at 1.2 V) and the latch's input, as in the macro.
-* Gives: Vos, A = d(out - dio)/d(inp) and dio at the crossing (ota_c32.dat), the LSB (ota_c33.dat), dVos/dVIN and
-* d(dio)/dVIN (ota_vin.dat).
+* Gives: Vos, A = d(out - dio)/d(inp) and dio at the crossing (ota_c32.dat), the LSB (ota_c33.dat).
 .include @HEADER@
 .include @NETLIST@
-.param dvin=0
-vvin vin_s 0 {vdd+dvin}
+vvin vin_s 0 {vdd}
 rvin vin_s vin 0.1
 vvref vref_s 0 0.6
 rvref vref_s vref 1k
@@ -16,7 +14,7 @@ vinp inp_s 0 0.6
 rinp inp_s inp 1k
 vvaon vaon_s 0 {vdd_aon}
 rvaon vaon_s vddaon 1
-von on_s 0 {vdd+dvin}
+von on_s 0 {vdd}
 ron on_s on_h 1k
 rss vin ss 1k
 @XCORE@
@@ -51,10 +49,5 @@ wrdata ota_c32.dat v(inp) v(vref) v(out) v(dio)
 alter vt0 dc=@VAON@
 dc vinp @LO@ @HI@ @STEP@
 wrdata ota_c33.dat v(inp) v(vref) v(out) v(dio)
-alter vt0 dc=0
-alterparam dvin=@DVIN@
-reset
-dc vinp @LO@ @HI@ @STEP@
-wrdata ota_vin.dat v(inp) v(vref) v(out) v(dio)
 .endc
 .end

@@ -1,8 +1,10 @@
-model bench, block run 2: the error amplifier at its balance point, AC: the OTA's -3 dB frequency fa
-* Filled in and run by ldomeas.model. As ota.sp at code 32, inp at the crossing found there (@VBAL@ V), AC on inp.
+model bench, block run 2: the error amplifier, AC: its gain from inp, and the ripple at out from VIN
+* Filled in and run by ldomeas.model. As ota.sp at code 32: inp at the crossing found there (@VBAL@ V), AC on inp
+* (the gain and its lag network); then inp where out drives the stage to the comparison's load (@V10@ V), AC on VIN
+* with inp held (how out follows VIN).
 .include @HEADER@
 .include @NETLIST@
-vvin vin_s 0 {vdd}
+vvin vin_s 0 dc {vdd} ac 0
 rvin vin_s vin 0.1
 vvref vref_s 0 0.6
 rvref vref_s vref 1k
@@ -44,5 +46,11 @@ echo "od_bal = $&od0" > ota_ac.par
 ac dec 20 10 100meg
 let h = (v(out) - v(dio))/v(inp)
 wrdata ota_ac.dat h
+alter vinp dc=@V10@
+alter vinp acmag=0
+alter vvin acmag=1
+ac dec 20 10 100meg
+let hv = v(out)/v(vin)
+wrdata ota_vin_ac.dat hv
 .endc
 .end

@@ -2,14 +2,13 @@ model bench, block run 3: the output stage alone (follower buffer, pass, bleed s
 * Filled in and run by ldomeas.model. The bias block gives pb; the buffer's input (the OTA's out in the macro) is
 * swept through 1 kohm while a source holds VOUT at 1.2 V (the current it takes is the load the stage can carry
 * at that input). The divider's tap fb is read too: its ratio fb/VOUT is the model's beta.
-* Gives: beta and the drive law out(I) (stage_0.dat), its VOUT dependence -> Ro (stage_vout.dat, VOUT + @DVOUT@ V)
-* and its VIN dependence -> line regulation and the open-loop VIN -> VOUT gain kol (stage_vin.dat, VIN + @DVIN@ V).
+* Gives: beta and the drive law out(I) (stage_0.dat), its VOUT dependence -> Ro (stage_vout.dat, VOUT + @DVOUT@ V).
 .include @HEADER@
 .include @NETLIST@
-.param dvin=0 dvout=0
-vvin vin_s 0 {vdd+dvin}
+.param dvout=0
+vvin vin_s 0 {vdd}
 rvin vin_s vin 0.1
-von on_s 0 {vdd+dvin}
+von on_s 0 {vdd}
 ron on_s on_h 1k
 xbias vin 0 on_h pb pc nb nc iss idac ldo_bias
 vdrv in_s 0 1
@@ -33,10 +32,5 @@ alterparam dvout=@DVOUT@
 reset
 dc vdrv @LO@ @HI@ @STEP@
 wrdata stage_vout.dat v(in) i(vfix)
-alterparam dvout=0
-alterparam dvin=@DVIN@
-reset
-dc vdrv @LO@ @HI@ @STEP@
-wrdata stage_vin.dat v(in) i(vfix)
 .endc
 .end
