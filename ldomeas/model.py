@@ -65,8 +65,9 @@ LAG_FMAX = 1e7        # Hz: the lag network's fit spans the amplifier's sweep up
 LAG_FIT_DB, LAG_FIT_DEG = 1.0, 5.0       # the fit's worst misses allowed (it gives 0.2 dB and 1 deg at tt)
 ZOUT_FMIN, ZOUT_FMAX = 1e2, 1e7          # Hz: the Zout and PSRR comparison's span
 FEED_FMAX = 3e6       # Hz: how out follows VIN is fitted up to here (the PSRR rows stop at 1 MHz)
+FB_FMAX = 1e6         # Hz: fb's pole is fitted up to here (above it the open amplifier's input swings with out)
 COUPLE_FLO, COUPLE_FHI = 1e3, 3e4        # Hz: where VIN's coupling into inp is read (a pure capacitance there)
-FEED_ORDER = 3        # real pole-zero pairs of out's fit (the stage's takes 2)
+FEED_ORDER = 3        # the order of out's fit (the stage's takes 2)
 STAGE_ORDER = 2
 FEED_ITERATIONS = 20
 FEED_FIT = 0.002      # its worst miss in out/vin: a tenth of kin - out/vin (about 0.02) at 1 MHz
@@ -228,9 +229,9 @@ def fit_lag(freq, h, a0, fmax=LAG_FMAX):
 
 def fit_feed(freq, h, fmax=FEED_FMAX, order=FEED_ORDER):
     """A near-unity VIN path (how out follows VIN with inp held; how much more drive the stage needs per volt of
-    VIN) fitted up to fmax by k * prod (1 + s/wz)/(1 + s/wp) with `order` real pole-zero pairs (Sanathanan-Koerner
-    iteration on the polynomial ratio; k = h at the lowest frequency). Returns (k, [(fp, fz) in Hz by ascending
-    pole], the worst |fit - h|)."""
+    VIN) fitted up to fmax by a ratio of polynomials of `order` in s/wn, wn = 2 pi fmax (Sanathanan-Koerner
+    iteration): h = (b0 + b1 s/wn + ...)/(1 + a1 s/wn + ...). Its poles must lie in the left half-plane (real or in
+    pairs). Returns (num [b0 ..], den [1, a1 ..], the worst |fit - h|)."""
     f = np.asarray(freq, dtype=float)
     h = np.asarray(h, dtype=complex)
     if f.size != h.size or f.size < 4 * order or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(h)):
@@ -239,11 +240,9 @@ def fit_feed(freq, h, fmax=FEED_FMAX, order=FEED_ORDER):
     f, h = f[keep], h[keep]
     if f.size < 4 * order:
         raise MeasureError(f"fewer than {4 * order} frequencies up to {fmax:g} Hz")
-    k = float(h[0].real)
-    if not abs(h[0].imag) < 0.01 * abs(k) or k == 0:
+    if not abs(h[0].imag) < 0.01 * abs(h[0].real):
         raise MeasureError(f"the response at {f[0]:g} Hz is {h[0]:.4g}: not a real DC value")
-    w0 = 2 * math.pi * fmax
-    s = 2j * math.pi * f / w0
+    s = 1j * f / fmax
     weight = np.ones(f.size)
     powers = np.stack([s ** i for i in range(order + 1)], 1)
     for _ in range(FEED_ITERATIONS):
@@ -252,36 +251,26 @@ def fit_feed(freq, h, fmax=FEED_FMAX, order=FEED_ORDER):
         x = np.linalg.lstsq(np.vstack([a.real, a.imag]), np.concatenate([b.real, b.imag]), rcond=None)[0]
         num, den = x[:order + 1], np.concatenate([[1.0], x[order + 1:]])
         weight = 1 / np.abs(np.polyval(den[::-1], s))
-    poles = np.roots(den[::-1]) * w0 / (2 * math.pi)
-    zeros = np.roots(num[::-1]) * w0 / (2 * math.pi)
-    if poles.size != order or zeros.size != order:
-        raise MeasureError("the ripple fit lost a pole or a zero")
-    for name, r in (("pole", poles), ("zero", zeros)):
-        if np.any(np.abs(r.imag) > 1e-6 * np.abs(r)) or np.any(r.real >= 0):
-            raise MeasureError(f"the ripple fit has a {name} that is not real and in the left half-plane: "
-                               + ", ".join(f"{v:.4g}" for v in r))
-    pairs = list(zip(np.sort(-poles.real).tolist(), np.sort(-zeros.real).tolist()))
-    worst = float(np.max(np.abs(feed_response(f, k, pairs) - h)))
+    poles = np.roots(den[::-1])
+    if poles.size != order or np.any(poles.real >= 0):
+        raise MeasureError("the ripple fit has a pole that is not in the left half-plane: "
+                           + ", ".join(f"{v * fmax:.4g} Hz" for v in poles))
+    worst = float(np.max(np.abs(feed_response(f, num, den, fmax) - h)))
     if worst > FEED_FIT:
         raise MeasureError(f"the ripple fit misses by {worst:.3g} (at most {FEED_FIT:g})")
-    return k, pairs, worst
+    return num, den, worst
 
 
-def feed_response(freq, k, pairs):
-    """k * prod (1 + s/wz)/(1 + s/wp) over pairs [(fp, fz)] (Hz) at freq (Hz)."""
-    s = 1j * np.asarray(freq, dtype=float)
-    out = np.full(s.shape, k, dtype=complex)
-    for fp, fz in pairs:
-        out *= (1 + s / fz) / (1 + s / fp)
-    return out
+def feed_response(freq, num, den, fnorm):
+    """(b0 + b1 s + ...)/(1 + a1 s + ...) at freq (Hz), s = j f/fnorm."""
+    s = 1j * np.asarray(freq, dtype=float) / fnorm
+    return np.polyval(np.asarray(num)[::-1], s) / np.polyval(np.asarray(den)[::-1], s)
 
 
-def feed_params(name, k, pairs):
-    """The model's parameters of a fitted VIN path: k<name>, f<name>1p, f<name>1z, ..."""
-    out = {f"k{name}": k}
-    for n, (fp, fz) in enumerate(pairs, 1):
-        out[f"f{name}{n}p"] = fp
-        out[f"f{name}{n}z"] = fz
+def feed_params(name, num, den):
+    """The model's parameters of a fitted VIN path: <name>b0, <name>b1, ..., <name>a1, ..."""
+    out = {f"{name}b{i}": float(v) for i, v in enumerate(num)}
+    out.update({f"{name}a{i}": float(v) for i, v in enumerate(den) if i > 0})
     return out
 
 
@@ -696,16 +685,11 @@ class Bench:
         return self._views("model")
 
 
-def measure(bench):
-    start = time.monotonic()
-    osdi = bench.compile_model()
-    # --- block runs
+def fit_model(bench):
+    """Every parameter of model/ldo.va from this corner's block runs: (parameters, the fits' own figures)."""
     ota = bench.ota()
     vos, gain, vdio = ota["c32"]
-    vos33 = ota["c33"][0]
-    lsb = vos - vos33
-    vos_mc = bench.mc()
-    sigma = float(np.std(vos_mc, ddof=1))
+    lsb = vos - ota["c33"][0]
     st, beta = bench.stage()
     loads = np.linspace(0.0, IMAX, 41)
     drv0 = drive_curve(st["0"][0], st["0"][1], loads)
@@ -722,14 +706,15 @@ def measure(bench):
     f_st, gv, gm = bench.stage_ac(float(drv0[k]))
     try:
         fg, gate_db, gate_deg = fit_pole(f_st, gm)
-        kin, kin_pairs, kin_miss = fit_feed(f_st, -gv / gm, order=STAGE_ORDER)
+        kin_num, kin_den, kin_miss = fit_feed(f_st, -gv / gm, order=STAGE_ORDER)
     except MeasureError as error:
         raise MeasureError(f"stage_ac: {error}") from None
+    kin = float(kin_num[0])
     kol = -kin / din_dvout
     # the feedback network's AC run: fb's pole into the amplifier's input, and VIN's coupling into inp
     f_b, hb, f_c, hc = bench.fbnet()
     try:
-        ff, fb_db, fb_deg = fit_pole(f_b, hb, fmax=FEED_FMAX)
+        ff, fb_db, fb_deg = fit_pole(f_b, hb, fmax=FB_FMAX)
         tc = coupling_time(f_c, hc)
     except MeasureError as error:
         raise MeasureError(f"fbnet: {error}") from None
@@ -737,14 +722,51 @@ def measure(bench):
     gain_ac, feed_ac = bench.ota_ac(VREF + vos, VREF + vos + (float(drv0[k]) - vdio) / gain)
     try:
         lag, lag_db, lag_deg = fit_lag(*gain_ac, gain)
-        kv, kv_pairs, feed_miss = fit_feed(*feed_ac)
+        kv_num, kv_den, feed_miss = fit_feed(*feed_ac)
     except MeasureError as error:
         raise MeasureError(f"ota_ac: {error}") from None
+    kv = float(kv_num[0])
     # line regulation at DC: the stage needs kin more drive per volt of VIN, out gives kv of it
     kline = (kin - kv) / (gain * beta)
-    params = {"beta": beta, "ff": ff, "tc": tc, "vos": vos, "a0": gain, "vdio": vdio, **lag, **feed_params("v", kv, kv_pairs),
-              "vt0": law["vt0"], "nut2": law["nut2"], "is": law["is"], "ib": law["ib"], "fg": fg,
-              **feed_params("in", kin, kin_pairs), "kout": din_dvout, "vin0": bench.vdd, "vout0": VOUT_NOM}
+    params = {"beta": beta, "ff": ff, "tc": tc, "vos": vos, "a0": gain, "vdio": vdio, **lag,
+              "fn": FEED_FMAX, **feed_params("v", kv_num, kv_den), "vt0": law["vt0"], "nut2": law["nut2"],
+              "is": law["is"], "ib": law["ib"], "fg": fg, **feed_params("i", kin_num, kin_den), "kout": din_dvout,
+              "vin0": bench.vdd, "vout0": VOUT_NOM}
+    fits = {
+        "lsb_mv": lsb * 1e3,
+        "vos_mv": vos * 1e3,
+        "beta": beta,
+        "ota_gain": gain,
+        "vdio_v": vdio,
+        "drive_fit_resid_mv": resid * 1e3,
+        "kline_db": 20 * math.log10(abs(kline)) if kline != 0 else -200.0,
+        "ota_fp_hz": lag["fp"],
+        "ota_fz_hz": lag["fz"],
+        "ota_fo_hz": lag["fo"],
+        "ota_fh_hz": lag["fh"],
+        "lag_fit_db": lag_db,
+        "lag_fit_deg": lag_deg,
+        "feed_kv": kv,
+        "feed_fit_miss": feed_miss,
+        "stage_kin": kin,
+        "stage_kin_miss": kin_miss,
+        "gate_pole_hz": fg,
+        "gate_fit_db": gate_db,
+        "fb_pole_hz": ff,
+        "fb_couple_fs": tc * 1e15,
+        "ro_ohm": ro,
+        "kol": kol,
+    }
+    return params, fits
+
+
+def measure(bench):
+    start = time.monotonic()
+    osdi = bench.compile_model()
+    params, fits = fit_model(bench)
+    vos, gain, lsb = params["vos"], params["a0"], fits["lsb_mv"] * 1e-3
+    vos_mc = bench.mc()
+    sigma = float(np.std(vos_mc, ddof=1))
     # --- comparison
     mod = bench.model(osdi, params)
     top = bench.top()
@@ -770,30 +792,8 @@ def measure(bench):
         "trim_yield_pct": yld,
         "untrimmed_sigma_mv": sigma * 1e3,
         "untrimmed_mean_mc_mv": float(np.mean(vos_mc)) * 1e3,
-        "lsb_mv": lsb * 1e3,
         "latch_sigma_mv": lat * 1e3,
-        "vos_mv": vos * 1e3,
-        "beta": beta,
-        "ota_gain": gain,
-        "vdio_v": vdio,
-        "drive_fit_resid_mv": resid * 1e3,
-        "kline_db": 20 * math.log10(abs(kline)) if kline != 0 else -200.0,
-        "ota_fp_hz": lag["fp"],
-        "ota_fz_hz": lag["fz"],
-        "ota_fo_hz": lag["fo"],
-        "ota_fh_hz": lag["fh"],
-        "lag_fit_db": lag_db,
-        "lag_fit_deg": lag_deg,
-        "feed_kv": kv,
-        "feed_fit_miss": feed_miss,
-        "stage_kin": kin,
-        "stage_kin_miss": kin_miss,
-        "gate_pole_hz": fg,
-        "fb_pole_hz": ff,
-        "fb_couple_fs": tc * 1e15,
-        "gate_fit_db": gate_db,
-        "ro_ohm": ro,
-        "kol": kol,
+        **fits,
         "vout_model_0ma_v": float(vm[np.argmin(lm)]),
         "vout_model_10ma_v": float(vm[np.argmax(lm)]),
         "vout_top_0ma_v": float(vt[np.argmin(lt)]),

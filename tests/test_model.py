@@ -305,29 +305,49 @@ def test_zout_dev_span_and_garbled_fail():
 
 
 # ---------------------------------------------------------------- how out follows VIN (the ripple path)
+def _pairs(f, k, pairs):
+    s = 1j * f
+    out = np.full(f.size, k, dtype=complex)
+    for fp, fz in pairs:
+        out *= (1 + s / fz) / (1 + s / fp)
+    return out
+
+
 FEED = (0.9854, [(9.7e3, 9.8e3), (9.2e5, 8.5e5), (7.8e6, 1.06e7)])
 
 
-def test_fit_feed_recovers_known_pairs():
+def test_fit_feed_recovers_a_known_response():
     f = np.logspace(1, 8, 141)
-    h = m.feed_response(f, *FEED)
-    k, pairs, miss = m.fit_feed(f, h)
+    h = _pairs(f, *FEED)
+    num, den, miss = m.fit_feed(f, h)
     assert miss < 1e-4
-    assert k == pytest.approx(FEED[0], rel=1e-4)
+    assert num[0] == pytest.approx(FEED[0], rel=1e-4)
     # the fit reproduces kin - Hv at 1 MHz (what the PSRR there rests on) within 1 %
     one = np.array([1e6])
-    want = 1.0003 - m.feed_response(one, *FEED)
-    assert abs((1.0003 - m.feed_response(one, k, pairs)) / want - 1)[0] < 0.01
-    assert m.feed_params("v", k, pairs)["fv2p"] == pairs[1][0]
+    want = 1.0003 - _pairs(one, *FEED)
+    got = 1.0003 - m.feed_response(one, num, den, m.FEED_FMAX)
+    assert abs(got / want - 1)[0] < 0.01
+    params = m.feed_params("v", num, den)
+    assert params["vb0"] == num[0] and params["va3"] == den[3] and "va0" not in params
 
 
-def test_fit_feed_rejects_a_right_half_plane_or_garbled_response():
+def test_fit_feed_takes_a_resonance():
+    # complex poles near 1 MHz (Q about 2) with a zero pair beside them: a pair of real sections cannot, this can
+    f = np.logspace(1, 8, 141)
+    s = 1j * f / 1.1e6
+    h = 0.985 * (1 + s / 1.5 + s ** 2) / (1 + s / 2 + s ** 2) / (1 + 1j * f / 9e6)
+    num, den, miss = m.fit_feed(f, h)
+    assert miss < 2e-4
+    assert np.all(np.roots(den[::-1]).real < 0)
+
+
+def test_fit_feed_rejects_an_unstable_or_garbled_response():
     f = np.logspace(1, 8, 141)
     s = 1j * f
-    rhp = 0.98 * (1 - s / 5e5) / (1 + s / 5e5)                # an all-pass: its zero in the right half-plane
+    unstable = 0.98 * (1 + s / 5e5) / (1 - s / 3e5)            # a right half-plane pole
     with pytest.raises(MeasureError):
-        m.fit_feed(f, rhp)
-    h = m.feed_response(f, *FEED)
+        m.fit_feed(f, unstable)
+    h = _pairs(f, *FEED)
     bad = h.copy()
     bad[7] = np.nan
     with pytest.raises(MeasureError):
