@@ -1,34 +1,4 @@
-"""The model bench (signoff command bench `model`): python3 -m ldomeas.model
-
-Runs once per corner in the project root with signoff's SIGNOFF_DIR (work folder), SIGNOFF_HEADER (models, .temp,
-.param vdd / vdd_aon, seed) and SIGNOFF_NETLIST (the listed cells). It fits the Verilog-A model model/ldo.va to
-block simulations at this corner, then compares the model with the whole transistor regulator.
-
-Block runs (deck templates in benches/model/, filled in and run here, one ngspice thread each):
-  ota.sp     error amplifier alone (ldo_core at code 32, open loop), DC sweep of inp around VREF
-             -> Vos (vos), the gain A (a0), dio at balance (vdio)              [code 32]
-             -> the LSB = Vos(32) - Vos(33)                                     [code 33]
-             -> dVos/dVIN and d(dio)/dVIN, for the line regulation kline          [VIN + DVIN]
-  ota_ac.sp  error amplifier at its balance point, AC -> its -3 dB frequency fa (the loop's roll-off)
-  mc.sp      MC_COPIES copies of ldo_core at code 32, each drawing the kit's mismatch (the header's corner libraries
-             turned into their _mismatch sections, fixed seed), one DC sweep -> the untrimmed offset sigma
-  stage.sp   output stage alone (follower buffer, pass, bleed, the divider as VOUT's load; bias for pb), VOUT held,
-             buffer input swept -> the divider's ratio fb/VOUT (beta), the drive law out(I) (vt0, nut2, is, ib:
-             the load regulation / resistive output impedance), Ro (VOUT + DVOUT), d(out)/dVIN (VIN + DVIN: kline,
-             kol)
-Comparison:
-  model.sp   the model (OSDI, compiled here from model/ldo.va) with those parameters, VOUT over 0..10 mA
-  top.sp     the whole transistor regulator (ldo_top in RUN at code 32 by kit tie cells), VOUT over 0..10 mA
-Figures (all from the model or the schematic, as named):
-  vout_match_mv   max |VOUT(model) - VOUT(transistors)| over 0..10 mA
-  vout_err_mv     max |VOUT(model) - 1.2 V| over 0..10 mA (the model's own accuracy, at the reset code)
-  trim_yield_pct  share of YIELD_SAMPLES model samples (fixed seed) whose offset after the modelled 6-bit SAR trim,
-                  latch term included, is within 1.5 mV; offsets drawn with the sigma of mc.sp around this corner's
-                  Vos at code 32; LSB from ota.sp; latch offset sigma from Pelgrom (kit's A_VT, the latch's W and L)
-  and, for the datasheet: the fitted parameters, untrimmed_sigma_mv, lsb_mv, latch_sigma_mv, the drive-law fit
-  residual, vout_model/vout_top at 0 and 10 mA.
-Exits 1 with the reason on stderr, and no figure, on any failed simulation or measurement.
-"""
+"""The model bench (signoff command bench `model`): python3 -m ldomeas.model"""
 
 import argparse
 import math
@@ -56,7 +26,6 @@ RESET_CODE = 32
 BITS = 6
 OTA_SPAN, OTA_STEP = 0.020, 0.0002       # V: inp sweep +-20 mV (untrimmed offsets to ~10 sigma), 0.2 mV steps
 GAIN_WINDOW = 0.0004  # V: A is the least-squares slope of out - dio over inp within +-0.4 mV of the crossing
-DVIN = 0.1            # V: VIN step for the line regulation
 DVOUT = 0.01          # V: VOUT step for the stage's output resistance
 STAGE_STEP = 0.002    # V: buffer input sweep step
 IMAX, ISTEP = 0.010, 0.00025             # A: load sweep of the comparison
@@ -71,8 +40,7 @@ FEED_ORDER = 3        # the order of out's fit (the stage's takes 2)
 STAGE_ORDER = 2
 FEED_ITERATIONS = 20
 FEED_FIT = 0.002      # its worst miss in out/vin: a tenth of kin - out/vin (about 0.02) at 1 MHz
-MC_COPIES = 16        # copies of the OTA in the mismatch run (about 3 s each)
-MC_SPAN, MC_STEP = 0.010, 0.001          # V: their sweep, +-10 mV (> 6 sigma) in 1 mV steps (linear there)
+MC_COPIES = 10        # copies of the core, each in its loop, in the mismatch run (about 6 s each)
 YIELD_SAMPLES = 200
 YIELD_SEED = 20251225
 YIELD_LIMIT = 1.5e-3  # V
@@ -519,6 +487,37 @@ def mc_offsets(inp, inn, outs, dios):
 
 # ============================================================== running the decks
 
+def loop_offsets(vref, inps, outs, dios, gain):
+    """Offsets of copies each held in its own loop at one operating point: inp - VREF - (out - dio)/gain."""
+    if not gain > 0:
+        raise MeasureError(f"the gain {gain} cannot refer out - dio to the input")
+    vref = np.asarray(vref, dtype=float).ravel()
+    rows = [np.asarray(x, dtype=float).ravel() for x in (*inps, *outs, *dios)]
+    if vref.size != 1 or any(r.size != 1 for r in rows) or not len(inps) == len(outs) == len(dios) >= 2:
+        raise MeasureError("the copies' operating point needs one value of each node, two copies or more")
+    if not np.all(np.isfinite(np.concatenate([vref, *rows]))):
+        raise MeasureError("a node of the copies' operating point is not finite")
+    inp, out, dio = (np.array([float(np.ravel(x)[0]) for x in group]) for group in (inps, outs, dios))
+    return inp - vref[0] - (out - dio) / gain
+
+
+def loop_copy(k, code_nodes):
+    """Copy k of the core in its own loop (buffer, one of the pass's 20 finger groups, bleed, divider back to inp; no
+    load), its code lines on code_nodes (t0 .. t5): the deck lines. The offset does not rest on the pass's size:
+    out - dio is read and taken out."""
+    nodes = {**core_nodes(), "inp": f"inp{k}", "ss": f"ss{k}", "out": f"out{k}", "dio": f"dio{k}", "pb": f"pb{k}",
+             "iss": f"iss{k}", **{f"t{b}": code_nodes[b] for b in range(BITS)}}
+    return [f"rss{k} vin ss{k} 1k", core_instance(f"xc{k}", nodes),
+            f"xbuf{k} vin 0 out{k} gate{k} pb{k} 0 vin ldo_buffer",
+            f"xpass{k} vo{k} gate{k} vin vin sg13_hv_pmos w=240u l=0.45u ng=24",
+            f"xbleed{k} vin vo{k} 0 pb{k} ldo_bleed", f"xdiv{k} vo{k} inp{k} 0 ldo_divider"]
+
+
+def loop_columns(copies):
+    """The vectors that loop_offsets needs from `copies` copies."""
+    return ["v(vref)"] + [f"v({n}{k})" for k in range(copies) for n in ("inp", "out", "dio")]
+
+
 def core_nodes():
     """ldo_core's ports and the nets the block runs give them: RUN (cal_hb at VIN), inn on VREF, code lines t0..t5."""
     return {"vin": "vin", "vss": "0", "vddaon": "vddaon", "on_h": "on_h", "cal_hb": "vin", "inp": "inp",
@@ -599,34 +598,34 @@ class Bench:
         v = read_wrdata(self.dir / "ota_vin_ac.dat", ["frequency", "hv"])
         return (d["frequency"], d["h"]), (v["frequency"], v["hv"])
 
-    def mc(self):
-        """MC_COPIES copies of ldo_core at code 32 in one deck, with the header's mismatch sections."""
+    def mc(self, gain):
+        """MC_COPIES copies of the core, each closing its own loop through a buffer, pass, bleed and divider (no load),
+        with the header's mismatch sections, one operating point: each copy's offset at code 32 is
+        inp - VREF - (out - dio)/gain. Closed, no copy's out rails (an open sweep railed them, and the cold corner
+        then stepped gmin at every point)."""
         header = self.dir / "header_mismatch.spice"
         header.write_text(mismatch_header(self.header.read_text()))
         lines = [
-            f"model bench, block run: {MC_COPIES} copies of the error amplifier (ldo_core, code 32), kit mismatch on",
-            "* Written by ldomeas.model: each copy draws its own mismatch (fixed seed); one DC sweep of the shared inp.",
+            f"model bench, block run: {MC_COPIES} copies of the error amplifier (ldo_core, code 32) in their loops, "
+            "kit mismatch on",
+            "* Written by ldomeas.model: each copy draws its own mismatch (fixed seed); one operating point.",
             f".include {header}", f".include {self.netlist}",
             "vvin vin_s 0 {vdd}", "rvin vin_s vin 0.1", "vvref vref_s 0 0.6", "rvref vref_s vref 1k",
-            "vinp inp_s 0 0.6", "rinp inp_s inp 1k", "vvaon vaon_s 0 {vdd_aon}", "rvaon vaon_s vddaon 1",
-            "von on_s 0 {vdd}", "ron on_s on_h 1k", "vlo lo_s 0 0", "rlo lo_s lo 1k", "vhi hi_s 0 {vdd_aon}",
-            "rhi hi_s hi 1k",
+            "vvaon vaon_s 0 {vdd_aon}", "rvaon vaon_s vddaon 1", "von on_s 0 {vdd}", "ron on_s on_h 1k",
+            "vlo lo_s 0 0", "rlo lo_s lo 1k", "vhi hi_s 0 {vdd_aon}", "rhi hi_s hi 1k",
         ]
         for k in range(MC_COPIES):
-            lines.append(f"rss{k} vin ss{k} 1k")
-            nodes = {**core_nodes(), "ss": f"ss{k}", "out": f"out{k}", "dio": f"dio{k}", "pb": f"pb{k}",
-                     "iss": f"iss{k}", **{f"t{b}": ("hi" if b == 5 else "lo") for b in range(BITS)}}
-            lines.append(core_instance(f"xc{k}", nodes))
-        cols = ["v(inp)", "v(vref)"] + [f"v(out{k})" for k in range(MC_COPIES)] + [f"v(dio{k})" for k in range(MC_COPIES)]
-        lo, hi = VREF - MC_SPAN, VREF + MC_SPAN
+            lines += loop_copy(k, ["hi" if b == 5 else "lo" for b in range(BITS)])
+        cols = loop_columns(MC_COPIES)
         lines += [".option rshunt=1e12 klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  "option numdgt=10", "save " + " ".join(cols), f"dc vinp {lo:.6g} {hi:.6g} {MC_STEP:.6g}",
-                  "wrdata mc.dat " + " ".join(cols), ".endc", ".end"]
+                  "option numdgt=10", "save " + " ".join(cols), "op", "wrdata mc.dat " + " ".join(cols), ".endc",
+                  ".end"]
         self.run("mc", {}, "\n".join(lines) + "\n")
         d = read_wrdata(self.dir / "mc.dat", cols)
         try:
-            vos = mc_offsets(d["v(inp)"], d["v(vref)"], [d[f"v(out{k})"] for k in range(MC_COPIES)],
-                             [d[f"v(dio{k})"] for k in range(MC_COPIES)])
+            vos = loop_offsets(d["v(vref)"], [d[f"v(inp{k})"] for k in range(MC_COPIES)],
+                               [d[f"v(out{k})"] for k in range(MC_COPIES)], [d[f"v(dio{k})"] for k in range(MC_COPIES)],
+                               gain)
         except MeasureError as error:
             raise MeasureError(f"mc.dat: {error}") from None
         if np.ptp(vos) == 0:
@@ -765,7 +764,7 @@ def measure(bench):
     osdi = bench.compile_model()
     params, fits = fit_model(bench)
     vos, gain, lsb = params["vos"], params["a0"], fits["lsb_mv"] * 1e-3
-    vos_mc = bench.mc()
+    vos_mc = bench.mc(gain)
     sigma = float(np.std(vos_mc, ddof=1))
     # --- comparison
     mod = bench.model(osdi, params)

@@ -395,3 +395,21 @@ def test_coupling_time_known_and_garbled():
         m.coupling_time(f, np.full(f.size, 1e-4 + 0j))         # flat: a resistive leak, not a capacitance
     with pytest.raises(MeasureError):
         m.coupling_time(f[:20], h[:20])                        # stops below the window
+
+
+def test_loop_offsets_known_and_garbled():
+    vref = np.array([0.6])
+    inps = [np.array([0.6012]), np.array([0.5990])]
+    outs = [np.array([1.90]), np.array([1.75])]
+    dios = [np.array([1.80]), np.array([1.80])]
+    got = m.loop_offsets(vref, inps, outs, dios, 100.0)
+    assert got == pytest.approx([1.2e-3 - 1e-3, -1.0e-3 + 0.5e-3])
+    # out - dio enters with its sign: swapping out and dio moves each offset by 2*(out - dio)/gain
+    swapped = m.loop_offsets(vref, inps, dios, outs, 100.0)
+    assert swapped == pytest.approx([1.2e-3 + 1e-3, -1.0e-3 - 0.5e-3])
+    with pytest.raises(MeasureError):
+        m.loop_offsets(vref, inps, outs, dios, -100.0)
+    with pytest.raises(MeasureError):
+        m.loop_offsets(vref, inps[:1], outs[:1], dios[:1], 100.0)     # one copy has no spread
+    with pytest.raises(MeasureError):
+        m.loop_offsets(vref, [np.array([np.nan]), inps[1]], outs, dios, 100.0)
