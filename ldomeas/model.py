@@ -655,8 +655,8 @@ class Bench:
         gm, gv = two_port_gains((a["ia"], a["ina"], a["vva"]), (b["ib"], b["inb"], b["vvb"]))
         return a["frequency"], gv, gm
 
-    def fbnet(self):
-        self.run("fbnet", {**self.fields(), "xcore": core_instance("xcore", core_nodes())})
+    def fbnet(self, vout):
+        self.run("fbnet", {**self.fields(), "vout": f"{vout:.9g}", "xcore": core_instance("xcore", core_nodes())})
         b = read_wrdata(self.dir / "fbnet_beta.dat", ["frequency", "hb"])
         c = read_wrdata(self.dir / "fbnet_vin.dat", ["frequency", "hc"])
         return b["frequency"], b["hb"], c["frequency"], c["hc"]
@@ -711,7 +711,7 @@ def fit_model(bench):
     kin = float(kin_num[0])
     kol = -kin / din_dvout
     # the feedback network's AC run: fb's pole into the amplifier's input, and VIN's coupling into inp
-    f_b, hb, f_c, hc = bench.fbnet()
+    f_b, hb, f_c, hc = bench.fbnet(VREF / beta)
     try:
         ff, fb_db, fb_deg = fit_pole(f_b, hb, fmax=FB_FMAX)
         tc = coupling_time(f_c, hc)
@@ -752,7 +752,7 @@ def fit_model(bench):
         "gate_pole_hz": fg,
         "gate_fit_db": gate_db,
         "fb_pole_hz": ff,
-        "fb_couple_fs": tc * 1e15,
+        "fb_couple_ns": tc * 1e9,
         "ro_ohm": ro,
         "kol": kol,
     }

@@ -1,5 +1,6 @@
 model bench, block run 5: the feedback network (divider, input selector in RUN) into the amplifier's input, AC
-* Filled in and run by ldomeas.model. VOUT held at 1.2 V by a source; fb reaches inp through the selector (cal_hb at
+* Filled in and run by ldomeas.model. VOUT held by a source at @VOUT@ V (VREF over the divider's ratio, so fb sits at
+* VREF and the amplifier near balance whatever the ratio); fb reaches inp through the selector (cal_hb at
 * VIN, cal_h low, as in RUN), inp loads on the core at code 32 with the amplifier's load on out as in ota.sp, and
 * the wire loads of ldo_top on fbs and inp. AC on VOUT (the divider's ratio over frequency), then AC on VIN with
 * VOUT held (how much of VIN's ripple the selector's gate couples into inp).
@@ -14,7 +15,7 @@ rvaon vaon_s vddaon 1
 von on_s 0 {vdd}
 ron on_s on_h 1k
 rss vin ss 1k
-vvo vout 0 dc 1.2 ac 0
+vvo vout 0 dc @VOUT@ ac 0
 xdiv vout fb 0 ldo_divider
 xinsel vin 0 fb vref inp 0 vin ldo_insel
 cw_fb fb 0 20f
