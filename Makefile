@@ -12,6 +12,7 @@
 #   make flow     the calibration logic through the stock OpenROAD flow (also run by signoff as bench `flow`),
 #                 and a small picture of its routed layout in docs/ldo_cal_layout.png
 #   make dac      regenerate spice/ldo_trimdac.sp from its generator
+#   make model-cal  recorded run: the trim on the model at tt, slow_cold and fast_hot (recorded/model_cal.txt)
 
 PYTHON ?= python3
 CONFIG := signoff/ductrim_ldo.toml
@@ -121,3 +122,19 @@ passives:
 		done; \
 		signoff sim recorded/ductrim_recorded.toml sat --corner $$c --at vdd=3.6 --out build/pass_sat36_$$c; \
 	done 2>&1 | tee build/passives.log
+
+# Recorded run (not in CI): the trim on the Verilog-A model with the spreads of 30 mismatch copies of the core (its
+# offset at seven codes: the DAC's bit weights) and of the latch, 200 samples through the model, at three corners.
+# Each corner's figures (or its failure) go to recorded/model_cal.txt.
+MODEL_CAL_CORNERS := tt slow_cold fast_hot
+.PHONY: model-cal
+model-cal: extract
+	mkdir -p build
+	echo "# Written by make model-cal: signoff sim recorded/model_cal.toml model_cal --corner C --out build/model_cal/C" > build/model_cal.txt
+	for c in $(MODEL_CAL_CORNERS); do \
+		signoff sim recorded/model_cal.toml model_cal --corner $$c --out build/model_cal/$$c > build/model_cal_$$c.log 2>&1; \
+		echo "## $$c" >> build/model_cal.txt; \
+		grep -h "^[a-z0-9_]* = " build/model_cal/$$c/spec/model_cal/$$c/command.log >> build/model_cal.txt \
+			|| grep -h "^model_cal $$c" build/model_cal_$$c.log >> build/model_cal.txt; \
+	done
+	cp build/model_cal.txt recorded/model_cal.txt

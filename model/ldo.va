@@ -28,7 +28,7 @@
 //       T(s) = beta*A*gm*Ro*L(s),  L(s) = (1 + s/wz)/((1 + s/wf)(1 + s/wp)(1 + s/wo)(1 + s/wh)(1 + s/wg)):
 //         Zout(s) = Ro / (1 + T(s))                          (at the pins, before the output capacitor)
 //         dVOUT/dVIN = gm*Ro*(Hin(s) - Hv(s) - A*L(s)*(1 + s/wg)*s*tc) / ((1 + s/wg)(1 + T(s)))
-//       at DC beta*VOUT = VREF + Vos + (out(I) - Vdio - vb0*dVIN)/A.
+//       at DC beta*VOUT = VREF + Vos(code) + (out(I) - Vdio - vb0*dVIN)/A.
 //   Hv and Hin are built in controllable canonical form: p1 = dVIN/D(x), p2 = x*p1, ..., the output N(x)*p1.
 //
 // out is held between vss and VIN (a soft clamp, 5 mV wide) so that Newton's first steps stay bounded.
