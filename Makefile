@@ -123,7 +123,7 @@ passives:
 		signoff sim recorded/ductrim_recorded.toml sat --corner $$c --at vdd=3.6 --out build/pass_sat36_$$c; \
 	done 2>&1 | tee build/passives.log
 
-# Recorded run (not in CI): the trim on the Verilog-A model with the spreads of 30 mismatch copies of the core (its
+# Recorded run (not in CI): the trim on the Verilog-A model with the spreads of 12 mismatch copies of the core (its
 # offset at seven codes: the DAC's bit weights) and of the latch, 200 samples through the model, at three corners.
 # Each corner's figures (or its failure) go to recorded/model_cal.txt.
 MODEL_CAL_CORNERS := tt slow_cold fast_hot

@@ -15,13 +15,14 @@ from .io import read_wrdata
 from .ngrun import env_float, signoff_inputs
 from .trim import latch_trip
 
-COPIES = 30           # mismatch copies of the core and of the latch (the transistors' seeds are 30)
+COPIES = 12           # mismatch copies of the core and of the latch (30, as the transistors' seeds, took hours)
 SAMPLES = 200
 SEED = 20251226
 LIMIT = 1.5e-3        # V: the trimmed offset's row
 LATCH_SPAN = 0.04     # V: the latch's ramp, +-40 mV (its Pelgrom bound is 17 mV)
 LATCH_STROBES = 40    # 2 MHz strobes along the ramp: 2 mV apart at the latch, 13 uV at the amplifier's input
 STROBE = 500e-9       # s
+STEPS_PER_CODE = 4    # sweep points from one code to the next
 LATCH_SEED = 1001     # the latch's copies draw seeds LATCH_SEED, LATCH_SEED + 1, ...
 WEIGHTS = ("vos32",) + tuple(f"w{k}" for k in range(m.BITS))
 
@@ -35,6 +36,16 @@ def weights_of(vos):
     w = [vos[32] - vos[32 + 2 ** k] for k in range(m.BITS - 1)]
     w.append(steps[m.BITS - 1] + sum(w))
     return [float(vos[32])] + [float(x) for x in w]
+
+
+def code_steps(bit, high, codes=CODES):
+    """The pwl points of one code line over the step variable: code i's bit held from i - 0.2 to i + 0.2, ramped to
+    the next code's between (so a sweep in steps of 0.1 or finer passes each code at its whole step)."""
+    pts = []
+    for i, code in enumerate(codes):
+        v = high if code >> bit & 1 else 0.0
+        pts += [(i - 0.2, v), (i + 0.2, v)]
+    return ", ".join(f"{x:g}, {y:g}" for x, y in pts)
 
 
 def offset_at(code, vos32, w):
@@ -85,40 +96,47 @@ def summary(untrimmed, trimmed, bound, codes, limit=LIMIT):
 
 class CalBench(m.Bench):
     def core_codes(self, gain):
-        """COPIES copies of the core with the kit's mismatch, each in its own loop, one deck: an operating point at
-        each of dac.CODES (the code lines shared, altered between them, which keeps every copy's draw). Returns rows
-        [Vos(32), W0 .. W5], one a copy."""
+        """COPIES copies of the core with the kit's mismatch, each in its own loop, one deck. The code lines move
+        through dac.CODES along one DC sweep of a step variable (code i at step i, each bit ramped between the
+        codes), so every code after the first starts from the last solution: a fresh operating point a code took
+        5 to 15 minutes. Returns rows [Vos(32), W0 .. W5], one a copy."""
         header = self.dir / "header_mismatch.spice"
         header.write_text(m.mismatch_header(self.header.read_text()))
         lines = [
             f"model_cal bench, block run: {COPIES} copies of the error amplifier and DAC (ldo_core) in their loops, "
             "kit mismatch on",
-            "* Written by ldomeas.model_cal: each copy draws its own mismatch (fixed seed); an operating point a code.",
+            "* Written by ldomeas.model_cal: each copy draws its own mismatch (fixed seed); the code lines step",
+            "* through the codes along one sweep of vstep.",
             f".include {header}", f".include {self.netlist}",
             "vvin vin_s 0 {vdd}", "rvin vin_s vin 0.1", "vvref vref_s 0 0.6", "rvref vref_s vref 1k",
             "vvaon vaon_s 0 {vdd_aon}", "rvaon vaon_s vddaon 1", "von on_s 0 {vdd}", "ron on_s on_h 1k",
+            "vstep step 0 0", "rstep step 0 1k",
         ]
         for b in range(m.BITS):
-            lines += [f"vt{b} t{b}_s 0 0", f"rt{b} t{b}_s t{b} 1k"]
+            lines += [f"bt{b} t{b}_s 0 v = pwl(v(step), {code_steps(b, self.vdd_aon)})", f"rt{b} t{b}_s t{b} 1k"]
         for k in range(COPIES):
             lines += m.loop_copy(k, [f"t{b}" for b in range(m.BITS)])
         cols = m.loop_columns(COPIES)
+        last = len(CODES) - 1
         lines += [".option rshunt=1e12 klu", ".control", "set num_threads=1", "set wr_singlescale",
-                  "set wr_vecnames", "option numdgt=10", "save " + " ".join(cols)]
-        for code in CODES:
-            lines += [f"alter vt{b} dc={self.vdd_aon if code >> b & 1 else 0}" for b in range(m.BITS)]
-            lines += ["op", f"wrdata codes_{code}.dat " + " ".join(cols)]
-        lines += [".endc", ".end"]
+                  "set wr_vecnames", "option numdgt=10", "save v(step) " + " ".join(cols),
+                  f"dc vstep 0 {last} {1 / STEPS_PER_CODE:.6g}", "wrdata codes.dat v(step) " + " ".join(cols),
+                  ".endc", ".end"]
         self.run("codes", {}, "\n".join(lines) + "\n")
+        d = read_wrdata(self.dir / "codes.dat", ["v(step)"] + cols)
         offsets = {}
-        for code in CODES:
-            d = read_wrdata(self.dir / f"codes_{code}.dat", cols)
+        for i, code in enumerate(CODES):
+            at = np.nonzero(np.abs(d["v(step)"] - i) < 1e-6)[0]
+            if at.size != 1:
+                raise MeasureError(f"codes.dat: no single point at step {i} (code {code})")
+            k0 = int(at[0])
             try:
-                offsets[code] = m.loop_offsets(d["v(vref)"], [d[f"v(inp{k})"] for k in range(COPIES)],
-                                               [d[f"v(out{k})"] for k in range(COPIES)],
-                                               [d[f"v(dio{k})"] for k in range(COPIES)], gain)
+                offsets[code] = m.loop_offsets(d["v(vref)"][k0:k0 + 1],
+                                               [d[f"v(inp{k})"][k0:k0 + 1] for k in range(COPIES)],
+                                               [d[f"v(out{k})"][k0:k0 + 1] for k in range(COPIES)],
+                                               [d[f"v(dio{k})"][k0:k0 + 1] for k in range(COPIES)], gain)
             except MeasureError as error:
-                raise MeasureError(f"codes_{code}.dat: {error}") from None
+                raise MeasureError(f"codes.dat, code {code}: {error}") from None
         rows = [weights_of({c: offsets[c][k] for c in CODES}) for k in range(COPIES)]
         if np.ptp([r[0] for r in rows]) == 0:
             raise MeasureError("codes: every copy has the same offset: the mismatch is off")
@@ -150,7 +168,8 @@ class CalBench(m.Bench):
                 "xls vin vddaon 0 stb clk clkb ldo_lsup", "xl vin 0 p n clk q ldo_latch",
                 ".option rshunt=1e12 method=gear reltol=1e-4 klu", ".control", "set num_threads=1",
                 "set wr_singlescale", "set wr_vecnames", "option numdgt=8", "save " + " ".join(cols),
-                f"tran 1n {tstop:.6g} 0 2n", f"wrdata latch{k}.dat " + " ".join(cols), ".endc", ".end",
+                "* steps of at most 1 ns: with 2 ns a copy stopped on 'timestep too small' at vin mid-ramp",
+                f"tran 0.5n {tstop:.6g} 0 1n", f"wrdata latch{k}.dat " + " ".join(cols), ".endc", ".end",
             ]
             self.run(f"latch{k}", {}, "\n".join(lines) + "\n")
             d = read_wrdata(self.dir / f"latch{k}.dat", cols)

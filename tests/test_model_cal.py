@@ -75,3 +75,14 @@ def test_summary_known():
     assert s["code_min"] == 30 and s["code_max"] == 35
     with pytest.raises(MeasureError):
         c.summary(un, tr[:3], bound, [30, 31, 35, 33])
+
+
+def test_code_steps_hold_each_code_at_its_step():
+    # bit 0 over codes 31, 32, 33: 1, 0, 1 at steps 0, 1, 2
+    pts = [float(x) for x in c.code_steps(0, 1.2, codes=(31, 32, 33)).split(",")]
+    xs, ys = pts[0::2], pts[1::2]
+    assert np.interp([0, 1, 2], xs, ys) == pytest.approx([1.2, 0.0, 1.2])
+    assert np.interp(0.5, xs, ys) == pytest.approx(0.6)                # ramped between
+    assert all(b > a for a, b in zip(xs, xs[1:]))                       # ascending, as pwl needs
+    top = [float(x) for x in c.code_steps(5, 1.2, codes=(31, 32)).split(",")]
+    assert np.interp([0, 1], top[0::2], top[1::2]) == pytest.approx([0.0, 1.2])
