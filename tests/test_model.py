@@ -355,3 +355,213 @@ def test_measure_parameters_from_known_blocks(tmp_path):
     assert fig["vout_match_mv"] == pytest.approx(1.5)
     assert fig["vout_top_0ma_v"] == pytest.approx(1.2) and fig["vout_top_10ma_v"] == pytest.approx(1.195)
     assert fig["model_psrr_1k_db"] == -60.0 and fig["model_psrr_1m_db"] == -20.0
+# ---------------------------------------------------------------- divider ratio, the model's own VOUT error
+def test_divider_ratio_known():
+    vout = np.full(11, 1.2)
+    assert m.divider_ratio(vout, 0.5 * vout) == pytest.approx(0.5, abs=1e-12)
+    assert m.divider_ratio(vout, 0.625 * vout) == pytest.approx(0.625, abs=1e-12)   # the tap moved one unit
+
+
+def test_divider_ratio_garbled_fails():
+    vout = np.full(5, 1.2)
+    with pytest.raises(MeasureError):
+        m.divider_ratio(vout, vout * 1.2)                      # fb above VOUT
+    with pytest.raises(MeasureError):
+        m.divider_ratio(vout, np.array([0.6, 0.6, np.nan, 0.6, 0.6]))
+    with pytest.raises(MeasureError):
+        m.divider_ratio(vout, np.linspace(0.59, 0.61, 5))     # the ratio moves with VOUT held
+    with pytest.raises(MeasureError):
+        m.divider_ratio(vout[:3], 0.5 * vout)
+
+
+def test_vout_error_both_signs():
+    v = np.array([1.2, 1.203, 1.195, 1.199])
+    assert m.vout_error_mv(v) == pytest.approx(5.0)
+    assert m.vout_error_mv(2.4 - v) == pytest.approx(5.0)     # mirrored about 1.2 V: the high side worst
+    assert m.vout_error_mv(v[::-1]) == pytest.approx(5.0)
+    with pytest.raises(MeasureError):
+        m.vout_error_mv(np.array([]))
+    with pytest.raises(MeasureError):
+        m.vout_error_mv(np.array([1.2, np.inf]))
+
+
+# ---------------------------------------------------------------- the amplifier's lag network, Zout comparison
+LAG = {"fp": 8.8e3, "fz": 26e3, "fo": 1.8e6, "fh": 25e6}
+
+
+def test_fit_lag_recovers_a_known_response():
+    f = np.logspace(1, 8, 141)
+    h = m.lag_response(f, 150.0, **LAG)
+    got, db, deg = m.fit_lag(f, h, 150.0)
+    for key, want in LAG.items():
+        assert got[key] == pytest.approx(want, rel=0.01), key
+    assert db < 0.01 and deg < 0.1
+
+
+def test_fit_lag_pole_and_zero_not_swapped():
+    # a lead network (zero below pole) is not the amplifier's lag network: it must fail, not come back swapped
+    f = np.logspace(1, 8, 141)
+    h = m.lag_response(f, 150.0, fp=26e3, fz=8.8e3, fo=1.8e6, fh=25e6)
+    with pytest.raises(MeasureError):
+        m.fit_lag(f, h, 150.0)
+
+
+def test_fit_lag_wrong_gain_or_garbled_fails():
+    f = np.logspace(1, 8, 141)
+    h = m.lag_response(f, 150.0, **LAG)
+    with pytest.raises(MeasureError):
+        m.fit_lag(f, h, 75.0)                                  # DC gain off by 2: 6 dB miss
+    with pytest.raises(MeasureError):
+        m.fit_lag(f, -h, 150.0)                                # inverted: 180 deg miss
+    bad = h.copy()
+    bad[40] = np.nan
+    with pytest.raises(MeasureError):
+        m.fit_lag(f, bad, 150.0)
+    with pytest.raises(MeasureError):
+        m.fit_lag(f[::-1], h[::-1], 150.0)
+
+
+def test_zout_dev_both_orders():
+    f = np.logspace(2, 7, 101)
+    zt = 0.3 * (1 + 1j * f / 1e4) / (1 + 1j * f / 1e6)
+    zm = zt.copy()
+    k = int(np.argmin(np.abs(f - 1e5)))
+    zm[k] *= 1.5                                               # +3.52 dB at 100 kHz
+    zm[10] *= 0.9                                              # -0.92 dB
+    db, at = m.zout_dev_db(f, zm, f, zt)
+    assert db == pytest.approx(20 * math.log10(1.5), abs=1e-9) and at == pytest.approx(f[k])
+    db2, at2 = m.zout_dev_db(f, zt, f, zm)                     # swapped: the same size, other sign
+    assert db2 == pytest.approx(db) and at2 == at
+    zm2 = zt.copy()
+    zm2[k] *= 0.5                                              # -6.02 dB: a factor of 2 below
+    assert m.zout_dev_db(f, zm2, f, zt)[0] == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_zout_dev_span_and_garbled_fail():
+    f = np.logspace(2, 7, 101)
+    z = np.full(f.size, 0.3 + 0j)
+    with pytest.raises(MeasureError):
+        m.zout_dev_db(f[:50], z[:50], f[:50], z[:50])          # stops at 316 kHz
+    with pytest.raises(MeasureError):
+        m.zout_dev_db(f, z, f * 1.1, z)                        # not the same frequencies
+    bad = z.copy()
+    bad[3] = np.inf
+    with pytest.raises(MeasureError):
+        m.zout_dev_db(f, bad, f, z)
+    # outside fmin..fmax is not judged
+    wide = np.logspace(1, 8, 141)
+    zw = np.full(wide.size, 0.3 + 0j)
+    zw2 = zw.copy()
+    zw2[0] *= 10
+    assert m.zout_dev_db(wide, zw2, wide, zw)[0] == pytest.approx(0.0)
+
+
+# ---------------------------------------------------------------- how out follows VIN (the ripple path)
+def _pairs(f, k, pairs):
+    s = 1j * f
+    out = np.full(f.size, k, dtype=complex)
+    for fp, fz in pairs:
+        out *= (1 + s / fz) / (1 + s / fp)
+    return out
+
+
+FEED = (0.9854, [(9.7e3, 9.8e3), (9.2e5, 8.5e5), (7.8e6, 1.06e7)])
+
+
+def test_fit_feed_recovers_a_known_response():
+    f = np.logspace(1, 8, 141)
+    h = _pairs(f, *FEED)
+    num, den, miss = m.fit_feed(f, h)
+    assert miss < 1e-4
+    assert num[0] == pytest.approx(FEED[0], rel=1e-4)
+    # the fit reproduces kin - Hv at 1 MHz (what the PSRR there rests on) within 1 %
+    one = np.array([1e6])
+    want = 1.0003 - _pairs(one, *FEED)
+    got = 1.0003 - m.feed_response(one, num, den, m.FEED_FMAX)
+    assert abs(got / want - 1)[0] < 0.01
+    params = m.feed_params("v", num, den)
+    assert params["vb0"] == num[0] and params["va3"] == den[3] and "va0" not in params
+
+
+def test_fit_feed_takes_a_resonance():
+    # complex poles near 1 MHz (Q about 2) with a zero pair beside them: a pair of real sections cannot, this can
+    f = np.logspace(1, 8, 141)
+    s = 1j * f / 1.1e6
+    h = 0.985 * (1 + s / 1.5 + s ** 2) / (1 + s / 2 + s ** 2) / (1 + 1j * f / 9e6)
+    num, den, miss = m.fit_feed(f, h)
+    assert miss < 2e-4
+    assert np.all(np.roots(den[::-1]).real < 0)
+
+
+def test_fit_feed_rejects_an_unstable_or_garbled_response():
+    f = np.logspace(1, 8, 141)
+    s = 1j * f
+    unstable = 0.98 * (1 + s / 5e5) / (1 - s / 3e5)            # a right half-plane pole
+    with pytest.raises(MeasureError):
+        m.fit_feed(f, unstable)
+    h = _pairs(f, *FEED)
+    bad = h.copy()
+    bad[7] = np.nan
+    with pytest.raises(MeasureError):
+        m.fit_feed(f, bad)
+    with pytest.raises(MeasureError):
+        m.fit_feed(f[::-1], h[::-1])
+    with pytest.raises(MeasureError):
+        m.fit_feed(f, h * 1j)                                  # a quarter turn at DC: not a DC value
+
+
+def test_fit_pole_known_and_garbled():
+    f = np.logspace(1, 8, 141)
+    g = 0.075 / (1 + 1j * f / 2.1e6)
+    fg, db, deg = m.fit_pole(f, g)
+    assert fg == pytest.approx(2.1e6, rel=1e-3) and db < 0.01 and deg < 0.1
+    two = 0.075 / (1 + 1j * f / 2.1e6) ** 2                    # two poles: one cannot fit them
+    with pytest.raises(MeasureError):
+        m.fit_pole(f, two)
+    with pytest.raises(MeasureError):
+        m.fit_pole(f, np.full(f.size, 0.075 + 0j))             # no pole within the sweep
+
+
+def test_two_port_gains_separate_the_inputs():
+    gm, gv = -0.075 + 0.01j, 0.0752
+    xa, ya = np.array([0.001 + 0j]), np.array([0.9925 + 0j])     # run a: VIN moves, in barely
+    xb, yb = np.array([1.0 + 0j]), np.array([-0.0075 + 0j])      # run b: in moves, VIN droops
+    ia, ib = gm * xa + gv * ya, gm * xb + gv * yb
+    got_m, got_v = m.two_port_gains((ia, xa, ya), (ib, xb, yb))
+    assert got_m[0] == pytest.approx(gm) and got_v[0] == pytest.approx(gv)
+    got_m, got_v = m.two_port_gains((ib, xb, yb), (ia, xa, ya))   # runs swapped: the same gains
+    assert got_m[0] == pytest.approx(gm) and got_v[0] == pytest.approx(gv)
+    with pytest.raises(MeasureError):
+        m.two_port_gains((ia, xa, ya), (ia * 2, xa * 2, ya * 2))  # the same direction twice
+
+
+def test_coupling_time_known_and_garbled():
+    f = np.logspace(1, 7, 121)
+    s = 2j * math.pi * f
+    h = s * 7e-10 / (1 + s / (2 * math.pi * 7e6))
+    assert m.coupling_time(f, h) == pytest.approx(7e-10, rel=1e-3)
+    assert m.coupling_time(f[::-1], h[::-1]) == pytest.approx(7e-10, rel=1e-3)
+    with pytest.raises(MeasureError):
+        m.coupling_time(f, -h)                                 # a coupling of the wrong sign
+    with pytest.raises(MeasureError):
+        m.coupling_time(f, np.full(f.size, 1e-4 + 0j))         # flat: a resistive leak, not a capacitance
+    with pytest.raises(MeasureError):
+        m.coupling_time(f[:20], h[:20])                        # stops below the window
+
+
+def test_loop_offsets_known_and_garbled():
+    vref = np.array([0.6])
+    inps = [np.array([0.6012]), np.array([0.5990])]
+    outs = [np.array([1.90]), np.array([1.75])]
+    dios = [np.array([1.80]), np.array([1.80])]
+    got = m.loop_offsets(vref, inps, outs, dios, 100.0)
+    assert got == pytest.approx([1.2e-3 - 1e-3, -1.0e-3 + 0.5e-3])
+    # out - dio enters with its sign: swapping out and dio moves each offset by 2*(out - dio)/gain
+    swapped = m.loop_offsets(vref, inps, dios, outs, 100.0)
+    assert swapped == pytest.approx([1.2e-3 + 1e-3, -1.0e-3 - 0.5e-3])
+    with pytest.raises(MeasureError):
+        m.loop_offsets(vref, inps, outs, dios, -100.0)
+    with pytest.raises(MeasureError):
+        m.loop_offsets(vref, inps[:1], outs[:1], dios[:1], 100.0)     # one copy has no spread
+    with pytest.raises(MeasureError):
+        m.loop_offsets(vref, [np.array([np.nan]), inps[1]], outs, dios, 100.0)

@@ -85,13 +85,15 @@ signoff/ldo_core.toml: DRC 0 errors in the kit's deck, LVS match, the planted la
 well tied to the diode side's source) caught by LVS: SIGNOFF PASS. The drawn core is 239 x 569 um
 (`docs/ldo_core_layout.png`, from `make layout-png`).
 
-Plots: `docs/startup_tt.png` (start-up at tt, 10 mA, extracted core; `make setup plot` on a fresh clone),
+The datasheet (`docs/datasheet.md`) gives the pins, the calibration sequence and its timing, and application notes;
+its electrical-characteristics table (`docs/characteristics.md`) and curves (`docs/curves/`) are generated from a CI
+run's folders by `make datasheet` (scripts/datasheet.py), and each names its run and source. Other plots:
+`docs/startup_tt.png` (start-up at tt, 10 mA, extracted core; `make setup plot` on a fresh clone),
 `docs/startup_dip_tt.png` and `docs/startup_entoggle_tt.png` (a VIN dip after CAL_DONE and EN low mid-calibration,
 at tt, schematic core, from `make dip` and `make entoggle`), `docs/startup_1ms_tt.png` (a 1 ms VIN ramp at tt from
 `make ramp1ms`: the first cut's design, not run again since the repairs), `docs/ldo_cal_layout.png` (the calibration
-logic routed by the stock OpenROAD flow, from `make flow`). The datasheet (`docs/datasheet.md`) gives the pins and
-the calibration sequence; `docs/review.md` the review findings with their runs, `docs/failures.md` the design
-failures; `signoff/pending` what is still open.
+logic routed by the stock OpenROAD flow, from `make flow`). `docs/review.md` gives the review findings with their
+runs, `docs/failures.md` the design failures; `signoff/pending` what is still open.
 
 CI's time: no whole `.ci/run` of this phase had finished when this was written. In the run on fdc2225 (clean clone,
 empty HOME, 8 cores shared with other simulations) the regulator's sign-off stage alone took 2969 s (49.5 minutes)
