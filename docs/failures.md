@@ -235,3 +235,25 @@ schematic (or, where said, on the extracted core) at the corner named, made whil
   decisions as 1e-4 in 8 runs over 7 seeds and corners at 60% of the time, but the stops at the HBT came more often
   and two of 17 runs stopped at every step ceiling. Each DC deck's operating point takes about 1600 Newton iterations
   (gmin stepping after the direct attempt fails, even with 500 iterations allowed).
+
+### The model
+
+- **The model's PSRR was 24 dB off at 1 kHz.** The amplifier's VIN sensitivity was taken at balance, but at 10 mA out
+  sits 0.32 V below dio. Fix: out's VIN path from an AC run with out at the 10 mA level.
+- **The model's PSRR was 9-18 dB off at 1 MHz.** VIN couples into inp through the selector's gate (about 8.7 fF into
+  80 kohm) and the pass gate has a pole near 2 MHz. Fix: the feedback network's and the stage's AC block runs.
+- **The stage's gain from one AC source was 0.75% off** (VIN's 0.1 ohm moved VIN with the current), which cost
+  3.5 dB of PSRR at 1 kHz. Fix: both gains solved from two AC runs.
+- **A one-pole fit of the feedback network failed at fast_hot** (the open amplifier's input swings with out above
+  1 MHz). Fix: the pole fitted up to 1 MHz. **A real-pole fit of out's VIN path failed at slow_cold** (a resonance
+  near 1.1 MHz). Fix: polynomial ratios with stable poles.
+- **OpenVAF: the model's code input did nothing** (integer bits taken inside one expression evaluated to 0). Fix:
+  the bits taken as reals first.
+- **Open DC sweeps of the mismatch copies railed them**, with gmin stepping at every point at slow_cold (197 s).
+  Fix: each copy in its own loop at one operating point.
+- **The tap fault failed a fit instead of a row** (VOUT held at 1.2 V railed the amplifier with the moved tap).
+  Fix: the feedback network's run holds VOUT at VREF/beta.
+- **The model's trim run (make model-cal): 30 latch copies in one transient stopped** ("timestep too small" at vin,
+  vddaon, then clkb); one latch a deck with its own seed passes at 1 ns steps. A fresh operating point a code took
+  5-15 minutes for 30 core copies; one DC sweep now steps through the codes (577 s at tt), and at slow_cold it
+  stalled between codes 36 and 40 for over 18 minutes. Open (pending: model_trim_ci).

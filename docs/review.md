@@ -112,8 +112,14 @@ share of the untrimmed offset (the untrimmed sigma over 30 seeds went from 1.19 
 ## The model, the logic's bench and the datasheet (M1-M8)
 | id | finding | handled by | result | run |
 |---|---|---|---|---|
+| M1 | only the DC slope of VOUT over load was compared; the model's single OTA pole left out the amplifier's lag network | the model is the loop as the transistors close it, with the lag network's pole and zero fitted from the amplifier's AC block run (8.8 / 26.4 kHz at tt); project row model_zout: worst \|Zout(model)/Zout(transistors)\| from 100 Hz to 10 MHz at 10 mA, output capacitor in (ldo_top in RUN, AC) | 0.243 / 0.258 / 0.178 dB at tt / slow_cold / fast_hot (bound 3 dB); the lag fit within 0.23 dB and 1 deg of the amplifier's response | `signoff sim signoff/ductrim_ldo.toml model --corner C` (model against extracted core and schematic blocks), commit 504afdd |
+| M2 | model_psrr_1k_db and model_psrr_1m_db compared with nothing | VIN's paths in the model from AC block runs (out following VIN at the 10 mA level, the stage's two gains from two runs, VIN into inp through the selector, fb's pole); project rows model_psrr_1k (bound 3 dB) and model_psrr_1m (6 dB) against the transistors' PSRR from the same AC run | 1 kHz: 0.0095 / 0.100 / 0.078 dB; 1 MHz: 2.14 / 1.70 / 3.37 dB | same runs |
+| M3 | the 200-sample yield ran on a Python SAR with an ideal DAC and a hand estimate of the latch's sigma | `make model-cal` (recorded, not in CI): the model takes a code input; the DAC's bit weights and the latch's trip from 12 mismatch copies each of the core and the latch, 200 samples trimmed by the modelled search and run through the model | tt: untrimmed sigma 1.32 mV (transistors' 30 seeds: 0.91 mV), trimmed worst 0.70 mV (0.648 mV), yield 100%; latch trip sigma 3.72 mV at the latch against the old Pelgrom estimate of 17.4 mV; slow_cold stalled in its code sweep and fast_hot was not run (pending: model_trim_ci, model_untrimmed_spread); CI's model_offset_yield still runs the Python search | `signoff sim recorded/model_cal.toml model_cal --corner tt` (recorded/model_cal.txt), commit 977689c |
+| M4 | beta held at the design's 1/2, the tap fault aimed at a parameter held back from the fit, ldo.va's header read VOUT/beta | beta fitted from the divider in the stage run; project row model_vout_accuracy (the model's own \|VOUT - 1.2 V\| over 0-10 mA, max 18 mV); the tap fault now fails that row; the header's equations match the code | 4.14 / 3.81 / 5.10 mV; the tap fault on a copy at tt: 243.3 mV with beta 0.625 (row missed), every other model row still met as the model follows the faulty transistors | `signoff sim signoff/ductrim_ldo.toml model --corner C`; the fault by signoff's faults stage in CI |
 | M5 | copies of rtl/ldo_cal.sv with EN ignored in RUN, PREP cut to one cycle, the strobe after two settle cycles, or the reset synchroniser released after one edge passed the logic bench | tests/logic/tb_ldo_cal.sv checks every output and the code each cycle against a reference written from the sequence's table: EN alone and vok alone dropped in each of cycles 1-59 after vok rises and in IDLE, PREP exactly 2 cycles, exactly 4 cycles from a code change to its strobe (1.5x the slowest settling seen, 1.29 us at fast_hot, 125 C, 3.6 V, schematic), the reset's release (2 edges); the four slips and two more (vok ignored in PREP, WAIT of 15 cycles) kept as patches in tests/slips/logic/ and applied to copies by tests/test_logic_slips.py | every slip fails the bench (42 to 17235 failed checks); the product RTL: 221770 checks, 0 failures, 0 unknowns after reset | `python3 -m pytest -q tests/test_logic_slips.py`; `bash benches/logic.sh` (Icarus) |
 | M6 | these copies passed every unit test: the trim's worst pick with min for max, the LSB's sign flipped; the model's kol and kline signs flipped, ro doubled, the latch sigma halved; several functions and the decks' own figures had no test | tests on synthetic inputs with known answers, both orders where a worst is picked, garbled inputs that must fail: the trim's latch trip, read_latch, read_cal's change after CAL_DONE, measure() on known phases; the model's local_slope, mc_offsets, fit_drive's refusals, measure() on known blocks; the logic and flow figure parsers (now benches/logic_figures.sh and flow/figures.sh); the lsb, imax and uvlo decks' measurement lines (now in benches/inc/, run on test decks with known crossings); the six slips and seven more kept as patches in tests/slips/meas/ and applied to copies by tests/test_meas_slips.py | all 13 slips caught by the unit tests; the lsb, imax and uvlo figures unchanged by the move (tt, before and after); a deck whose crossing is not found now prints no figure instead of 0 | `python3 -m pytest -q tests`; `signoff sim signoff/ductrim_ldo.toml lsb --corner tt` (and imax, uvlo; schematic) |
+| M7 | README and datasheet said every figure came from the schematic; the datasheet said the trim code is never written outside SAR | docs/characteristics.md (generated by scripts/datasheet.py from a CI run) gives each row's source (extracted core, schematic, model, Icarus, flow, layout) read from the run's own netlist or bench, and its runs; each curve's title names its run and source; the datasheet states that the code reloads 32 on every return to IDLE | every row labelled; tests/test_datasheet.py checks the source detection both ways | `make datasheet RUN=... COMMIT=...` (see the table's first line); `python3 -m pytest tests/test_datasheet.py` |
+| M8 | the datasheet had no curves | docs/curves/: start-up (VIN, VOUT, CAL_DONE, code on their own axes), load step, loop gain and phase at 0 and 10 mA, PSRR (transistors and model), VOUT over load and over temperature, offset histograms over the 30 seeds; the core's layout picture; the datasheet rewritten as engineering notes (pins, sequence and timing, characteristics, application notes, what has not been run) | generated from the CI run named in each title | `make datasheet` |
 
 ## Other recorded runs
 - Phase margin at the soft-start's inrush current plus full load (32 mA), both ESR ends: 60.9 deg (tt), 63.3 deg
