@@ -1,6 +1,7 @@
 """Tests of ldomeas.model (the model bench's measurements) on synthetic data with known answers."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -277,84 +278,6 @@ def test_trim_yield_latch_term():
     assert m.trim_yield(0.0, 0.0, 0.05e-3, 100.0, 0.0375, n=2000) > 90.0
 
 
-# ---------------------------------------------------------------- measure(): parameters from known block runs
-K, V0, IB, A_IN, C_OUT = 0.05, 1.9, 14e-6, 0.06, 0.4       # stage: I = K*(V0 + A_IN*dVIN - C_OUT*dVOUT - in)^2 - IB
-MC = np.array([1.0e-3, 2.0e-3, 3.0e-3, 4.0e-3])
-AVT = ".param sg13g2_hv_nmos_delvto_mm  = 0.007\n.param sg13g2_hv_pmos_delvto_mm  = 0.0045\n"
-
-
-class FakeModelBench:
-    """The block runs replaced by known answers: OTA at code 32 (vos 1 mV, A 10), code 33 (vos 0: LSB 1 mV), VIN +
-    0.1 V (vos 1.3 mV, dio 2 mV up); a square-law stage whose input shifts by exactly 2 and 3 sweep steps for
-    DVOUT and DVIN."""
-
-    def __init__(self, tmp_path):
-        lib = tmp_path / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
-        lib.parent.mkdir(parents=True)
-        lib.write_text(AVT)
-        self.pdk_root = tmp_path
-        self.netlist = tmp_path / "cells.spice"
-        self.netlist.write_text(LATCH)
-        self.vdd = 3.3
-        self.notes = []
-        self.params = self.vbal = None
-
-    def compile_model(self):
-        return "ldo.osdi"
-
-    def ota(self):
-        return {"c32": (1.0e-3, 10.0, 1.7), "c33": (0.0, 10.0, 1.7), "vin": (1.3e-3, 10.0, 1.702)}
-
-    def ota_ac(self, vbal):
-        self.vbal = vbal
-        return 1.05e4
-
-    def mc(self):
-        return MC
-
-    def stage(self):
-        x = np.arange(0, 1651) * 0.002
-        law = lambda dvin, dvout: K * np.maximum(V0 + A_IN * dvin - C_OUT * dvout - x, 0) ** 2 - IB
-        return {"0": (x, law(0, 0)), "vout": (x, law(0, m.DVOUT)), "vin": (x, law(m.DVIN, 0))}
-
-    def model(self, osdi, params):
-        self.params = dict(params)
-        loads = np.linspace(0, m.IMAX, 41)
-        return loads, 1.2 - 0.5 * loads, (-60.0, -20.0)
-
-    def top(self):
-        loads = np.linspace(0, m.IMAX, 41)
-        vout = 1.2 - 0.5 * loads
-        vout[10] += 1.5e-3
-        vout[30] -= 1.0e-3
-        return loads[::-1], vout[::-1]
-
-
-def test_measure_parameters_from_known_blocks(tmp_path):
-    bench = FakeModelBench(tmp_path)
-    fig = m.measure(bench)
-    p = bench.params
-    gm = 2 * math.sqrt(K * (m.IAC + IB))                      # -dI/din at 10 mA
-    assert p["ro"] == pytest.approx(1 / (gm * C_OUT), rel=0.01)
-    assert fig["ro_ohm"] == pytest.approx(p["ro"])
-    assert p["kol"] == pytest.approx(A_IN / C_OUT, rel=1e-6)  # d(in needed)/dVIN over -d(in needed)/dVOUT
-    assert fig["kol"] == pytest.approx(p["kol"])
-    # (dVos/dVIN + (d(in)/dVIN - d(dio)/dVIN)/A)/beta = (3e-3 + (0.06 - 0.02)/10)/0.5
-    assert p["kline"] == pytest.approx((3e-3 + (A_IN - 0.02) / 10.0) / 0.5, rel=1e-6)
-    assert fig["kline_db"] == pytest.approx(20 * math.log10(p["kline"]), abs=1e-6)
-    assert p["vos"] == 1.0e-3 and p["a0"] == 10.0 and p["vdio"] == 1.7 and p["beta"] == 0.5
-    assert p["fa"] == 1.05e4 and bench.vbal == pytest.approx(0.601)
-    assert fig["lsb_mv"] == pytest.approx(1.0)                # vos(32) - vos(33): positive
-    sigma = float(np.std(MC, ddof=1))
-    assert fig["untrimmed_sigma_mv"] == pytest.approx(sigma * 1e3)
-    lat = math.sqrt(2 * 0.0045 ** 2 / 1 + 2 * 0.0045 ** 2 / 4 + 2 * 0.007 ** 2 / 4)
-    assert fig["latch_sigma_mv"] == pytest.approx(lat * 1e3)
-    want = m.trim_yield(1.0e-3, sigma, 1.0e-3, 10.0, lat)
-    assert fig["trim_yield_pct"] == pytest.approx(want)
-    assert want != m.trim_yield(1.0e-3, sigma, 1.0e-3, 10.0, lat / 2)      # the yield does see the latch sigma
-    assert fig["vout_match_mv"] == pytest.approx(1.5)
-    assert fig["vout_top_0ma_v"] == pytest.approx(1.2) and fig["vout_top_10ma_v"] == pytest.approx(1.195)
-    assert fig["model_psrr_1k_db"] == -60.0 and fig["model_psrr_1m_db"] == -20.0
 # ---------------------------------------------------------------- divider ratio, the model's own VOUT error
 def test_divider_ratio_known():
     vout = np.full(11, 1.2)
@@ -565,3 +488,141 @@ def test_loop_offsets_known_and_garbled():
         m.loop_offsets(vref, inps[:1], outs[:1], dios[:1], 100.0)     # one copy has no spread
     with pytest.raises(MeasureError):
         m.loop_offsets(vref, [np.array([np.nan]), inps[1]], outs, dios, 100.0)
+
+
+# ---------------------------------------------------------------- measure(): parameters from known block runs
+K, V0, IB, C_OUT = 0.05, 1.9, 14e-6, 0.4       # stage: I = K*(V0 - C_OUT*dVOUT - in)^2 - IB
+KIN = (1.02, [(9.7e3, 9.8e3), (9.2e5, 8.5e5)])             # drive needed per volt of VIN (order 2)
+FG, FF, TC = 2.1e6, 3.0e5, 7e-10                           # gate pole, fb pole (Hz), VIN's coupling into inp (s)
+MC = np.array([1.0e-3, 2.0e-3, 3.0e-3, 4.0e-3])
+AVT = ".param sg13g2_hv_nmos_delvto_mm  = 0.007\n.param sg13g2_hv_pmos_delvto_mm  = 0.0045\n"
+VIEW_F = np.logspace(2, 7, 51)                             # 1 kHz and 1 MHz are sweep points
+
+
+def _view(loads, vout, psrr, zout, zopen):
+    return {"load": loads, "vout": vout, "psrr": (VIEW_F, psrr), "zout": (VIEW_F, zout), "zopen": (VIEW_F, zopen)}
+
+
+class FakeModelBench:
+    """The block runs replaced by known answers: OTA at code 32 (vos 1 mV, A 10, dio 1.7 V), code 33 (vos 0: LSB
+    1 mV); a square-law stage whose input shifts by exactly 2 sweep steps for DVOUT, divider 0.5; one-pole gate and
+    fb responses; the lag network LAG and the VIN paths KIN and FEED; the model's and the top's views differing by
+    known amounts."""
+
+    def __init__(self, tmp_path):
+        lib = tmp_path / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
+        lib.parent.mkdir(parents=True)
+        lib.write_text(AVT)
+        self.pdk_root = tmp_path
+        self.netlist = tmp_path / "cells.spice"
+        self.netlist.write_text(LATCH)
+        self.vdd = 3.3
+        self.notes = []
+        self.params = self.vbal = self.v10 = self.vdrv = self.vout = self.gain = None
+
+    def compile_model(self):
+        return "ldo.osdi"
+
+    def ota(self):
+        return {"c32": (1.0e-3, 10.0, 1.7), "c33": (0.0, 10.0, 1.7)}
+
+    def stage(self):
+        x = np.arange(0, 1651) * m.STAGE_STEP
+        law = lambda dvout: K * np.maximum(V0 - C_OUT * dvout - x, 0) ** 2 - IB
+        return {"0": (x, law(0)), "vout": (x, law(m.DVOUT))}, 0.5
+
+    def stage_ac(self, vdrv):
+        self.vdrv = vdrv
+        f = np.logspace(1, 8, 141)
+        gm = -0.075 / (1 + 1j * f / FG)                        # the current falls as the gate rises
+        return f, -gm * _pairs(f, *KIN), gm
+
+    def fbnet(self, vout):
+        self.vout = vout
+        f = np.logspace(1, 8, 141)
+        s = 2j * math.pi * f
+        return f, 0.5 / (1 + 1j * f / FF), f, s * TC / (1 + s / (2 * math.pi * 7e6))
+
+    def ota_ac(self, vbal, v10):
+        self.vbal, self.v10 = vbal, v10
+        f = np.logspace(1, 8, 141)
+        return (f, m.lag_response(f, 10.0, **LAG)), (f, _pairs(f, *FEED))
+
+    def mc(self, gain):
+        self.gain = gain
+        return MC
+
+    def model(self, osdi, params):
+        self.params = dict(params)
+        loads = np.linspace(0, m.IMAX, 41)
+        z = 0.05 * (1 + 1j * VIEW_F / 1e5)
+        return _view(loads, 1.2 - 0.5 * loads, 1e-3 * (1 + 1j * VIEW_F / 1e4), z, 4 * z)
+
+    def top(self):
+        loads = np.linspace(0, m.IMAX, 41)
+        vout = 1.2 - 0.5 * loads
+        vout[10] += 1.5e-3
+        vout[30] -= 1.0e-3
+        z = 0.05 * (1 + 1j * VIEW_F / 1e5)
+        z[np.argmin(abs(VIEW_F - 1e4))] *= 1.5                 # Zout: 3.52 dB off at 10 kHz
+        zopen = 4 * z
+        zopen[np.argmin(abs(VIEW_F - 1e6))] /= 2               # without the capacitor: 6.02 dB off at 1 MHz
+        return _view(loads[::-1], vout[::-1], 2e-3 * (1 + 1j * VIEW_F / 1e4), z, zopen)
+
+
+def test_measure_parameters_from_known_blocks(tmp_path):
+    bench = FakeModelBench(tmp_path)
+    fig = m.measure(bench)
+    p = bench.params
+    gm = 2 * math.sqrt(K * (m.IAC + IB))                      # -dI/din at 10 mA
+    vdrv = V0 - math.sqrt((m.IAC + IB) / K)                   # the drive that carries 10 mA
+    assert bench.vdrv == pytest.approx(vdrv, abs=1e-4)
+    assert fig["ro_ohm"] == pytest.approx(1 / (gm * C_OUT), rel=0.01)
+    assert p["kout"] == pytest.approx(-C_OUT, rel=1e-6)       # d(in needed)/dVOUT: falls as VOUT rises
+    assert p["ib0"] == pytest.approx(KIN[0], rel=1e-4) and fig["stage_kin"] == pytest.approx(KIN[0], rel=1e-4)
+    assert fig["kol"] == pytest.approx(KIN[0] / C_OUT, rel=1e-4)     # -kin / d(in needed)/dVOUT: positive
+    assert p["vb0"] == pytest.approx(FEED[0], rel=1e-4) and fig["feed_kv"] == pytest.approx(FEED[0], rel=1e-4)
+    # (kin - kv)/(A*beta) = (1.02 - 0.9854)/(10*0.5); only its size is reported
+    assert fig["kline_db"] == pytest.approx(20 * math.log10((KIN[0] - FEED[0]) / 5.0), abs=1e-3)
+    assert p["fg"] == pytest.approx(FG, rel=1e-3) and p["ff"] == pytest.approx(FF, rel=1e-3)
+    assert p["tc"] == pytest.approx(TC, rel=1e-3)
+    for key, want in LAG.items():
+        assert p[key] == pytest.approx(want, rel=0.01), key
+    assert p["vos"] == 1.0e-3 and p["a0"] == 10.0 and p["vdio"] == 1.7
+    assert p["beta"] == 0.5 and fig["beta"] == 0.5 and bench.vout == pytest.approx(1.2)
+    assert bench.vbal == pytest.approx(0.601) and bench.v10 == pytest.approx(0.601 + (vdrv - 1.7) / 10, abs=1e-5)
+    assert bench.gain == 10.0
+    assert fig["lsb_mv"] == pytest.approx(1.0)                # vos(32) - vos(33): positive
+    sigma = float(np.std(MC, ddof=1))
+    assert fig["untrimmed_sigma_mv"] == pytest.approx(sigma * 1e3)
+    lat = math.sqrt(2 * 0.0045 ** 2 / 1 + 2 * 0.0045 ** 2 / 4 + 2 * 0.007 ** 2 / 4)
+    assert fig["latch_sigma_mv"] == pytest.approx(lat * 1e3)
+    want = m.trim_yield(1.0e-3, sigma, 1.0e-3, 10.0, lat)
+    assert fig["trim_yield_pct"] == pytest.approx(want)
+    assert want != m.trim_yield(1.0e-3, sigma, 1.0e-3, 10.0, lat / 2)      # the yield does see the latch sigma
+    assert fig["vout_match_mv"] == pytest.approx(1.5)
+    assert fig["vout_err_mv"] == pytest.approx(5.0)
+    assert fig["vout_model_0ma_v"] == pytest.approx(1.2) and fig["vout_model_10ma_v"] == pytest.approx(1.195)
+    assert fig["vout_top_0ma_v"] == pytest.approx(1.2) and fig["vout_top_10ma_v"] == pytest.approx(1.195)
+    for tag, f0 in (("1k", 1e3), ("1m", 1e6)):
+        model_db = -20 * math.log10(1e-3 * abs(1 + 1j * f0 / 1e4))
+        assert fig[f"model_psrr_{tag}_db"] == pytest.approx(model_db, abs=1e-6)
+        assert fig[f"top_psrr_{tag}_db"] == pytest.approx(model_db - 20 * math.log10(2), abs=1e-6)
+        assert fig[f"psrr_{tag}_dev_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert fig["zout_dev_db"] == pytest.approx(20 * math.log10(1.5)) and fig["zout_dev_f_hz"] == pytest.approx(1e4)
+    assert fig["zout_open_dev_db"] == pytest.approx(20 * math.log10(2))
+    assert fig["zout_open_dev_f_hz"] == pytest.approx(1e6)
+
+
+@pytest.mark.parametrize("run, garble, where", [
+    ("stage_ac", lambda r: (r[0], r[1], np.where(r[0] > 1e5, np.nan, r[2])), "stage_ac"),
+    ("fbnet", lambda r: (r[0], r[1], r[2], -r[3]), "fbnet"),                  # VIN's coupling of the wrong sign
+    ("ota_ac", lambda r: ((r[0][0], -r[0][1]), r[1]), "ota_ac"),             # the amplifier inverted
+    ("stage", lambda r: ({"0": r[0]["0"], "vout": r[0]["0"]}, r[1]), "d(in)/dVOUT"),   # VOUT's step lost
+])
+def test_measure_fails_on_a_garbled_block_run(tmp_path, run, garble, where):
+    bench = FakeModelBench(tmp_path)
+    clean = getattr(bench, run)
+    setattr(bench, run, lambda *a: garble(clean(*a)))
+    with pytest.raises(MeasureError, match=re.escape(where)):
+        m.measure(bench)
