@@ -29,7 +29,10 @@ CAUGHT_BY = {
     "logic_unknowns_from_bench": ["tests/test_meas_scripts.py"],
 }
 # slips the tests still miss, with the reason (kept as listed misses, not removed)
-MISSED = {}
+MISSED = {
+    "model_kline_sign": "kline is reported only as 20 log10 |kline| (kline_db) and is not a model parameter (the model "
+                        "takes kin and kv): its sign reaches no output a test can read",
+}
 
 
 def copy_project(dest):
