@@ -745,6 +745,7 @@ def fit_model(bench):
         "vdio_v": vdio,
         "drive_fit_resid_mv": resid * 1e3,
         "kline_db": 20 * math.log10(abs(kline)) if kline != 0 else -200.0,
+        "kline": kline,
         "ota_fp_hz": lag["fp"],
         "ota_fz_hz": lag["fz"],
         "ota_fo_hz": lag["fo"],

@@ -30,8 +30,6 @@ CAUGHT_BY = {
 }
 # slips the tests still miss, with the reason (kept as listed misses, not removed)
 MISSED = {
-    "model_kline_sign": "kline is reported only as 20 log10 |kline| (kline_db) and is not a model parameter (the model "
-                        "takes kin and kv): its sign reaches no output a test can read",
 }
 
 

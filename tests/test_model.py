@@ -582,8 +582,9 @@ def test_measure_parameters_from_known_blocks(tmp_path):
     assert p["ib0"] == pytest.approx(KIN[0], rel=1e-4) and fig["stage_kin"] == pytest.approx(KIN[0], rel=1e-4)
     assert fig["kol"] == pytest.approx(KIN[0] / C_OUT, rel=1e-4)     # -kin / d(in needed)/dVOUT: positive
     assert p["vb0"] == pytest.approx(FEED[0], rel=1e-4) and fig["feed_kv"] == pytest.approx(FEED[0], rel=1e-4)
-    # (kin - kv)/(A*beta) = (1.02 - 0.9854)/(10*0.5); only its size is reported
+    # (kin - kv)/(A*beta) = (1.02 - 0.9854)/(10*0.5): positive
     assert fig["kline_db"] == pytest.approx(20 * math.log10((KIN[0] - FEED[0]) / 5.0), abs=1e-3)
+    assert fig["kline"] == pytest.approx((KIN[0] - FEED[0]) / 5.0, rel=1e-4)
     assert p["fg"] == pytest.approx(FG, rel=1e-3) and p["ff"] == pytest.approx(FF, rel=1e-3)
     assert p["tc"] == pytest.approx(TC, rel=1e-3)
     for key, want in LAG.items():
