@@ -1,6 +1,5 @@
 """The model bench (signoff command bench `model`): python3 -m ldomeas.model"""
 
-import argparse
 import math
 import os
 import re
@@ -16,7 +15,7 @@ from .errors import MeasureError
 from .freq import psrr_db
 from .io import read_wrdata
 from .trim import offset_at_crossing, value_at
-from .ngrun import env_float, run_folder, run_ngspice, signoff_inputs
+from .ngrun import command_main, env_float, run_folder, run_ngspice
 from .trim_net import fill, read, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -810,30 +809,12 @@ def measure(bench):
     return figures
 
 
-def _format(value):
-    if not math.isfinite(value):
-        raise MeasureError(f"a figure is not finite ({value})")
-    return f"{value:.6g}"
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ldomeas.model", description=__doc__.split("\n")[0])
-    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", help="models/temperature/parameters header (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="the cells' netlist (default $SIGNOFF_NETLIST)")
-    args = parser.parse_args(argv)
-    try:
-        folder, header, netlist = signoff_inputs(args)
+    def measure_with(args, folder, header, netlist):
         bench = Bench(folder, header, netlist, env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDD_AON"),
                       os.environ.get("PDK_ROOT", "/opt/pdk"))
-        figures = measure(bench)
-        lines = [f"{name} = {_format(value)}" for name, value in figures.items()]
-    except MeasureError as error:
-        print(f"ldomeas.model: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(bench.notes), file=sys.stderr)
-    print("\n".join(lines))
-    return 0
+        return bench, measure(bench)
+    return command_main("ldomeas.model", __doc__, measure_with, argv)
 
 
 if __name__ == "__main__":

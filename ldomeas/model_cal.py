@@ -1,6 +1,5 @@
 """The trim on the model (recorded command bench `model_cal`): python3 -m ldomeas.model_cal"""
 
-import argparse
 import os
 import re
 import sys
@@ -12,7 +11,7 @@ from . import model as m
 from .dac import CODES, carry_steps
 from .errors import MeasureError
 from .io import read_wrdata
-from .ngrun import env_float, signoff_inputs
+from .ngrun import command_main, env_float
 from .trim import latch_trip
 
 COPIES = 12           # mismatch copies of the core and of the latch (30, as the transistors' seeds, took hours)
@@ -250,23 +249,11 @@ def measure(bench):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ldomeas.model_cal", description=__doc__.split("\n")[0])
-    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", help="models/temperature/parameters header (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="the cells' netlist (default $SIGNOFF_NETLIST)")
-    args = parser.parse_args(argv)
-    try:
-        folder, header, netlist = signoff_inputs(args)
+    def measure_with(args, folder, header, netlist):
         bench = CalBench(folder, header, netlist, env_float("SIGNOFF_VDD"), env_float("SIGNOFF_VDD_AON"),
                          os.environ.get("PDK_ROOT", "/opt/pdk"))
-        figures = measure(bench)
-        lines = [f"{name} = {m._format(value)}" for name, value in figures.items()]
-    except MeasureError as error:
-        print(f"ldomeas.model_cal: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(bench.notes), file=sys.stderr)
-    print("\n".join(lines))
-    return 0
+        return bench, measure(bench)
+    return command_main("ldomeas.model_cal", __doc__, measure_with, argv)
 
 
 if __name__ == "__main__":

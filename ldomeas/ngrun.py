@@ -1,9 +1,12 @@
 """Running ngspice on a deck the project's command benches write (trim search, model): one thread, the kit's
 PDK variables set, a time limit; the log is kept beside the deck."""
 
+import argparse
+import math
 import os
 import shutil
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -63,3 +66,35 @@ def signoff_inputs(args):
     if not (folder and header and netlist):
         raise MeasureError("set SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (or --dir, --header, --netlist)")
     return folder, header, netlist
+
+
+def figure_text(value):
+    """A figure as printed: integers as they are, other numbers to 6 digits; MeasureError for a non-finite one."""
+    if isinstance(value, int) or (hasattr(value, "dtype") and value.dtype.kind in "iu"):
+        return str(int(value))
+    if not math.isfinite(value):
+        raise MeasureError(f"a figure is not finite ({value})")
+    return f"{value:.6g}"
+
+
+def command_main(module, doc, measure_with, argv=None, options=()):
+    """The main() of a command bench: --dir/--header/--netlist (else signoff's variables) and OPTIONS (pairs of
+    flags and argparse keywords); measure_with(args, folder, header, netlist) -> (bench, figures). Prints the
+    bench's notes on stderr and "name = number" lines, exit 0; on a MeasureError only the reason, exit 1."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=doc.split("\n")[0])
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--header", help="models/temperature/parameters header (default $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help="the cells' netlist (default $SIGNOFF_NETLIST)")
+    for flags, keywords in options:
+        parser.add_argument(*flags, **keywords)
+    args = parser.parse_args(argv)
+    try:
+        folder, header, netlist = signoff_inputs(args)
+        bench, figures = measure_with(args, folder, header, netlist)
+        lines = [f"{name} = {figure_text(value)}" for name, value in figures.items()]
+    except MeasureError as error:
+        print(f"{module}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(bench.notes), file=sys.stderr)
+    print("\n".join(lines))
+    return 0

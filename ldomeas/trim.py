@@ -31,7 +31,6 @@ Figures:
   offset_found_mv (signed Vos at the found code), cal_done_us (CAL_DONE after t = 0), run_s (wall time).
 """
 
-import argparse
 import math
 import os
 import re
@@ -42,7 +41,7 @@ from pathlib import Path
 import numpy as np
 
 from . import trim_net
-from .ngrun import env_float, run_folder, run_ngspice, signoff_inputs
+from .ngrun import command_main, env_float, run_folder, run_ngspice
 from .errors import MeasureError
 from .io import read_wrdata
 from .wave import _series, crossing, first_rise, worst_abs
@@ -526,33 +525,13 @@ def prove(bench):
             "offset_c32_diff_mv": (vos - offs[RESET_CODE]["vos"]) * 1e3, "draws_compared": n}
 
 
-def _format(value):
-    if isinstance(value, (int, np.integer)):
-        return str(int(value))
-    if not math.isfinite(value):
-        raise MeasureError(f"a figure is not finite ({value})")
-    return f"{value:.6g}"
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ldomeas.trim", description=__doc__.split("\n")[0])
-    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", help="models/temperature/parameters header (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="the cells' netlist (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--prove", action="store_true", help="the same-mismatch proof at code 32 (phases 2 and 4)")
-    args = parser.parse_args(argv)
-    try:
-        folder, header, netlist = signoff_inputs(args)
+    def measure_with(args, folder, header, netlist):
         bench = Bench(folder, header, netlist, env_float("SIGNOFF_TEMP"), env_float("SIGNOFF_VDD_AON"),
                       os.environ.get("PDK_ROOT", "/opt/pdk"))
-        figures = prove(bench) if args.prove else measure(bench, heldcode_mode(os.environ))
-        lines = [f"{name} = {_format(value)}" for name, value in figures.items()]
-    except MeasureError as error:
-        print(f"ldomeas.trim: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(bench.notes), file=sys.stderr)
-    print("\n".join(lines))
-    return 0
+        return bench, (prove(bench) if args.prove else measure(bench, heldcode_mode(os.environ)))
+    return command_main("ldomeas.trim", __doc__, measure_with, argv, options=[
+        (["--prove"], {"action": "store_true", "help": "the same-mismatch proof at code 32 (phases 2 and 4)"})])
 
 
 if __name__ == "__main__":
