@@ -1,11 +1,5 @@
 ductrim-ldo bias start-up: the beta-multiplier bias and its Vbe/R loop from a VIN ramp, or enabled with VIN up
-* The core's leaves (bias, error amplifier, trim DAC at code 32) with pb loaded as in ldo_top (buffer driving the
-* pass gate, minimum load, UVLO) and iss feeding the soft-start held in reset (ss at 0 V, where the ramp starts).
-* on comes from the always-on domain through a kit buffer and the level shifter, high from t = 0 (as when the logic
-* has set it before VIN arrives) or stepped up at ton with VIN already up (a re-enable). Params tramp (s) and ton (s).
-* Saves VIN, on_h, idac (through a 0 V probe between the bias and the trim DAC) and the branch currents of each loop
-* of the bias (the beta multiplier's NMOS copy xna, the Vbe/R loop's follower xm1); writes bias_start.dat and, for
-* ldomeas, the step time ton in bias_start.par. Also prints iss at the end of the run.
+* pb carries the loads it has in ldo_top; on is stepped at ton with VIN up for a re-enable (params tramp, ton)
 .param tramp=10u ton=0
 vvin vin_s 0 pwl(0 0 {tramp} {vdd})
 rvin vin_s vin 0.1

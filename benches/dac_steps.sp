@@ -1,8 +1,4 @@
 ductrim-ldo trim DAC's carry steps: the input offset at seven codes, from which every step of the search follows
-* The core (bias, error amplifier, trim DAC) in its calibration state, as in benches/lsb.sp: pass held off by the
-* buffer, latch idle, ss held at VIN, inn = VREF, inp driven through 2 kohm (the input selector's on-resistance).
-* The input offset at a code is where out = dio. Writes dac_steps.dat (codes 31, 32, 33, 34, 36, 40 and 48 at
-* this corner's temperature) for ldomeas.post dac_steps.
 .include ../spice/ldo_core.sp
 vvin vin_s 0 {vdd}
 rvin vin_s vin 0.1
@@ -15,7 +11,7 @@ rvaon vaon_s vddaon 1
 vx x 0 0
 bsel sel 0 v = floor(v(x)/33 + 1e-3)
 binp inp_s 0 v = 0.58 + 0.001*(v(x) - 33*v(sel) + (v(sel) - 2*floor(v(sel)/2 + 1e-3))*(32 - 2*(v(x) - 33*v(sel))))
-rinp inp_s inp 2k
+rinp inp_s inp 2k                 ; the input selector's on-resistance
 * --- trim code: the seven codes in the order of sel (0..6), each bit from the code, through kit buffers
 bcode code 0 v = pwl(v(sel), 0,31, 1,32, 2,33, 3,34, 4,36, 5,40, 6,48)
 bb0 b0s 0 v = {vdd_aon}*(floor(v(code)+0.01) - 2*floor(v(code)/2+0.01))

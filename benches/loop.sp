@@ -1,8 +1,5 @@
 ductrim-ldo loop gain: Middlebrook double injection at the feedback node, in regulation (RUN, trim code 32)
-* Params iload (A, a DC current sink) and esr (ohm, the 1 uF capacitor's ESR). Writes loop_v.dat (tv) and
-* loop_i.dat (ti) for ldomeas. The macro's feedback pins are joined here through a 0 V source vinj, + on fbs (the
-* selector's input, which feeds the amplifier) and - on fb (the divider's tap, driven by the loop); the current
-* injector iinj drives fb.
+* The macro's FB and FBS pins are joined here through the injection source vinj (params iload, esr)
 .include ../spice/ldo_top.sp
 .include ../spice/ldo_core.sp
 .include inc/run_ties.sp

@@ -1,9 +1,5 @@
 ductrim-ldo trim step: the DAC's LSB at the OTA input over temperature at this corner's process
-* The core (bias, error amplifier, trim DAC) in its calibration state: pass held off by the buffer, latch idle,
-* ss held at VIN, inn = VREF, inp driven through 2 kohm (the input selector's on-resistance) by a swept source.
-* For codes 31 and 33 at -40, 27 and 125 C: the input offset where out = dio; LSB = (offset(31) - offset(33))/2.
-* Prints lsb_min_mv, lsb_max_mv and lsb_track_pct = 100*(max-min)/(max+min) (the frozen correction drifts with the
-* LSB, so the LSB must hold within +-10% over temperature).
+* The LSB must hold within +-10% over temperature: the frozen correction drifts with it
 .include ../spice/ldo_core.sp
 .param b0=1 b1=1 b2=1 b3=1 b4=1 b5=0
 vvin vin_s 0 {vdd}
@@ -13,7 +9,7 @@ rvref vref_s vref 1k
 vvaon vaon_s 0 {vdd_aon}
 rvaon vaon_s vddaon 1
 vinp inp_s 0 0.6
-rinp inp_s inp 2k
+rinp inp_s inp 2k                 ; the input selector's on-resistance
 * trim bits from the always-on domain through kit buffers
 vb0 b0s 0 {b0*vdd_aon}
 vb1 b1s 0 {b1*vdd_aon}

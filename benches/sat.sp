@@ -1,10 +1,6 @@
 ductrim-ldo saturation margins: the error amplifier, trim DAC and bias at their operating points (schematic leaves)
-* The regulator closed through its own leaves (ldo_bias, ldo_ota, ldo_trimdac, not the drawn ldo_core, whose
-* devices extraction renumbers), code 32, at three operating points: RUN at 0 mA, RUN at 10 mA, and calibrating
-* (inp on VREF, pass held off). Prints, per point and overall, the smallest Vds - Vdsat (PSP's vsat) of the devices
-* that must be saturated, in mV; a schematic figure. The buffer's current source is judged at 10 mA only: with no
-* load the pass gate must sit within about 0.2 V of VIN hot to shut the pass to its minimum load, where that
-* source drops into triode by design and only pulls the gate up (the loop's crossover there is near 1 kHz).
+* Schematic leaves, not the drawn ldo_core: extraction renumbers its devices. The buffer's current source is judged
+* at 10 mA only: with no load it drops into triode by design, as the pass gate rises to within 0.2 V of VIN hot
 .include inc/run_ties.sp
 vvin vin_s 0 {vdd}
 rvin vin_s vin 0.1

@@ -1,14 +1,9 @@
 ductrim-ldo start-up: the whole regulator with its calibration logic, from the start of a 10 us VIN ramp
-* t = 0: VIN ramp starts with EN high; RST_N is held low for the first 4 us (8 clock cycles), as the chip's
-* power-on reset does, so the logic starts from its reset state.
-* Param rload: the load resistor (120 ohm = 10 mA at 1.2 V; 1e9 = no load); tstop: the run's length (200 us under
-* load, 400 us at no load, unless given). Params tramp (VIN ramp time), tdip and vdip (a 10 us VIN dip to vdip from
-* tdip) and ten (EN low for 5 us from ten) serve the 1 ms ramp, brown-out and re-enable runs (make ramp1ms, make dip,
-* make entoggle, rows reenable_*); by default they fall after the run. Writes startup.dat and, in startup.par, the
-* run's intended end (so that a run cut short by the simulator fails in ldomeas).
 .include ../spice/ldo_top.sp
 .include ../spice/ldo_core.sp
 .include inc/cal_logic.sp
+* --- load (120 ohm: 10 mA; 1e9: none), VIN ramp, a 10 us dip to vdip at tdip, EN low for 5 us at ten
+* (dip and EN fall after the run unless given)
 .param rload=1e9 tramp=10u tdip=1 vdip=2.0 ten=1
 * 400 us at no load: VOUT ends its ramp 2 mV above its set point and settles with a time constant of about 130 us
 * (slow_cold), which only the minimum load's 10-14 uA pulls down
@@ -31,7 +26,8 @@ rvaon vaon_s vddaon 1
 * and 1 ns edges cost about 35 steps a cycle against 22
 vclk clk_s 0 pulse(0 {vdd_aon} 225n 50n 50n 200n 500n)
 rclk clk_s clk 1
-* --- EN and RST_N from the always-on domain, each through a kit buffer for real edges
+* --- EN and RST_N from the always-on domain, each through a kit buffer for real edges; RST_N low for 4 us, as
+* the chip's power-on reset
 ven en_s 0 pwl(0 {vdd_aon} {ten} {vdd_aon} {ten+1n} 0 {ten+5u} 0 {ten+5u+1n} {vdd_aon})
 xben en en_s vddaon 0 sg13g2_buf_1
 vrst rst_s 0 pwl(0 0 4u 0 {4u+1n} {vdd_aon})
@@ -57,6 +53,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 wrdata startup.dat v(vout) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvin) i(vpin) v(vddaon) v(en)
+* the run's intended end: a run cut short by the simulator then fails in ldomeas
 echo "t_stop = $&tstop" > startup.par
 .endc
 .end
