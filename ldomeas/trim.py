@@ -62,7 +62,7 @@ SWEEP_SPAN = 0.020  # V either side of VREF: the trim range (+-16 mV) and untrim
 SWEEP_STEP = 0.001  # V: linear interpolation between 1 mV points is within 0.2 uV of a 0.2 mV sweep (A ~ 100)
 # phase 3: latch ramp
 LATCH_SPAN = 0.040  # V either side of the common mode
-LATCH_STROBES = 8  # 11.4 mV a strobe: 0.08 mV at the OTA's input through A ~ 150, and the bound adds half of it
+LATCH_STROBES = 6  # 16 mV a strobe: 0.11 mV at the OTA's input through A ~ 150, and the bound adds half of it
 STROBE_PERIOD = 500e-9
 # phase 4: load sweep
 LOAD_MAX = 0.010  # A
@@ -76,11 +76,15 @@ NGSPICE_TIMEOUT = 1500  # s, each deck
 # that stop is retried. The calibration starts at reltol 1e-3: against 1e-4 it gave the same code and CAL_DONE in 8
 # runs (7 seeds and corners), out - dio at each strobe within 0.23 mV (2 uV at the amplifier's input), in 60% of
 # the time. The latch's own ramp stays at 1e-4 (at 1e-3 it stopped at the HBT at every ceiling in 2 of 17 runs).
+# Last on each list, the trapezoidal rule (also second order): one latch deck stopped at its first strobe at every
+# Gear ceiling, with KLU or without and with gmin 1e-10, and passed with it.
 TRAN_OPTIONS = "method=gear reltol=1e-4 rshunt=1e12 klu"
 TRAN_FAST = "method=gear reltol=1e-3 rshunt=1e12 klu"
+TRAN_TRAP = "method=trap reltol=1e-4 rshunt=1e12 klu"
 LADDER = {"cal": ((TRAN_FAST, "50n"), (TRAN_FAST, "17n"), (TRAN_OPTIONS, "50n"), (TRAN_OPTIONS, "17n"),
-                  (TRAN_OPTIONS, "6n")),
-          "latch": ((TRAN_OPTIONS, "20n"), (TRAN_OPTIONS, "7n"), (TRAN_OPTIONS, "2n"))}
+                  (TRAN_OPTIONS, "6n"), (TRAN_TRAP, "50n"), (TRAN_TRAP, "17n")),
+          "latch": ((TRAN_OPTIONS, "20n"), (TRAN_OPTIONS, "7n"), (TRAN_OPTIONS, "2n"), (TRAN_TRAP, "20n"),
+                    (TRAN_TRAP, "7n"))}
 HBT_STALL = re.compile(r"[Tt]imestep too small[^\n]*trouble with xldo\.xcore\.xbias_xq1")
 # log lines that void a run (besides a non-zero exit)
 FATAL = re.compile(r"(^Error|error:|simulation\(s\) aborted|Timestep too small|timestep too small|"

@@ -536,18 +536,23 @@ def test_hbt_stall_retried_down_the_ladder(template):
 
 
 def test_ladders_only_tighten():
-    """Each step keeps or lowers the ceiling and keeps or tightens reltol; the latch never runs at 1e-3."""
+    """Within one integration method each step keeps or lowers the ceiling and keeps or tightens reltol; the
+    trapezoidal steps come last, at reltol 1e-4; the latch never runs at 1e-3."""
     def reltol(options):
         return float(re.search(r"reltol=(\S+)", options).group(1))
     for ladder in trim.LADDER.values():
-        for (o1, t1), (o2, t2) in zip(ladder, ladder[1:]):
-            assert reltol(o2) < reltol(o1) or (reltol(o2) == reltol(o1) and float(t2[:-1]) < float(t1[:-1]))
+        methods = [re.search(r"method=(\w+)", o).group(1) for o, _ in ladder]
+        assert methods == sorted(methods, key=lambda m: m == "trap")          # gear first, then trap
+        for (o1, t1), (o2, t2), m1, m2 in zip(ladder, ladder[1:], methods, methods[1:]):
+            if m1 == m2:
+                assert reltol(o2) < reltol(o1) or (reltol(o2) == reltol(o1) and float(t2[:-1]) < float(t1[:-1]))
+        assert all(reltol(o) == 1e-4 for (o, _), m in zip(ladder, methods) if m == "trap")
     assert all(reltol(o) == 1e-4 for o, _ in trim.LADDER["latch"])
     assert reltol(trim.LADDER["cal"][-1][0]) == 1e-4
 
 
 def test_hbt_stall_on_every_ceiling_fails():
-    bench = RetryBench([STALL] * 5)
+    bench = RetryBench([STALL] * len(trim.LADDER["cal"]))
     with pytest.raises(trim.MeasureError, match="xbias_xq1"):
         bench.run_tran("cal", "cal", {})
     assert bench.calls == list(trim.LADDER["cal"])

@@ -225,15 +225,18 @@ schematic (or, where said, on the extracted core) at the corner named, made whil
   to other seeds. Cause: at a metastable decision Newton moves the whole circuit a little at each iteration, and the
   HBT's own convergence test holds its currents to reltol of 1 uA (a few uV of Vbe, about 30 times tighter than the
   node voltages' test), so the step is cut until it falls under the minimum. Q1 itself stays still (qa, qb flat to
-  0.1 mV through the stop). Fix: the trim bench runs a deck that stops there again with a smaller step ceiling
-  (calibration 50, 17, 6 ns; latch 20, 7, 2 ns), noted in the run's log; other stops are not retried. VIN's input
+  0.1 mV through the stop). Fix: the trim bench runs a deck that stops there again down a fixed list (smaller step
+  ceilings, then the trapezoidal rule: one latch deck stopped at its first strobe at every Gear ceiling, with KLU or
+  without and with gmin 1e-10, and passed with it), noted in the run's log; other stops are not retried. VIN's input
   capacitor (1 uF, 10 mohm, 1 nH, as in the application) was added to the start-up and trim decks; it carried the
   five stopped latch decks through, but one calibration deck still stopped.
-- **trim: a calibration run took about 70 s and a latch run 35-48 s** (65 runs in CI). Fix: 8 latch strobes in place
-  of 12 (11.4 mV a strobe, the bound adds half of it through the gain), the offset sweep over +-20 mV in place of
-  +-32 mV, and the load sweep in 1 mA steps. reltol 1e-3 was tried and dropped: it gave the same codes, CAL_DONE and
-  decisions as 1e-4 in 8 runs over 7 seeds and corners at 60% of the time, but the stops at the HBT came more often
-  and two of 17 runs stopped at every step ceiling. Each DC deck's operating point takes about 1600 Newton iterations
+- **trim: a calibration run took about 70 s and a latch run 35-48 s** (65 runs in CI). Fix: the calibration deck
+  starts at reltol 1e-3 (the same codes, CAL_DONE and decisions as 1e-4 in 8 runs over 7 seeds and corners, out - dio
+  at the strobes within 0.23 mV at the latch, at 60% of the time) and tightens to 1e-4 on a stop at the HBT; the
+  latch's own ramp stays at 1e-4 (at 1e-3 two of 17 latch decks stopped at every ceiling); 6 latch strobes in place
+  of 12 (16 mV a strobe, the bound adds half of it through the gain); the offset sweep over +-20 mV in place of
+  +-32 mV; the load sweep in 1 mA steps; the held-code row's runs (a parameter of the row) skip the offsets and the
+  latch and measure VOUT at the other temperature end only, the others at their own temperature only. Each DC deck's operating point takes about 1600 Newton iterations
   (gmin stepping after the direct attempt fails, even with 500 iterations allowed).
 
 ### The model

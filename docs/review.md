@@ -75,8 +75,8 @@ at one corner, run while designing.
 
 Changed after this table (CI time, see the failures notes "CI time and solver stops"): a trim deck that stops at
 the bias's HBT ("timestep too small" at a metastable latch decision) is run again with a smaller step ceiling,
-noted in its log (tests/test_trim.py); the options (gear, reltol 1e-4, rshunt 1e12, KLU) and the ceilings are one
-fixed list for every run. The start-up deck keeps reltol 1e-4 (C2); its clock lost the kit buffer (CLK reaches only
+noted in its log (tests/test_trim.py): one fixed list for every run, in which the calibration starts at reltol
+1e-3 and tightens to 1e-4, each deck's step ceiling falls, and the trapezoidal rule comes last. The start-up deck keeps reltol 1e-4 (C2); its clock lost the kit buffer (CLK reaches only
 the logic stand-in) and takes 50 ns edges.
 
 ## Second review of the plan (D1-D5)
