@@ -75,7 +75,7 @@ NGSPICE_TIMEOUT = 1500  # s, each deck
 # moved the stop to other seeds); the same deck with a smaller ceiling, or tighter, then passes the decision. Only
 # that stop is retried. The calibration starts at reltol 1e-3: against 1e-4 it gave the same code and CAL_DONE in 8
 # runs (7 seeds and corners), out - dio at each strobe within 0.23 mV (2 uV at the amplifier's input), in 60% of
-# the time. The latch's own ramp stays at 1e-4 (at 1e-3 it stopped at the HBT at every ceiling in 2 of 17 runs).
+# the time (a last decision on the latch's trip point may go either way: at tt, 125 C, 2.5 V, 32 against 31). The latch's own ramp stays at 1e-4 (at 1e-3 it stopped at the HBT at every ceiling in 2 of 17 runs).
 # Last on each list, the trapezoidal rule (also second order): one latch deck stopped at its first strobe at every
 # Gear ceiling, with KLU or without and with gmin 1e-10, and passed with it.
 TRAN_OPTIONS = "method=gear reltol=1e-4 rshunt=1e12 klu"

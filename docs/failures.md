@@ -232,7 +232,9 @@ schematic (or, where said, on the extracted core) at the corner named, made whil
   five stopped latch decks through, but one calibration deck still stopped.
 - **trim: a calibration run took about 70 s and a latch run 35-48 s** (65 runs in CI). Fix: the calibration deck
   starts at reltol 1e-3 (the same codes, CAL_DONE and decisions as 1e-4 in 8 runs over 7 seeds and corners, out - dio
-  at the strobes within 0.23 mV at the latch, at 60% of the time) and tightens to 1e-4 on a stop at the HBT; the
+  at the strobes within 0.23 mV at the latch, at 60% of the time; in CI at tt, 125 C, 2.5 V it found 32 where 1e-4
+  found 31: the amplifier's offset at 32 is -0.0015 mV, so the last decision sat on the latch's trip point, and the
+  trimmed offset there is 0.04 mV against 0.51 mV) and tightens to 1e-4 on a stop at the HBT; the
   latch's own ramp stays at 1e-4 (at 1e-3 two of 17 latch decks stopped at every ceiling); 6 latch strobes in place
   of 12 (16 mV a strobe, the bound adds half of it through the gain); the offset sweep over +-20 mV in place of
   +-32 mV; the load sweep in 1 mA steps; the held-code row's runs (a parameter of the row) skip the offsets and the
