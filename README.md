@@ -30,21 +30,19 @@ SystemVerilog (`rtl/ldo_cal.sv`), co-simulated with the transistors through ngsp
 
 ## Results
 
-The figures below come from `signoff run` on each configuration in signoff/, as `.ci/run` calls it on a clean
-clone with an empty HOME (2026-12-25). Rows marked "extracted" ran on the drawn core's extracted netlist (Magic,
-capacitance only, the HBT's selft=0 added as in the schematic) inside the schematic of the other blocks; rows
-marked "schematic" probe devices and instantiate the schematic leaves; "model", "Icarus" and "flow" name their tools.
-"Worst" is the worst over the tt, slow_cold (ss, 2.5 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 125 C, bcs
-passives) corners and the row's conditions. The run on commit fdc2225 gave every figure below but the trimmed
-offset's: 2 of its 30 seeds stopped on "timestep too small" in the trim bench's latch deck (commit 91f69f3
-took steps of at most 5 ns, the next commit 2 ns); the three rows marked "run on 91f69f3" come from the 30 samples
-of the CI run on that commit, where all 30 finished (see the end of this section).
+The figures below come from `signoff run` on each configuration in signoff/, as `.ci/run` calls it, on a clean
+clone of commit a915839 with an empty HOME (2026-12-26): SIGNOFF PASS for both configurations, every row met. Rows
+marked "extracted" ran on the drawn core's extracted netlist (Magic, capacitance only, the HBT's selft=0 added as in
+the schematic) inside the schematic of the other blocks; rows marked "schematic" probe devices and instantiate the
+schematic leaves; "model", "Icarus" and "flow" name their tools. "Worst" is the worst over the tt, slow_cold (ss,
+2.5 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 125 C, bcs passives) corners and the row's conditions. The same
+run's figures, with min, typ and max, are in `docs/characteristics.md`.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
-| vout_accuracy: \|VOUT - 1.2 V\| after calibration, 0-10 mA, VIN 2.5/3.6 V, -40/125 C | <= 18 mV | 5.21 mV | slow_cold, 125 C, 2.5 V | extracted |
-| offset_trimmed: input offset after the trim, latch included, 30 fixed seeds (run on 91f69f3) | <= 1.5 mV | 0.648 mV | tt, seed 22 | extracted |
-| offset_untrimmed: sigma at the reset code (stretch, reported; run on 91f69f3) | - | 0.91 mV | tt, 30 seeds | extracted |
+| vout_accuracy: \|VOUT - 1.2 V\| after calibration, 0-10 mA, VIN 2.5/3.6 V, -40/125 C | <= 18 mV | 5.76 mV | tt, 125 C, 2.5 V | extracted |
+| offset_trimmed: input offset after the trim, latch included, 30 fixed seeds | <= 1.5 mV | 0.686 mV | tt, seed 22 | extracted |
+| offset_untrimmed: sigma at the reset code (stretch, reported) | - | 0.913 mV | tt, 30 seeds | extracted |
 | phase_margin: 0 and 10 mA, ESR 10 and 100 mohm | >= 50 deg | 64.2 deg | slow_cold, 10 mA, 10 mohm | extracted |
 | stability: 0.1 and 1 mA, both ESR ends | >= 45 deg | 59.3 deg | tt, 0.1 mA, 10 mohm | extracted |
 | psrr_1khz at 10 mA | >= 45 dB | 70.1 dB | slow_cold | extracted |
@@ -57,7 +55,7 @@ of the CI run on that commit, where all 30 finished (see the end of this section
 | load_step: undershoot, 0 to 10 mA in 1 us | <= 50 mV | 17.0 mV | fast_hot | extracted |
 | quiescent: ground current at no load, tt | <= 100 uA | 73.9 uA | tt | extracted |
 | bias_startup: every branch of the bias up after VIN at 95%, 10 us and 1 ms ramps | <= 5 us | 0 us | all | schematic |
-| model_match: \|VOUT(model) - VOUT(transistors)\| over 0-10 mA | <= 3 mV | 0.17 mV | fast_hot | model against extracted |
+| model_match: \|VOUT(model) - VOUT(transistors)\| over 0-10 mA | <= 3 mV | 0.037 mV | fast_hot | model against extracted |
 | model_offset_yield: 200 model samples within 1.5 mV (stretch) | >= 99 % | 100 % | all | model |
 | logic_bench / logic_reset | 0 / 0 | 0 / 0 | | Icarus |
 | flow_routed / flow_setup / flow_hold (slow and fast, 5% derate) | 0 / >= 0 / >= 0 | 0 / 398.4 ns / 0.103 ns | | flow |
@@ -68,9 +66,9 @@ The project's own rows, same run:
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
-| vout_accuracy_mismatch: VOUT after calibration over 0-10 mA, 30 fixed seeds (run on 91f69f3) | <= 18 mV | 4.94 mV | tt, seed 13 | extracted |
+| vout_accuracy_mismatch: VOUT after calibration over 0-10 mA, 30 fixed seeds | <= 18 mV | 4.94 mV | tt, seed 13 | extracted |
 | vout_heldcode: code found at one temperature end, VOUT at the other, 10 seeds each way | <= 18 mV | 5.93 mV | tt, trimmed at -40 C, seed 5 | extracted |
-| trim_at_uvlo: trimmed offset when calibrating at VIN = 2.40 V | <= 1.5 mV | 0.61 mV | slow_cold | extracted |
+| trim_at_uvlo: trimmed offset when calibrating at VIN = 2.40 V | <= 1.5 mV | 0.601 mV | tt | extracted |
 | dac_step_max: largest trim step with mismatch, 30 seeds | <= 1.3 mV | 1.02 mV | tt, seed 7 | extracted |
 | sat_margin: smallest Vds - Vdsat of the devices that must be saturated, RUN 0 and 10 mA, calibrating | >= 50 mV | 85.8 mV | fast_hot | schematic |
 | bias_restart: the bias enabled with VIN up | <= 5 us | 2.38 us | slow_cold | schematic |
@@ -79,6 +77,9 @@ The project's own rows, same run:
 | uvlo_rise / uvlo_hysteresis | 2.40-2.48 V / 50-150 mV | 2.421-2.432 V / 83-98 mV | all | schematic |
 | lsb_range_low / lsb_range_high / lsb_tracking (over -40, 27, 125 C) | >= 0.40 / <= 0.70 mV / <= 10 % | 0.481 / 0.579 mV / 8.7 % | tt / slow_cold / slow_cold | extracted |
 | pass_current: load at which VOUT falls 2% | >= 45 mA | 82.0 mA | slow_cold | extracted |
+| model_vout_accuracy: the model's own \|VOUT - 1.2 V\| over 0-10 mA, parameters from this corner's block runs | <= 18 mV | 5.10 mV | fast_hot | model |
+| model_zout: worst \|Zout(model)/Zout(transistors)\|, 100 Hz-10 MHz, 10 mA | <= 3 dB | 0.258 dB | slow_cold | model against extracted |
+| model_psrr_1k / model_psrr_1m: \|PSRR(model) - PSRR(transistors)\| at 1 kHz / 1 MHz | <= 3 / <= 6 dB | 0.100 / 3.37 dB | slow_cold / fast_hot | model against extracted |
 | core_gain (signoff/ldo_core.toml): the amplifier's DC gain at the calibration point, core alone | 130-175 | 147.3-153.6 | slow_cold / tt | extracted |
 
 signoff/ldo_core.toml: DRC 0 errors in the kit's deck, LVS match, the planted layout fault (an output-side mirror
@@ -95,14 +96,12 @@ at tt, schematic core, from `make dip` and `make entoggle`), `docs/startup_1ms_t
 logic routed by the stock OpenROAD flow, from `make flow`). `docs/review.md` gives the review findings with their
 runs, `docs/failures.md` the design failures; `signoff/pending` what is still open.
 
-CI's time: no whole `.ci/run` of this phase had finished when this was written. In the run on fdc2225 (clean clone,
-empty HOME, 8 cores shared with other simulations) the regulator's sign-off stage alone took 2969 s (49.5 minutes)
-of wall time, over the 30 minutes aimed at; the run on 91f69f3 finished the trim bench's 30 seeds at tt (above), but one
-seed of the held-code row (trimmed at 125 C) stopped in the latch deck at 5 ns steps; the latch deck now takes
-steps of at most 2 ns, which carried all three failing seeds through (each rerun alone); no whole run was made on
-that last commit. Its processor time was not measured whole; by the benches'
-run counts it is over the 150 minutes aimed at (signoff/pending: ci_processor_time). `.ci/run` prints both times
-at its end.
+CI's time: that run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1458 s (24.3 minutes) of wall
+time and 140.3 minutes of processor time (138.8 user, 1.5 sys, as `.ci/run` prints them at its end); the
+regulator's sign-off stage 1188 s of wall time, its faults stage 199 s. The trim bench's 65 runs are most of it: a
+run that stops at the bias's HBT ("timestep too small" at a metastable latch decision) is run again down a fixed
+list of options, step ceilings and methods, noted in its log (6 of the 65 runs in that CI run, 7 retries, none
+reaching the trapezoidal rule).
 
 ## What the project needs
 - `signoff` (installed; `signoff help`): the project's sign-off. Only a last line `SIGNOFF PASS` is signed off;
@@ -110,6 +109,7 @@ at its end.
 - ngspice 45 (with d_cosim and the ivlng bridge), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts
   (`$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT` (models for ngspice, sg13g2_stdcell).
 - KLayout 0.30 (the core's layout script, IHP's PCells), Magic and Netgen (extraction and LVS through signoff).
+- GNU patch (the tests apply their planted slips to copies).
 - Python 3.11 with numpy and scipy (the measurements, `ldomeas/`), pytest and matplotlib (tests, plots) and the
   klayout module (the rule script, `layout/rules.py`).
 
@@ -122,7 +122,7 @@ On a fresh machine, from the project root:
 
 `make test` is the test command that CI (`.ci/run`) calls. It runs every bench at the tt, slow_cold and fast_hot
 corners, with fixed-seed mismatch runs for the trimmed offset and the DAC's steps, and prints the verdicts;
-`signoff/pending` lists what is not met or not built yet. CI's times: below.
+`signoff/pending` lists what is not met or not built yet. CI's times: above.
 
 ## Layout of the project
 - `spice/`: the blocks (one subcircuit a file), `ldo_core.sp` and `ldo_top.sp`; `gen_trimdac.py` types out the DAC's
@@ -132,6 +132,9 @@ corners, with fixed-seed mismatch runs for the trimmed offset and the DAC's step
   core/gain) and the command
   benches (`logic.sh`; the trim search and the model are Python commands in `ldomeas/`).
 - `ldomeas/`: the measurements (numpy, scipy); `tests/`: their unit tests on synthetic waveforms.
+- `scripts/`: the datasheet's generator (`datasheet.py`, `make datasheet`) and the start-up plot's.
+- `tests/slips/`: deliberate slips in the logic and the measurements, each applied to a copy by a test that expects
+  it caught.
 - `flow/`: the logic through the kit's stock OpenROAD flow.
 - `layout/`: the core's layout script (`ldo_core.py`, `make layout` writes build/gds/ldo_core.gds, never committed),
   the project's rule script (`rules.py`: LU.b and the wide-metal spacing), the extraction-only configuration
