@@ -132,7 +132,7 @@ corners, with fixed-seed mismatch runs for the trimmed offset and the DAC's step
   core/gain) and the command
   benches (`logic.sh`; the trim search and the model are Python commands in `ldomeas/`).
 - `ldomeas/`: the measurements (numpy, scipy); `tests/`: their unit tests on synthetic waveforms.
-- `scripts/`: the datasheet's generator (`datasheet.py`, `make datasheet`) and the start-up plot's.
+- `scripts/`: the datasheet's generator (`datasheet.py`, `make datasheet`) and the start-up and layout plots' scripts.
 - `tests/slips/`: deliberate slips in the logic and the measurements, each applied to a copy by a test that expects
   it caught.
 - `flow/`: the logic through the kit's stock OpenROAD flow.

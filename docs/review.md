@@ -149,3 +149,5 @@ share of the untrimmed offset (the untrimmed sigma over 30 seeds went from 1.19 
 - The start-up at the passive crossings after the nc repair (the review's runs came before it), and 30 seeds at the
   crossings.
 - Offsets with 30 seeds on the extracted core at slow_cold and fast_hot (the CI run draws its 30 seeds at tt).
+- The trim on the model (`make model-cal`) at slow_cold and fast_hot: at slow_cold its code sweep stalled, fast_hot was
+  not started.
