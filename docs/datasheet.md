@@ -98,27 +98,27 @@ cal_done  ________________________________________________________-----
 - Edge 18 (9 us after vok): SAR starts with code 32 (the MSB's trial); strobes at edges 22, 28, ..., 52.
 - Edge 54 (27 us): the LSB decided, PREP. Edge 56 (28 us): RUN, CAL_DONE high.
 - At tt on a 10 us VIN ramp to 3.3 V and 10 mA, CAL_DONE rises at 36.3 us and VOUT is within 1% at 85.6 us
-  (extracted core, CI run on 91f69f3, docs/curves/startup_tt_10ma.png). The logic bench's CAL_DONE comes 27.86 us
+  (extracted core, CI run on a915839, docs/curves/startup_tt_10ma.png). The logic bench's CAL_DONE comes 27.86 us
   after the start of its sweep runs (Icarus, same run).
 
 ## Characteristics
-The table is generated: docs/characteristics.md (`make datasheet`, here from the CI run on 91f69f3), min / typ / max
+The table is generated: docs/characteristics.md (`make datasheet`, here from the CI run on a915839), min / typ / max
 over the CI corners (tt; slow_cold: ss, wcs passives, VIN 2.5 V, -40 C; fast_hot: ff, bcs passives, VIN 3.6 V,
 125 C) and every point and seed the rows run, each with its condition, limit, source and runs, from one CI
 run. The table is the reference for every figure; the few figures quoted in these notes name their run.
 
 ## Curves
-All from the CI run on 91f69f3 (`make datasheet RUN=... COMMIT=91f69f3`); each title names its run and source.
+All from the CI run on a915839 (`make datasheet RUN=... COMMIT=a915839`); each title names its run and source.
 
 - docs/curves/startup_tt_10ma.png: start-up at tt, 10 mA: VIN, VOUT, CAL_DONE and the trim code on their own axes.
   The start-up deck saves no v(vin), so the VIN axis shows the deck's source ramp (0 to 3.3 V in 10 us), before the
   source's 0.1 ohm and the 1 uF input capacitor.
 - docs/curves/load_step.png: the load step at every corner, ESR 100 mohm.
 - docs/curves/loop_gain_tt.png: loop gain and phase at tt, 0 and 10 mA, ESR 10 and 100 mohm.
-- docs/curves/psrr.png: PSRR over frequency at 10 mA, transistors and the model, every corner. The model's PSRR
-  does not yet follow the transistors' (its poles are not compared: pending row model_views).
+- docs/curves/psrr.png: PSRR over frequency at 10 mA, transistors and the model, every corner (rows model_psrr_1k
+  and model_psrr_1m hold the model within 3 dB at 1 kHz and 6 dB at 1 MHz).
 - docs/curves/vout_load_tt.png: VOUT over load at tt, at -40 and 125 C and VIN 2.5 and 3.6 V with the code found
-  there (solid) and held at the other temperature end (dashed).
+  there (the held-code row's runs measure the other end only; its figures are in the table).
 - docs/curves/vout_temp.png: VOUT at no load and 10 mA over temperature at each corner's process and VIN.
 - docs/curves/offset_hist_tt.png: untrimmed (code 32, signed) and trimmed offsets over the 30 tt seeds.
 - docs/ldo_core_layout.png: the drawn core; docs/ldo_cal_layout.png: the logic after the flow.
@@ -139,15 +139,12 @@ All from the CI run on 91f69f3 (`make datasheet RUN=... COMMIT=91f69f3`); each t
 - Reset: hold RST_N low until VDDAON and the clock run (the benches hold it 4 us, 8 cycles).
 
 ## What has not been run
-- The re-enable rows (EN low for 5 us with VIN up, 10 mA): their start-up run did not finish in the CI run on
-  91f69f3, so the table has no figure for them.
-- One of the 10 held-code seeds at 125 C (tt, seed 1) failed in the CI run on 91f69f3 ("timestep too small" in the
-  latch deck at the HBT of the bias); the row's figures are over the other 19 runs.
 - The start-up at the passive crossings after the nc repair, and 30 seeds at the crossings.
 - Offsets with 30 seeds on the extracted core at slow_cold and fast_hot (the CI run draws its seeds at tt).
 - Open items of signoff/pending: the soft-start's spare at one crossing (inrush_spare), the saturation margins at
-  two recorded points (sat_margin_crossings), the trim's centring (trim_centring), CI's processor time
-  (ci_processor_time), the model's output impedance and PSRR comparisons and its trim on the model
-  (model_views), the fast mode (fast_mode), and Magic's netlist of the HBT (extraction_selft).
+  two recorded points (sat_margin_crossings), the trim's centring (trim_centring), the trim on the model in CI and
+  at the corners (model_trim_ci), the model's untrimmed spread (model_untrimmed_spread), VOUT over the whole VIN
+  and temperature range on the model (model_vout_records), the fast mode (fast_mode), and Magic's netlist of the
+  HBT (extraction_selft).
 - Not run at all: VREF or VDDAON coming up after VIN, a stopped clock, an output capacitor outside 10-100 mohm
   ESR, the regulator's noise.
