@@ -101,7 +101,9 @@ time and 140.3 minutes of processor time (138.8 user, 1.5 sys, as `.ci/run` prin
 regulator's sign-off stage 1188 s of wall time, its faults stage 199 s. The trim bench's 65 runs are most of it: a
 run that stops at the bias's HBT ("timestep too small" at a metastable latch decision) is run again down a fixed
 list of options, step ceilings and methods, noted in its log (6 of the 65 runs in that CI run, 7 retries, none
-reaching the trapezoidal rule).
+reaching the trapezoidal rule). `make setup test` on a fresh clone of b77bfab (the same benches; later commits change
+documents only) with an empty HOME: exit 0, SIGNOFF PASS for both configurations, 23.7 minutes of wall time and 139.3
+minutes of processor time (`time`).
 
 ## What the project needs
 - `signoff` (installed; `signoff help`): the project's sign-off. Only a last line `SIGNOFF PASS` is signed off;
