@@ -2,9 +2,9 @@
 
 Runs once per corner and mismatch sample, in the project root, with signoff's SIGNOFF_DIR (work folder),
 SIGNOFF_HEADER (models, .temp, .param vdd / vdd_aon, seed), SIGNOFF_NETLIST (the listed cells, kit cells too),
-SIGNOFF_TEMP, SIGNOFF_VDD_AON and, for the held-code row, SIGNOFF_HELDCODE = 1. Four ngspice decks (templates in benches/trim/), one after the other, one
-thread each, all with the macro as their FIRST instance so that they draw the same mismatch (checked: see
-same_draws below):
+SIGNOFF_TEMP, SIGNOFF_VDD_AON and, for the held-code row, SIGNOFF_HELDCODE = 1. Four ngspice decks (templates
+in benches/trim/), one after the other, one thread each, all with the macro as their FIRST instance so that they
+draw the same mismatch (checked: see compare_draws below):
   1. cal.sp    the power-up calibration: macro + the logic (d_cosim stand-in) -> the code on t0..t5 at the end.
   2. offs.sp   DC, calibration configuration, the selector's vref input swept around VREF (inn on VREF):
                crossing out = dio -> the OTA's input offset at the found code, at code 32 and at a neighbour of
@@ -75,7 +75,8 @@ NGSPICE_TIMEOUT = 1500  # s, each deck
 # moved the stop to other seeds); the same deck with a smaller ceiling, or tighter, then passes the decision. Only
 # that stop is retried. The calibration starts at reltol 1e-3: against 1e-4 it gave the same code and CAL_DONE in 8
 # runs (7 seeds and corners), out - dio at each strobe within 0.23 mV (2 uV at the amplifier's input), in 60% of
-# the time (a last decision on the latch's trip point may go either way: at tt, 125 C, 2.5 V, 32 against 31). The latch's own ramp stays at 1e-4 (at 1e-3 it stopped at the HBT at every ceiling in 2 of 17 runs).
+# the time (a last decision on the latch's trip point may go either way: at tt, 125 C, 2.5 V, 32 against 31). The
+# latch's own ramp stays at 1e-4 (at 1e-3 it stopped at the HBT at every ceiling in 2 of 17 runs).
 # Last on each list, the trapezoidal rule (also second order): one latch deck stopped at its first strobe at every
 # Gear ceiling, with KLU or without and with gmin 1e-10, and passed with it.
 TRAN_OPTIONS = "method=gear reltol=1e-4 rshunt=1e12 klu"

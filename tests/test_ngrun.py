@@ -46,3 +46,34 @@ def test_run_folder(tmp_path):
     assert (folder / ".spiceinit").read_text() == "* init\n"
     with pytest.raises(MeasureError, match="PDK_ROOT"):
         run_folder(tmp_path / "run2", header, netlist, tmp_path / "nokit")
+
+
+# ---------------------------------------------------------------- the command benches' printed figures
+
+def test_figure_text_known():
+    import numpy as np
+    from ldomeas.ngrun import figure_text
+    assert figure_text(32) == "32" and figure_text(np.int64(7)) == "7"
+    assert figure_text(0.123456789) == "0.123457" and figure_text(-2.5e-7) == "-2.5e-07"
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf")])
+def test_figure_text_refuses_non_finite(value):
+    from ldomeas.ngrun import figure_text
+    with pytest.raises(MeasureError):
+        figure_text(value)
+
+
+def test_command_main_prints_figures_or_only_the_reason(tmp_path, capsys):
+    from ldomeas.ngrun import command_main
+
+    class Done:
+        notes = ["note: a"]
+
+    args = ["--dir", str(tmp_path), "--header", "h", "--netlist", "n"]
+    assert command_main("x", "doc", lambda *a: (Done(), {"f": 1.5, "k": 3}), args) == 0
+    out = capsys.readouterr()
+    assert out.out.splitlines() == ["f = 1.5", "k = 3"] and "note: a" in out.err
+    assert command_main("x", "doc", lambda *a: (Done(), {"f": float("nan")}), args) == 1
+    out = capsys.readouterr()
+    assert out.out == "" and "not finite" in out.err

@@ -44,7 +44,7 @@ resr c1 c2 0.01
 cout c2 0 1u
 
 .option @OPTIONS@
-* the options: ldomeas.trim's TRAN_OPTIONS (gear, reltol 1e-4, rshunt 1e12, KLU) and a step ceiling from its TMAX
+* options and step ceiling: one rung of ldomeas.trim's LADDER, the next after a stop at the bias's HBT
 .control
 set num_threads=1
 set wr_singlescale

@@ -211,15 +211,16 @@ schematic (or, where said, on the extracted core) at the corner named, made whil
 
 ### CI time and solver stops
 
-- **A start-up run took 551 s of processor time at tt, 10 mA; CI's regulator stage over 2900 s of wall time on 8
-  cores.** Cause: CLK went through a kit buffer and had 1 ns edges: every corner of the clock source is a solver
+- **A start-up run took 551 s of processor time at tt, 10 mA (its deck from the CI run on 91f69f3 run alone,
+  extracted core); CI's regulator stage 2969 s of wall time on 8 cores (CI run on fdc2225).** Cause: CLK went through a kit buffer and had 1 ns edges: every corner of the clock source is a solver
   breakpoint, after which ngspice restarts at a tenth of the edge, and the buffer's own edges added as many steps
   again (35 steps a cycle of 2 MHz, most of a run). CLK reaches only the logic stand-in's input bridge. Fix: CLK
   through 1 ohm with 50 ns edges, no buffer, and steps of up to 250 ns in the start-up deck (the figures at tt, 10 mA
-  unchanged). A digital clock source (XSPICE d_osc) straight into the stand-in was tried and dropped: d_cosim cannot
+  unchanged; `signoff sim signoff/ductrim_ldo.toml startup --corner tt`, extracted core). A digital clock source (XSPICE d_osc) straight into the stand-in was tried and dropped: d_cosim cannot
   step back, and Icarus's shim stopped every calibration with "time reversal" when ngspice rejected a step after a
   clock event.
-- **trim: runs stopped with "timestep too small" at the bias's HBT in 2-12% of the latch and calibration decks**,
+- **trim: runs stopped with "timestep too small" at the bias's HBT in 2-12% of the latch and calibration decks**
+  (2 of 32 in the CI run on aa63b53, 2 of 17 in `signoff sim ... trim --corner tt --samples 4`, extracted core),
   always within 20 ns of a strobe whose input sat near the latch's trip point, whatever the options: reltol 1e-3 or
   1e-4, abstol 1e-10 to 1e-8, gmin, itl4 100, trap, KLU or not, and step ceilings of 2, 5, 20 ns each moved the stop
   to other seeds. Cause: at a metastable decision Newton moves the whole circuit a little at each iteration, and the
@@ -230,7 +231,8 @@ schematic (or, where said, on the extracted core) at the corner named, made whil
   without and with gmin 1e-10, and passed with it), noted in the run's log; other stops are not retried. VIN's input
   capacitor (1 uF, 10 mohm, 1 nH, as in the application) was added to the start-up and trim decks; it carried the
   five stopped latch decks through, but one calibration deck still stopped.
-- **trim: a calibration run took about 70 s and a latch run 35-48 s** (65 runs in CI). Fix: the calibration deck
+- **trim: a calibration run took about 70 s and a latch run 35-48 s** (65 runs in CI; decks of the tt runs rerun
+  alone, extracted core). Fix: the calibration deck
   starts at reltol 1e-3 (the same codes, CAL_DONE and decisions as 1e-4 in 8 runs over 7 seeds and corners, out - dio
   at the strobes within 0.23 mV at the latch, at 60% of the time; in CI at tt, 125 C, 2.5 V it found 32 where 1e-4
   found 31: the amplifier's offset at 32 is -0.0015 mV, so the last decision sat on the latch's trip point, and the
@@ -242,6 +244,10 @@ schematic (or, where said, on the extracted core) at the corner named, made whil
   (gmin stepping after the direct attempt fails, even with 500 iterations allowed).
 
 ### The model
+
+Figures from the model bench at tt, slow_cold and fast_hot (`signoff sim signoff/ductrim_ldo.toml model`, commit
+504afdd, model against the extracted core and the schematic's other blocks) unless named.
+
 
 - **The model's PSRR was 24 dB off at 1 kHz.** The amplifier's VIN sensitivity was taken at balance, but at 10 mA out
   sits 0.32 V below dio. Fix: out's VIN path from an AC run with out at the 10 mA level.
