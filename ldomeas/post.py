@@ -19,6 +19,7 @@ from .errors import MeasureError
 from .figures import startup_figures, undershoot_mv, up_us
 from .freq import middlebrook, phase_margin, psrr_db
 from .io import read_params, read_wrdata
+from .supply import SUPPLY_GOOD, aon_late_figures, aon_loss_figures, powerup_figures, vref_late_figures
 from .trim import code_from_bits, offset_at_crossing
 
 VDDAON_DEFAULT = 1.2  # V, used when neither the file nor the corner gives VDDAON
@@ -30,6 +31,7 @@ def startup(folder):
     before t_stop (the simulator gave up and the deck still wrote what it had) fails."""
     file, par, time, vout, cal, ivin, iout, vddaon, en = ("startup.dat", "startup.par", "time", "v(vout)",
                                                           "v(cal_done)", "i(vvin)", "i(vpin)", "v(vddaon)", "v(en)")
+    vin, vref, stb, gate = "v(vin)", "v(vref)", "v(stb)", "v(xldo.gate)"
     bits = [f"v(t{i})" for i in range(6)]
     data = read_wrdata(folder / file, [time, vout, cal, ivin, iout, en, *bits])
     t_stop = read_params(folder / par, ["t_stop"])["t_stop"]
@@ -45,8 +47,22 @@ def startup(folder):
     else:
         supply = VDDAON_DEFAULT
         notes.append(f"note: VDDAON taken as {supply:g} V (no column {vddaon}, no SIGNOFF_VDD_AON)")
+    order = {}
+    if vddaon in data and np.min(data[vddaon]) < SUPPLY_GOOD * np.max(data[vddaon]):
+        # VDDAON late or lost: the logic threshold is half its final value
+        supply = float(data[vddaon][-1])
+        columns = read_wrdata(folder / file, [vin, stb, gate])
+        if data[vddaon][0] < SUPPLY_GOOD * supply:
+            order.update(aon_late_figures(data[time], data[vout], data[vddaon], data[cal], supply))
+        else:
+            order.update(aon_loss_figures(data[time], columns[vin], columns[gate], data[vout], data[vddaon],
+                                          data[cal], columns[stb], supply))
+    if vref in data and data[vref][0] < SUPPLY_GOOD * data[vref][-1]:
+        d = read_wrdata(folder / file, [vref, stb])
+        order.update(vref_late_figures(data[time], data[vout], d[vref], data[cal], d[stb], float(np.max(supply))))
     figures = startup_figures(data[time], data[vout], data[cal], [data[bit] for bit in bits], data[ivin],
                               data[iout], supply, en=data[en])
+    figures.update(order)
     return figures, notes
 
 
@@ -142,8 +158,30 @@ def dac_steps(folder):
     return figures, []
 
 
+# the VIN-side controls of ldo_top and the state each must hold while VDDAON is absent
+SAFE_CONTROLS = {"on_h": "low", "cal_h": "high", "cal_hb": "low", "ssh_h": "low", "ssh_hb": "high", "ssr_h": "high",
+                 "ssr_hb": "low", "clk_h": "low", "clk_hb": "high"}
+
+
+def aon_powerup(folder):
+    """aon_powerup.dat (a VIN ramp with VDDAON absent) and aon_powerup.par (t_stop; dc_vout_v and dc_gate_drop_v,
+    the operating point with VIN up) -> pu_unsafe_n, pu_vout_max_mv (ldomeas.supply.powerup_figures), dc_vout_mv
+    and dc_gate_drop_mv (VIN - gate)."""
+    file, par, time, vin, vout = "aon_powerup.dat", "aon_powerup.par", "time", "v(vin)", "v(vout)"
+    columns = {name: f"v(xldo.{name})" for name in SAFE_CONTROLS}
+    data = read_wrdata(folder / file, [time, vin, vout, *columns.values()])
+    params = read_params(folder / par, ["t_stop", "dc_vout_v", "dc_gate_drop_v"])
+    if not data[time][-1] >= params["t_stop"] * (1 - 1e-6):
+        raise MeasureError(f"{file} ends at {data[time][-1] * 1e6:.4g} us, before the run's end")
+    figures, notes = powerup_figures(data[time], data[vin], data[vout],
+                                     {name: (data[col], SAFE_CONTROLS[name]) for name, col in columns.items()})
+    figures["dc_vout_mv"] = params["dc_vout_v"] * 1e3
+    figures["dc_gate_drop_mv"] = params["dc_gate_drop_v"] * 1e3
+    return figures, notes
+
+
 ENTRIES = {"startup": startup, "load_step": load_step, "loop": loop, "psrr": psrr, "bias_start": bias_start,
-           "dac_steps": dac_steps, "core_gain": core_gain}
+           "dac_steps": dac_steps, "core_gain": core_gain, "aon_powerup": aon_powerup}
 
 
 def _format(value):

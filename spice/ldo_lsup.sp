@@ -3,7 +3,7 @@
 * hv inverters to drive the loads. Zero static current.
 * Power-up default (VDDAON absent, both pull-downs off): node na is favoured high (wider PMOS, capacitor to vin)
 * and nb low (capacitor to vss), so out = not na comes up LOW and outb = not nb comes up HIGH as VIN rises.
-.subckt ldo_lsup vin vddaon vss in out outb
+.subckt ldo_lsup vin vddaon vss in out outb fhi flo
 * lv inverters on VDDAON: ib = not in, id = in (each drives one hv NMOS gate, a few fF: minimum sizes suffice)
 xi1p ib in vddaon vddaon sg13_lv_pmos w=1u l=0.13u      $ 2:1 to the NMOS for a mid-rail threshold
 xi1n ib in vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -23,4 +23,8 @@ xo1p out na vin vin sg13_hv_pmos w=2u l=0.45u           $ out = not na; ~60 uA a
 xo1n out na vss vss sg13_hv_nmos w=1u l=0.45u           $ hv NMOS at Vgs=VIN is ~2x stronger per um than the PMOS
 xo2p outb nb vin vin sg13_hv_pmos w=2u l=0.45u          $ outb = not nb
 xo2n outb nb vss vss sg13_hv_nmos w=1u l=0.45u
+* forced state while VDDAON is not good (fhi or flo at VIN from ldo_aon): the pair then keeps it after the release
+* until the logic, which is in reset while VDDAON is low, drives the pull-downs to the same state
+xfh na fhi vss vss sg13_hv_nmos w=1u l=0.45u            $ fhi high: na low, out high; Vgs = VIN beats xpa tenfold
+xfl nb flo vss vss sg13_hv_nmos w=1u l=0.45u            $ flo high: nb low, outb high, out low
 .ends ldo_lsup

@@ -1,12 +1,15 @@
 * ldo_top: the regulator macro: the drawn core (bias, error amplifier, trim DAC), the other analog blocks and the
 * level shifters; every logic-facing port at always-on (VDDAON) levels. Hand-written; IHP SG13G2.
 .subckt ldo_top vin vss vref vout vddaon on cal ssh ssr stb cmp vok t0 t1 t2 t3 t4 t5 fb fbs
-* --- 1.2 V controls up to VIN levels
-xls_on vin vddaon vss on on_h on_hb ldo_lsup
-xls_cal vin vddaon vss cal cal_h cal_hb ldo_lsup
-xls_ssh vin vddaon vss ssh ssh_h ssh_hb ldo_lsup
-xls_ssr vin vddaon vss ssr ssr_h ssr_hb ldo_lsup
-xls_stb vin vddaon vss stb clk_h clk_hb ldo_lsup
+* --- VDDAON good: while it is not, every control is forced to its IDLE state (bias off, pass gate at VIN
+* through cal, soft-start held at 0, strobe low)
+xaon vin vddaon vss vout aob_h ldo_aon
+* --- 1.2 V controls up to VIN levels (fhi, flo: the forced state)
+xls_on vin vddaon vss on on_h on_hb vss aob_h ldo_lsup
+xls_cal vin vddaon vss cal cal_h cal_hb aob_h vss ldo_lsup
+xls_ssh vin vddaon vss ssh ssh_h ssh_hb vss aob_h ldo_lsup
+xls_ssr vin vddaon vss ssr ssr_h ssr_hb aob_h vss ldo_lsup
+xls_stb vin vddaon vss stb clk_h clk_hb vss aob_h ldo_lsup
 * --- the core: inp from the input selector, inn = VREF, ss from the soft-start
 xcore vin vss vddaon on_h cal_hb inp vref ss out dio pb iss t0 t1 t2 t3 t4 t5 ldo_core
 * --- feedback: divider, input selector (VREF on inp while calibrating)
@@ -27,7 +30,7 @@ xls_cmp vin vddaon vss q cmp ldo_lsdn
 xuvlo vin vss vref on_h pb vok_h ldo_uvlo
 xls_vok vin vddaon vss vok_h vok ldo_lsdn
 * --- estimated wire loads (schematic runs): the pass gate runs across the pass array (~0.5 mm of Metal2,
-* ~60 fF), fb and out run between blocks (~20 fF each), the controls ~10 fF each
+* ~60 fF), fbs and out run between blocks (~20 fF each), the controls ~10 fF each
 cw_gate gate vss 60f
 cw_fb fbs vss 20f
 cw_out out vss 20f
@@ -35,4 +38,12 @@ cw_inp inp vss 20f
 cw_clk clk_h vss 10f
 cw_cal cal_h vss 10f
 cw_calb cal_hb vss 10f
+* dio to the latch and fb to the selector (~0.2 mm, ~20 fF each); ss, pb and iss between the core and the
+* soft-start, buffer, bleed and UVLO (~0.3 mm, ~30 fF each); aob_h to the five shifters (~0.3 mm)
+cw_dio dio vss 20f
+cw_fbt fb vss 20f
+cw_ss ss vss 30f
+cw_pb pb vss 30f
+cw_iss iss vss 30f
+cw_aob aob_h vss 30f
 .ends
