@@ -12,8 +12,8 @@ vton tonv 0 {ton}
 von on_s 0 pwl(0 0 {ton+1n} 0 {ton+2n} {vdd_aon})
 xbon on on_s vddaon 0 sg13g2_buf_1
 xhcal cal vddaon 0 sg13g2_tiehi
-xls_on vin vddaon 0 on on_h on_hb ldo_lsup
-xls_cal vin vddaon 0 cal cal_h cal_hb ldo_lsup
+xls_on vin vddaon 0 on on_h on_hb 0 0 ldo_lsup
+xls_cal vin vddaon 0 cal cal_h cal_hb 0 0 ldo_lsup
 * --- the core's leaves, idac through a probe
 xbias vin 0 on_h pb pc nb nc iss idac ldo_bias
 vprobe idac idac_d 0

@@ -15,10 +15,10 @@ xbcal cal cal_s vddaon 0 sg13g2_buf_1
 xbssh ssh cal_s vddaon 0 sg13g2_buf_1
 vssr ssr_s 0 0
 xbssr ssr ssr_s vddaon 0 sg13g2_buf_1
-xls_on vin vddaon 0 on on_h on_hb ldo_lsup
-xls_cal vin vddaon 0 cal cal_h cal_hb ldo_lsup
-xls_ssh vin vddaon 0 ssh ssh_h ssh_hb ldo_lsup
-xls_ssr vin vddaon 0 ssr ssr_h ssr_hb ldo_lsup
+xls_on vin vddaon 0 on on_h on_hb 0 0 ldo_lsup
+xls_cal vin vddaon 0 cal cal_h cal_hb 0 0 ldo_lsup
+xls_ssh vin vddaon 0 ssh ssh_h ssh_hb 0 0 ldo_lsup
+xls_ssr vin vddaon 0 ssr ssr_h ssr_hb 0 0 ldo_lsup
 * --- the core's leaves, as ldo_core joins them
 xbias vin 0 on_h pb pc nb nc iss idac ldo_bias
 xota vin 0 inp vref ss out dio fold_d fold_o pb pc nb nc cal_hb ldo_ota

@@ -55,7 +55,7 @@ vls vinls 0 {{vdd}}
 vaon vaon 0 {{vdd_aon}}
 vstb stb_s 0 pulse(0 {{vdd_aon}} 2u 1n 1n 0.5u 3u)
 xbstb stb stb_s vaon 0 sg13g2_buf_1
-xls vinls vaon 0 stb clk_h clk_hb ldo_lsup
+xls vinls vaon 0 stb clk_h clk_hb 0 0 ldo_lsup
 {chr(10).join(lines)}
 bk kick 0 v='1000*(v(inpm)-v(refm))'
 bak akick 0 v='abs(1000*(v(inpm)-v(refm)))'

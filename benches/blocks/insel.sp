@@ -15,7 +15,7 @@ vc vinc 0 {vdd}
 vaon vaon 0 {vdd_aon}
 vcal cals 0 pwl(0 {vdd_aon} 2u {vdd_aon} 2.001u 0 4u 0 4.001u {vdd_aon})
 rcal cals cal 100
-xls vinc vaon 0 cal cal_h cal_hb ldo_lsup
+xls vinc vaon 0 cal cal_h cal_hb 0 0 ldo_lsup
 vref vrefs 0 0.6
 rref vrefs vref 1k
 vfb fbs 0 0.6

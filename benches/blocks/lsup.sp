@@ -4,24 +4,24 @@ va vina 0 {vdd}
 vaa vaona 0 {vdd_aon}
 vina ina_s 0 pulse(0 {vdd_aon} 2u 1n 1n 2u 4u)
 rina ina_s ina 100
-xa vina vaona 0 ina outa outba ldo_lsup
+xa vina vaona 0 ina outa outba 0 0 ldo_lsup
 cla outa 0 200f
 clb outba 0 200f
 * B, C: VDDAON absent (0 through 1 ohm), in undefined (left to the 0 V supply), VIN ramps 10 us and 1 ms
 vb vinb 0 pwl(0 0 10u {vdd})
-xb vinb 0 0 0 outbb outbbb ldo_lsup
+xb vinb 0 0 0 outbb outbbb 0 0 ldo_lsup
 clbb outbb 0 50f
 clbbb outbbb 0 50f
 vc vinc 0 pwl(0 0 1m {vdd})
-xc vinc 0 0 0 outc outbc ldo_lsup
+xc vinc 0 0 0 outc outbc 0 0 ldo_lsup
 clc outc 0 50f
 clcb outbc 0 50f
 * D, E: VDDAON up, in = 1 (D) and in = 0 (E), VIN ramps 10 us
 vd vind 0 pwl(0 0 10u {vdd})
-xd vind vaona 0 vaona outd outbd ldo_lsup
+xd vind vaona 0 vaona outd outbd 0 0 ldo_lsup
 cld outd 0 50f
 vdd2 vind2 0 pwl(0 0 10u {vdd})
-xe vind2 vaona 0 0 oute outbe ldo_lsup
+xe vind2 vaona 0 0 oute outbe 0 0 ldo_lsup
 cle oute 0 50f
 .meas tran tdr_rise trig v(ina) val='vdd_aon/2' rise=1 targ v(outa) val='vdd/2' rise=1
 .meas tran tdr_fall trig v(ina) val='vdd_aon/2' fall=1 targ v(outa) val='vdd/2' fall=1
