@@ -1,7 +1,7 @@
 * ldo_latch: PMOS-input StrongARM on VIN with a NOR SR latch after it. clk_h high = evaluate, low = reset.
 * q = 1 when inp > inn (then the inn-side PMOS conducts more and its output o2 rises first); q holds through
 * reset because both StrongARM outputs return to 0 there (S = R = 0). No static current in either phase.
-* Inputs sit VIN-1.9 ... VIN-1.3 V: a PMOS pair from a PMOS tail keeps Vsg of 1.3 V or more.
+* Inputs sit VIN-1.9 ... VIN-1.2 V (the top at fast_hot): a PMOS pair from a PMOS tail keeps Vsg of 1.2 V or more.
 .subckt ldo_latch vin vss inp inn clk_h q
 * clock inverter: clkb low turns the tail on and the resets off
 xckp clkb clk_h vin vin sg13_hv_pmos w=1u l=0.45u       $ clock inverter: ~10 fF of gates, ns edges

@@ -1,8 +1,9 @@
 * ldo_lsup: 1.2 V logic (in, 0/VDDAON) to VIN levels; out = in, outb = not in (0/VIN).
 * Cross-coupled hv PMOS pair with hv NMOS pull-downs driven by an lv inverter pair on VDDAON, then
 * hv inverters to drive the loads. Zero static current.
-* Power-up default (VDDAON absent, both pull-downs off): node na is favoured high (wider PMOS, capacitor to vin)
-* and nb low (capacitor to vss), so out = not na comes up LOW and outb = not nb comes up HIGH as VIN rises.
+* Power-up default (VDDAON absent, both pull-downs off, no force): node na is favoured high (wider PMOS, capacitor
+* to vin) and nb low (capacitor to vss), so out comes up LOW and outb HIGH as VIN rises. The macro does not rest on
+* it: while VDDAON is not good, ldo_aon forces each shifter to its safe state through fhi or flo.
 .subckt ldo_lsup vin vddaon vss in out outb fhi flo
 * lv inverters on VDDAON: ib = not in, id = in (each drives one hv NMOS gate, a few fF: minimum sizes suffice)
 xi1p ib in vddaon vddaon sg13_lv_pmos w=1u l=0.13u      $ 2:1 to the NMOS for a mid-rail threshold

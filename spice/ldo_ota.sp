@@ -11,7 +11,7 @@ xp3 fold_o ss tail tail sg13_hv_pmos w=96u l=1u ng=8     ; soft-start input, sam
 * DAC share 1.2 + cascode 2.8; long L, large area: their mismatch reaches the input scaled by gm_n/gm1
 xn1 fold_d nb vss vss sg13_hv_nmos w=48u l=4u ng=4
 xn2 fold_o nb vss vss sg13_hv_nmos w=48u l=4u ng=4
-* --- NMOS cascodes, wide for a low Vdsat: gate nc 1.07-1.26 V holds the folding nodes 0.25-0.5 V, between the
+* --- NMOS cascodes, wide for a low Vdsat: gate nc 1.055-1.085 V holds the folding nodes 0.25-0.5 V, between the
 *     sinks' Vdsat and out's floor at 10 mA
 xn3 dio nc fold_d vss sg13_hv_nmos w=8u l=1u
 xn4 out nc fold_o vss sg13_hv_nmos w=8u l=1u
@@ -27,7 +27,8 @@ xd2 s2 s2 vin vin sg13_hv_pmos w=48u l=1u ng=4  ; source diode, output side
 xm2 mo dio s2 s2 sg13_hv_pmos w=12u l=1u        ; mirror device, output side
 xm2c out pc mo vin sg13_hv_pmos w=32u l=0.5u ng=4 ; cascode
 * --- gain-setting load: rppd (same material as the bias core's R, so gm1*R_L holds over process and temperature).
-* A(DC) = gm1*R_L/2 (gm1 of one pair device, ~130 uS) ~ 117 at tt with R_L = 2.4 Mohm; 8 equal segments for the layout.
+* A(DC) = gm1*R_L/2 (gm1 of one pair device, ~125 uS) ~ 150 (147-154 over the corners) with R_L = 2.4 Mohm;
+* 8 equal segments for the layout.
 xrl1 out rl1 vss rppd w=0.5u l=580u
 xrl2 rl1 rl2 vss rppd w=0.5u l=580u
 xrl3 rl2 rl3 vss rppd w=0.5u l=580u
@@ -38,7 +39,7 @@ xrl7 rl6 rl7 vss rppd w=0.5u l=580u
 xrl8 rl7 dio vss rppd w=0.5u l=580u
 * --- lag network in parallel with R_L (no DC current, so the calibration point stays): above its zero the gain drops
 * to gm1*(R_L||R_z)/2, a third of the DC gain, which holds the 10 mA crossover near 0.2 MHz and keeps the out pole
-* (R_L||R_z with about 0.2 pF) near 1 MHz, while the DC gain stays ~117 for accuracy. Pole
+* (R_L||R_z with about 0.2 pF) near 1 MHz, while the DC gain stays ~150 for accuracy. Pole
 * 1/(2pi(R_L+R_z)C_z) ~ 9 kHz, zero 1/(2pi R_z C_z) ~ 26 kHz: a ratio of 3 costs at most 30 deg, where the light-load
 * crossovers (10-60 kHz) sit.
 xrz1 out rz1 vss rppd w=0.5u l=580u                        ; R_z = 1.2 Mohm in four segments (the R_L unit)

@@ -1,6 +1,6 @@
 * ldo_pass: the PMOS pass device, n-well at VIN
 * W = 4.8 mm, L = 0.45 um (short for gm and area): >= 45 mA at slow_cold (VIN 2.5 V, VOUT 1.2 V) with the
-* gate no lower than the buffer's lowest level (out ~0.2 V + Vsg(follower) ~1 V): 66 mA within 2% (imax bench). Its
+* gate no lower than the buffer's lowest level (out ~0.2 V + Vsg(follower) ~1 V): 82 mA within 2% (imax bench). Its
 * leakage at fast_hot with no load goes to the minimum load (ldo_bleed). 20 instances of 240 um (ng=24, 10 um fingers).
 .subckt ldo_pass vin gate vout
 xp1 vout gate vin vin sg13_hv_pmos w=240u l=0.45u ng=24
