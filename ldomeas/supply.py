@@ -135,7 +135,7 @@ def aon_loss_figures(t, vin, gate, vout, vddaon, cal_done, stb, vdd_aon):
     t_back = supply_up(t, vddaon, vdd_aon, after=t_lost, what="VDDAON after the loss")
     during = (t >= t_lost) & (t <= t_back)
     off = np.nonzero((vin - gate > GATE_HOLD) & during)[0]
-    if off.size and off[-1] + 1 < t.size and t[off[-1] + 1] > t_back:
+    if off.size and (off[-1] + 1 >= t.size or t[off[-1] + 1] > t_back):
         raise MeasureError("the pass gate is never held within 0.1 V of VIN while VDDAON is away")
     t_hold = t_lost if off.size == 0 else float(t[off[-1] + 1])
     return {"loss_gate_us": (t_hold - t_lost) * 1e6,

@@ -27,6 +27,9 @@ CAUGHT_BY = {
     "deck_uvlo_edges_swapped": ["tests/test_meas_scripts.py"],
     "flow_first_route_count": ["tests/test_meas_scripts.py"],
     "logic_unknowns_from_bench": ["tests/test_meas_scripts.py"],
+    "supply_vin_defined_reversed": ["tests/test_supply.py"],
+    "supply_gate_from_return": ["tests/test_supply.py"],
+    "supply_strobes_whole_run": ["tests/test_supply.py"],
 }
 # slips the tests still miss, with the reason (kept as listed misses, not removed)
 MISSED = {
