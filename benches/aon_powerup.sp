@@ -6,8 +6,8 @@ ductrim-ldo power-up with VDDAON absent: VIN ramps with the always-on domain at 
 .include inc/run_ties.sp
 .param tramp=10u
 .csparam tramp={tramp}
-* --- VIN ramp through 0.1 ohm with its 1 uF input capacitor; the DC value (VIN up) is the op's after the ramp
-vvin vin_s 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+* --- VIN ramp through 0.1 ohm with its 1 uF input capacitor
+vvin vin_s 0 pwl(0 0 {tramp} {vdd})
 rvin vin_s vin 0.1
 lcin vin cin1 1n
 rcin cin1 cin2 0.01
@@ -34,18 +34,25 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-* the ramp and 20% of its length after it, in steps of at most 1/200 of the ramp
+* the ramp and 20% of its length after it, in steps of at most 1/200 of the ramp and 0.5 us: with 5 us steps on the
+* 1 ms ramp two seeds at -40 C stopped at the bias's HBT ("timestep too small", VIN near 0.5 V)
 let tstop = 1.2 * tramp
-let tmax = tramp / 200
+let tmax = min(tramp / 200, 0.5u)
 tran $&tmax $&tstop 0 $&tmax
 wrdata aon_powerup.dat v(vin) v(vout) v(xldo.on_h) v(xldo.cal_h) v(xldo.cal_hb) v(xldo.ssh_h)
 + v(xldo.ssh_hb) v(xldo.ssr_h) v(xldo.ssr_hb) v(xldo.clk_h) v(xldo.clk_hb)
 echo "t_stop = $&tstop" > aon_powerup.par
-* the state VIN is left in for as long as VDDAON stays away: the operating point with VIN up
-op
-let vout_dc = v(vout)
-let gate_dc = v(vin) - v(xldo.gate)
-echo "dc_vout_v = $&vout_dc" >> aon_powerup.par
-echo "dc_gate_drop_v = $&gate_dc" >> aon_powerup.par
+* where VOUT rests for as long as VDDAON stays away (on the 10 us ramp's run; the level does not depend on the
+* ramp): the same ramp again with the output capacitor at 10 pF, so that VOUT reaches the level where the pass's
+* leakage meets the divider and the hold within the run (an operating point with VIN up and VDDAON absent did not
+* converge)
+if tramp < 100u
+  alter cout 10p
+  tran $&tmax $&tstop 0 $&tmax
+  let vout_dc = v(vout)[length(time) - 1]
+  let gate_dc = v(vin)[length(time) - 1] - v(xldo.gate)[length(time) - 1]
+  echo "dc_vout_v = $&vout_dc" >> aon_powerup.par
+  echo "dc_gate_drop_v = $&gate_dc" >> aon_powerup.par
+end
 .endc
 .end

@@ -163,6 +163,20 @@ SAFE_CONTROLS = {"on_h": "low", "cal_h": "high", "cal_hb": "low", "ssh_h": "low"
                  "ssr_hb": "low", "clk_h": "low", "clk_hb": "high"}
 
 
+def aon_shifters(folder):
+    """aon_shifters.dat (ldo_aon and the five shifters alone, VIN ramped with VDDAON absent) and aon_shifters.par
+    (t_stop) -> pu_unsafe_n (ldomeas.supply.powerup_figures)."""
+    file, par, time, vin, vout = "aon_shifters.dat", "aon_shifters.par", "time", "v(vin)", "v(vout)"
+    columns = {name: f"v({name})" for name in SAFE_CONTROLS}
+    data = read_wrdata(folder / file, [time, vin, vout, *columns.values()])
+    t_stop = read_params(folder / par, ["t_stop"])["t_stop"]
+    if not data[time][-1] >= t_stop * (1 - 1e-6):
+        raise MeasureError(f"{file} ends at {data[time][-1] * 1e6:.4g} us, before the run's end")
+    figures, notes = powerup_figures(data[time], data[vin], data[vout],
+                                     {name: (data[col], SAFE_CONTROLS[name]) for name, col in columns.items()})
+    return {"pu_unsafe_n": figures["pu_unsafe_n"], "pu_worst_off_pct": figures["pu_worst_off_pct"]}, notes
+
+
 def aon_powerup(folder):
     """aon_powerup.dat (a VIN ramp with VDDAON absent) and aon_powerup.par (t_stop; dc_vout_v and dc_gate_drop_v,
     the operating point with VIN up) -> pu_unsafe_n, pu_vout_max_mv (ldomeas.supply.powerup_figures), dc_vout_mv
@@ -170,18 +184,21 @@ def aon_powerup(folder):
     file, par, time, vin, vout = "aon_powerup.dat", "aon_powerup.par", "time", "v(vin)", "v(vout)"
     columns = {name: f"v(xldo.{name})" for name in SAFE_CONTROLS}
     data = read_wrdata(folder / file, [time, vin, vout, *columns.values()])
-    params = read_params(folder / par, ["t_stop", "dc_vout_v", "dc_gate_drop_v"])
+    params = read_params(folder / par, ["t_stop"])
     if not data[time][-1] >= params["t_stop"] * (1 - 1e-6):
         raise MeasureError(f"{file} ends at {data[time][-1] * 1e6:.4g} us, before the run's end")
     figures, notes = powerup_figures(data[time], data[vin], data[vout],
                                      {name: (data[col], SAFE_CONTROLS[name]) for name, col in columns.items()})
-    figures["dc_vout_mv"] = params["dc_vout_v"] * 1e3
-    figures["dc_gate_drop_mv"] = params["dc_gate_drop_v"] * 1e3
+    if "dc_vout_v" in params or "dc_gate_drop_v" in params:  # the resting level, written by the 10 us ramp's run
+        rest = read_params(folder / par, ["dc_vout_v", "dc_gate_drop_v"])
+        figures["dc_vout_mv"] = rest["dc_vout_v"] * 1e3
+        figures["dc_gate_drop_mv"] = rest["dc_gate_drop_v"] * 1e3
     return figures, notes
 
 
 ENTRIES = {"startup": startup, "load_step": load_step, "loop": loop, "psrr": psrr, "bias_start": bias_start,
-           "dac_steps": dac_steps, "core_gain": core_gain, "aon_powerup": aon_powerup}
+           "dac_steps": dac_steps, "core_gain": core_gain, "aon_powerup": aon_powerup,
+           "aon_shifters": aon_shifters}
 
 
 def _format(value):

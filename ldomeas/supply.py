@@ -23,6 +23,8 @@ def powerup_figures(t, vin, vout, controls):
     - pu_unsafe_n: how many controls leave their safe rail by more than SAFE_TOL x VIN at some sample where VIN is
       at or above VIN_DEFINED.
     - pu_vout_max_mv: the highest VOUT over the run, in mV.
+    - pu_worst_off_pct: the largest departure of any control from its safe rail with VIN at or above VIN_DEFINED,
+      in % of VIN (an analog figure beside the count: mismatch moves it).
     The names of the unsafe controls come back as notes."""
     t, vin, vout = _series(t, vin, vout)
     if not controls:
@@ -30,7 +32,7 @@ def powerup_figures(t, vin, vout, controls):
     up = vin >= VIN_DEFINED
     if not np.any(up):
         raise MeasureError(f"VIN never reaches {VIN_DEFINED:g} V (it ends at {vin[-1]:.4g} V)")
-    unsafe = []
+    unsafe, worst = [], 0.0
     for name, (wave, safe) in controls.items():
         v = np.asarray(wave, dtype=float)
         if v.shape != t.shape or not np.all(np.isfinite(v)):
@@ -43,7 +45,8 @@ def powerup_figures(t, vin, vout, controls):
             raise MeasureError(f"control {name}: safe state {safe!r} is neither 'high' nor 'low'")
         if np.any(off[up] > SAFE_TOL * vin[up]):
             unsafe.append(name)
-    figures = {"pu_unsafe_n": len(unsafe), "pu_vout_max_mv": float(np.max(vout)) * 1e3}
+        worst = max(worst, float(np.max(off[up] / vin[up])) * 100)
+    figures = {"pu_unsafe_n": len(unsafe), "pu_vout_max_mv": float(np.max(vout)) * 1e3, "pu_worst_off_pct": worst}
     return figures, [f"note: {name} leaves its safe state with VIN above {VIN_DEFINED:g} V" for name in unsafe]
 
 

@@ -44,6 +44,7 @@ def test_powerup_counts_each_control_off_its_rail_once():
     assert figures["pu_unsafe_n"] == 2
     assert len(notes) == 2 and "on_h" in notes[0] and "ssr_h" in notes[1]
     assert figures["pu_vout_max_mv"] == pytest.approx(20.0, rel=1e-9)
+    assert figures["pu_worst_off_pct"] == pytest.approx(50.0, rel=1e-6)
 
 
 def test_powerup_ignores_what_happens_below_one_volt():

@@ -21,23 +21,27 @@ the other blocks), the **schematic** (benches that use leaf blocks alone or prob
 
 `ldo_top`, the analog macro. Logic-facing ports are at VDDAON levels; the level shifters inside take them to VIN.
 
-| pin | direction | level | function |
-|---|---|---|---|
-| vin | supply | 2.5-3.6 V | input supply; every device on it is sg13_hv |
-| vss | supply | 0 V | the one ground |
-| vref | input | 0.6 V | reference from the chip; drives MOS gates only (no DC load); also sets the UVLO's threshold |
-| vout | output | 1.2 V | regulated output, 0-10 mA, 1 uF external capacitor with 10-100 mohm ESR |
-| vddaon | supply | 1.08-1.32 V | always-on domain: low side of the level shifters |
-| on | input | VDDAON logic | bias on (low: bias off, pass gate held at VIN) |
-| cal | input | VDDAON logic | calibration: VREF on both amplifier inputs, pass held off, lag network open |
-| ssh | input | VDDAON logic | soft-start held at VIN (its input off) |
-| ssr | input | VDDAON logic | soft-start capacitor reset to 0 |
-| stb | input | VDDAON logic | latch strobe (one 500 ns cycle) |
-| t0..t5 | input | VDDAON logic | trim code, t0 the LSB; 32 is mid-scale |
-| cmp | output | VDDAON logic | the latch's decision: high when the amplifier's output is above its mirror's diode-side node |
-| vok | output | VDDAON logic | VIN good from the UVLO (rising threshold 2.40-2.48 V by project row uvlo_rise, about 0.1 V of hysteresis, with VREF 0.6 V) |
-| fb | output | 0.6 V | the divider's tap |
-| fbs | input | 0.6 V | the input selector's feedback input: join it to fb at the macro's edge (an open fbs leaves the amplifier's input floating in RUN); the pair lets the loop bench open the loop there |
+Each pin's safe state is what the netlist gives while VDDAON is absent (below the detector's threshold, 0.55-0.71 V
+by corner): ldo_aon forces every VIN-side control to the logic's IDLE state (row aon_powerup_safe), and the same
+state holds while the logic is in reset with VDDAON up.
+
+| pin | direction | level | function | safe state (VDDAON absent, or the logic in reset) |
+|---|---|---|---|---|
+| vin | supply | 2.5-3.6 V | input supply; every device on it is sg13_hv | - |
+| vss | supply | 0 V | the one ground | - |
+| vref | input | 0.6 V | reference from the chip; drives MOS gates only (no DC load); sets VOUT and the UVLO's threshold; below about 0.5 V it holds vok low, so no calibration starts against a missing reference | - |
+| vout | output | 1.2 V | regulated output, 0-10 mA, 1 uF external capacitor with 10-100 mohm ESR | pass off; with VDDAON absent also held near 0 V by ldo_aon's 20 kohm (row aon_absent_vout) |
+| vddaon | supply | 1.08-1.32 V | always-on domain: low side of the level shifters, the DAC's gate drivers | below its threshold every control below is forced |
+| on | input | VDDAON logic | bias on: low turns the bias, amplifier, UVLO and minimum load off (the pass is held off by cal, not by on) | low |
+| cal | input | VDDAON logic | calibration: VREF on both amplifier inputs, pass gate pulled to VIN and its follower's path open, lag network open | high: pass off |
+| ssh | input | VDDAON logic | soft-start held at VIN (its input off) | low |
+| ssr | input | VDDAON logic | soft-start capacitor reset to 0 | high: ramp at 0 |
+| stb | input | VDDAON logic | latch strobe (one 500 ns cycle) | low |
+| t0..t5 | input | VDDAON logic | trim code, t0 the LSB; 32 is mid-scale | no effect while the bias is off |
+| cmp | output | VDDAON logic | the latch's decision: high when the amplifier's output is above its mirror's diode-side node | low with VDDAON absent; in reset it keeps the latch's last decision (read only in SAR) |
+| vok | output | VDDAON logic | VIN good from the UVLO (rising threshold 2.40-2.48 V by project row uvlo_rise, about 0.1 V of hysteresis, with VREF 0.6 V); needs VREF above about 0.5 V | low |
+| fb | output | 0.6 V | the divider's tap | VOUT/2 |
+| fbs | input | 0.6 V | the input selector's feedback input: join it to fb at the macro's edge (an open fbs leaves the amplifier's input floating in RUN); the pair lets the loop bench open the loop there | - |
 
 `ldo_cal`, the calibration logic (VDDAON, sg13g2_stdcell).
 
