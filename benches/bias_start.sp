@@ -1,5 +1,6 @@
 ductrim-ldo bias start-up: the beta-multiplier bias and its Vbe/R loop from a VIN ramp, or enabled with VIN up
 * pb carries the loads it has in ldo_top; on is stepped at ton with VIN up for a re-enable (params tramp, ton)
+* Schematic leaves, not the drawn ldo_core: the branch and kicker probes name devices, which extraction renumbers
 .param tramp=10u ton=0
 vvin vin_s 0 pwl(0 0 {tramp} {vdd})
 rvin vin_s vin 0.1
@@ -14,7 +15,7 @@ xbon on on_s vddaon 0 sg13g2_buf_1
 xhcal cal vddaon 0 sg13g2_tiehi
 xls_on vin vddaon 0 on on_h on_hb ldo_lsup
 xls_cal vin vddaon 0 cal cal_h cal_hb ldo_lsup
-* --- the core's leaves, idac through a probe
+* --- the core's leaves, idac through a probe; xs1 and xs2 are the start-up legs' kickers
 xbias vin 0 on_h pb pc nb nc iss idac ldo_bias
 vprobe idac idac_d 0
 xota vin 0 vref vref vin out dio fold_d fold_o pb pc nb nc cal_hb ldo_ota
@@ -32,6 +33,7 @@ vpiss iss iss_d 0
 xss vin 0 ss iss_d vin vin ldo_softstart
 .option method=gear reltol=1e-4 rshunt=1e12
 .save v(vin) v(on_h) v(tonv) i(vprobe) i(vpiss) @n.xbias.xna.nsg13_hv_nmos[ids] @n.xbias.xm1.nsg13_hv_nmos[ids]
++ @n.xbias.xs1.nsg13_hv_nmos[ids] @n.xbias.xs2.nsg13_hv_nmos[ids]
 .tran 10n {max(tramp, ton) + 30u} 0 {min(tramp/200, 0.5u)}
 * steps of at most 0.5 us: with 5 us steps on the 1 ms ramp the HBT's turn-on (VIN 1.5-1.8 V) stopped on "timestep
 * too small" at one corner or another, whatever the options
@@ -41,10 +43,12 @@ run
 let ibias = i(vprobe)
 let icore = @n.xbias.xna.nsg13_hv_nmos[ids]
 let ictat = @n.xbias.xm1.nsg13_hv_nmos[ids]
+let ikick1 = @n.xbias.xs1.nsg13_hv_nmos[ids]
+let ikick2 = @n.xbias.xs2.nsg13_hv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata bias_start.dat v(vin) v(on_h) ibias icore ictat
+wrdata bias_start.dat v(vin) v(on_h) ibias icore ictat ikick1 ikick2
 let ton_s = v(tonv)[0]
 echo "ton = $&ton_s" > bias_start.par
 let iss_end = 1e9*i(vpiss)[length(time)-1]

@@ -22,6 +22,10 @@ SETTLE_TOL = 0.01  # VOUT within 1% of its final value
 STEP_BEFORE = 1e-6  # s, VOUT before a load step is its mean over the 1 us before it
 BIAS_TOL = 0.05  # the bias current within 5% of its final value
 VIN_UP = 0.95  # VIN is up at 95% of its final value
+# A kicker's pull is its drain current's mean over 0.5 us: a cut kicker's drain still passes the charge its gate
+# edge couples in (a spike of ~0.1 uA for ~0.1 us at fast_hot), a working one holds its pull for about 1 us.
+KICK_WINDOW = 0.5e-6  # s
+KICK_END = 10e-6  # s, a kicker's current once the bias is up: its largest |current| over the run's last 10 us
 
 
 def startup_figures(t, vout, cal_done, bits, ivin, iout, vddaon=1.2, en=None):
@@ -151,3 +155,43 @@ def up_us(t, vin, branches, t_on=0.0):
         if delay > worst:
             worst, which = delay, name
     return worst * 1e6, which
+
+
+def _running_mean_max(t, i, t_from, width):
+    """Largest mean of i over a window [a, a + width] inside [t_from, t[-1]], i linear between samples; windows
+    start or end on a sample (or at t_from)."""
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
+    starts = np.concatenate([[t_from], t[t >= t_from], t[t >= t_from + width] - width])
+    starts = starts[starts + width <= t[-1] * (1 + 1e-12)]
+    ends = np.minimum(starts + width, t[-1])
+    return float(np.max((np.interp(ends, t, charge) - np.interp(starts, t, charge)) / width))
+
+
+def kick_figures(t, vin, kickers, t_on=0.0):
+    """The start-up kickers' own currents: (kick_ramp_na, kick_end_pa, weakest, strongest_end).
+
+    kickers is a list of (name, drain current into the drain, A). kick_ramp_na is, for the weaker kicker, its
+    largest drain current as a mean over KICK_WINDOW from t_on (s, the enable step) to the end of the run: each
+    kicker must pull, so a cut or a reversed one reads near zero or below it. kick_end_pa is the largest |current|
+    of any kicker over the run's last KICK_END, which must start after VIN is up (95% of its final value) and after
+    t_on: a kicker left on once the bias runs shows there. Returns nA, pA and the two kickers' names."""
+    if not kickers:
+        raise MeasureError("no kicker to judge")
+    t, vin = _series(t, vin)
+    if not vin[-1] > 0:
+        raise MeasureError(f"VIN ends at {vin[-1]:g} V, so it never comes up")
+    t_vin = first_rise(t, vin, VIN_UP * vin[-1]) if vin[0] < VIN_UP * vin[-1] else float(t[0])
+    t_from = max(float(t[0]), float(t_on))
+    if not t_from + KICK_WINDOW <= t[-1]:
+        raise MeasureError(f"the run ends at {t[-1]:g} s, within {KICK_WINDOW:g} s of the enable at {t_on:g} s")
+    t_end = float(t[-1]) - KICK_END
+    if not t_end >= max(t_vin, t_from):
+        raise MeasureError(f"the run's last {KICK_END * 1e6:g} us start at {t_end:g} s, before VIN is up "
+                           f"({t_vin:g} s) or the enable ({t_on:g} s)")
+    pulls, ends = [], []
+    for name, current in kickers:
+        t, current = _series(t, current)
+        pulls.append((_running_mean_max(t, current, t_from, KICK_WINDOW), name))
+        ends.append((float(np.max(np.abs(current[t >= t_end]))), name))
+    weakest, strongest = min(pulls), max(ends)
+    return weakest[0] * 1e9, strongest[0] * 1e12, weakest[1], strongest[1]

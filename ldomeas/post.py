@@ -16,7 +16,7 @@ import numpy as np
 from . import dac
 from .amp import balance_gain
 from .errors import MeasureError
-from .figures import startup_figures, undershoot_mv, up_us
+from .figures import kick_figures, startup_figures, undershoot_mv, up_us
 from .freq import middlebrook, phase_margin, psrr_db
 from .io import read_params, read_wrdata
 from .trim import code_from_bits, offset_at_crossing
@@ -92,18 +92,23 @@ BIAS_FLOORS = {"icore": 0.33e-6, "ictat": 0.38e-6, "ibias": 0.40e-6}
 
 
 def bias_start(folder):
-    """bias_start.dat (VIN, idac and each loop's branch current) and bias_start.par (ton = the enable step, s) ->
-    up_us, the latest of the three branches to come up (ldomeas.figures.up_us), each judged against its floor."""
+    """bias_start.dat (VIN, idac, each loop's branch current and each start-up kicker's drain current) and
+    bias_start.par (ton = the enable step, s) -> up_us, the latest of the three branches to come up
+    (ldomeas.figures.up_us), each judged against its floor; kick_ramp_na and kick_end_pa, the kickers' own currents
+    (ldomeas.figures.kick_figures): the weaker kicker's pull after the enable, and the largest kicker current once
+    the bias is up."""
     file, par, time, vin, step = "bias_start.dat", "bias_start.par", "time", "v(vin)", "ton"
-    names = ("ibias", "icore", "ictat")
-    data = read_wrdata(folder / file, [time, vin, *names])
+    names, kickers = ("ibias", "icore", "ictat"), ("ikick1", "ikick2")
+    data = read_wrdata(folder / file, [time, vin, *names, *kickers])
     t_on = read_params(folder / par, [step])[step]
     floors = BIAS_FLOORS
     delay, which = up_us(data[time], data[vin], [(n, data[n], floors[n]) for n in names], t_on)
+    pull, rest, weakest, strongest = kick_figures(data[time], data[vin], [(k, data[k]) for k in kickers], t_on)
     notes = [f"note: branch {n} ends at {abs(data[n][-1]):.3g} A, under its floor {floors[n]:g} A: it never came up"
              for n in names if abs(data[n][-1]) < floors[n]]
     notes.append(f"note: the last branch to come up is {which}")
-    return {"up_us": delay}, notes
+    notes.append(f"note: the weaker kicker is {weakest}; the largest current at the end is {strongest}'s")
+    return {"up_us": delay, "kick_ramp_na": pull, "kick_end_pa": rest}, notes
 
 
 def core_gain(folder):

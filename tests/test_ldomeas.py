@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from ldomeas import (MeasureError, count_edges, crossing, first_rise, high_from, middlebrook, phase_margin, psrr_db,
-                     read_params, read_wrdata, settle_time, startup_figures, undershoot_mv, up_us, window_mean,
+from ldomeas import (MeasureError, count_edges, crossing, first_rise, high_from, kick_figures, middlebrook, phase_margin,
+                     psrr_db, read_params, read_wrdata, settle_time, startup_figures, undershoot_mv, up_us, window_mean,
                      window_slope, worst, worst_abs)
 
 CASES = Path(__file__).parent / "cases" / "ldomeas"
@@ -325,6 +325,46 @@ def test_up_us():
         up_us(t, vin, [])
     with pytest.raises(MeasureError):
         up_us(t, vin, [("a", ibias, 0.5e-6)], t_on=50e-6)
+
+
+
+def kick_waves():
+    """VIN up at 9.5 us (95%); kicker a holds 300 nA for 1 us (4-5 us, 10 ns edges) and then leaks 0.5 pA; kicker b
+    passes only a spike of 1 uA for 0.1 us at 6 us (1 ns edges: 0.1 pC, a 0.5 us mean of 200 nA) and then decays from 5 pA at 30 us to
+    1 pA at 40 us."""
+    t = np.linspace(0, 40e-6, 40001)
+    vin = _pwl(t, [(0, 0), (10e-6, 3.3), (1, 3.3)])
+    a = _pwl(t, [(0, 0), (4e-6, 0), (4.01e-6, 300e-9), (5e-6, 300e-9), (5.01e-6, 0.5e-12), (1, 0.5e-12)])
+    b = _pwl(t, [(0, 0), (6e-6, 0), (6.001e-6, 1e-6), (6.1e-6, 1e-6), (6.101e-6, 0), (20e-6, 0),
+                 (30e-6, 5e-12), (40e-6, 1e-12), (1, 1e-12)])
+    return t, vin, a, b
+
+
+def test_kick_figures():
+    t, vin, a, b = kick_waves()
+    # the 0.5 us window fits inside the 1 us plateau
+    assert kick_figures(t, vin, [("a", a)]) == (pytest.approx(300.0, rel=1e-3), pytest.approx(0.5, rel=1e-3), "a", "a")
+    # a spike counts as its charge over 0.5 us, not its peak
+    assert kick_figures(t, vin, [("b", b)])[0] == pytest.approx(200.0, rel=1e-3)
+    # the weaker kicker's pull and the strongest end current, in either order
+    assert kick_figures(t, vin, [("a", a), ("b", b)]) == (pytest.approx(200.0, rel=1e-3), pytest.approx(5.0, rel=1e-3),
+                                                          "b", "b")
+    assert kick_figures(t, vin, [("b", b), ("a", a)]) == (pytest.approx(200.0, rel=1e-3), pytest.approx(5.0, rel=1e-3),
+                                                          "b", "b")
+    # a kicker that pulls the wrong way reads no pull (at most 0); an end current of either sign counts
+    assert kick_figures(t, vin, [("a", -a)])[0:2] == (pytest.approx(0.0, abs=1e-9), pytest.approx(0.5, rel=1e-3))
+    # a cut kicker (leakage only) reads near zero
+    assert kick_figures(t, vin, [("a", a), ("c", 1e-12 + 0 * a)])[0] == pytest.approx(1e-3, rel=1e-3)
+    # from the enable step on: a pull before it does not count
+    assert kick_figures(t, vin, [("a", a)], t_on=5.5e-6)[0] == pytest.approx(0.5e-3, rel=1e-3)
+    with pytest.raises(MeasureError):
+        kick_figures(t, vin, [])
+    with pytest.raises(MeasureError):  # the enable within 0.5 us of the end
+        kick_figures(t, vin, [("a", a)], t_on=39.8e-6)
+    with pytest.raises(MeasureError):  # the last 10 us start before VIN is up
+        kick_figures(t[t < 18e-6], vin[t < 18e-6], [("a", a[t < 18e-6])])
+    with pytest.raises(MeasureError):  # a garbled current
+        kick_figures(t, vin, [("a", np.where(t > 20e-6, np.nan, a))])
 
 
 # ---------------------------------------------------------------- loop gain and PSRR

@@ -181,30 +181,43 @@ def test_bias_start_entry(tmp_path, capsys):
     vin = np.interp(t, [0, 10e-6, 1], [0, 3.3, 3.3])
     up = np.interp(t, [0, 11e-6, 13e-6, 1], [0, 0, -1e-6, -1e-6])
     late = np.interp(t, [0, 14e-6, 16e-6, 1], [0, 0, 1e-6, 1e-6])
-    columns = {"v(vin)": vin, "v(on_h)": vin, "ibias": up, "icore": up, "ictat": late}
+    # kickers: 400 nA for 1 us, then 0.2 pA; 250 nA for 2 us, then 0.7 pA
+    kick1 = np.interp(t, [0, 4e-6, 4.01e-6, 5e-6, 5.01e-6, 1], [0, 0, 400e-9, 400e-9, 0.2e-12, 0.2e-12])
+    kick2 = np.interp(t, [0, 3e-6, 3.01e-6, 5e-6, 5.01e-6, 1], [0, 0, 250e-9, 250e-9, 0.7e-12, 0.7e-12])
+    columns = {"v(vin)": vin, "v(on_h)": vin, "ibias": up, "icore": up, "ictat": late, "ikick1": kick1,
+               "ikick2": kick2}
+    known = {"up_us": 6.4, "kick_ramp_na": 250.0, "kick_end_pa": 0.7}
     wrdata(tmp_path / "bias_start.dat", ("time", t), columns)
     (tmp_path / "bias_start.par").write_text("ton = 0\n")
     code, found, _, _ = run("bias_start", tmp_path, capsys)
-    assert code == 0 and found == pytest.approx({"up_us": 6.4}, abs=1e-3)
+    assert code == 0 and found == pytest.approx(known, rel=1e-3)
     # the core loop dead while idac and the Vbe/R loop run: not up by the end of the run (40 us - 9.5 us)
     wrdata(tmp_path / "bias_start.dat", ("time", t), {**columns, "icore": 1e-9 + 0 * up})
     code, found, _, _ = run("bias_start", tmp_path, capsys)
-    assert code == 0 and found == pytest.approx({"up_us": 30.5}, abs=1e-3)
+    assert code == 0 and found == pytest.approx({**known, "up_us": 30.5}, rel=1e-3)
     # a branch just under its floor (icore 0.33 uA) is dead, just over it is up
     wrdata(tmp_path / "bias_start.dat", ("time", t), {**columns, "icore": 0.32e-6 + 0 * up})
     code, found, _, _ = run("bias_start", tmp_path, capsys)
-    assert code == 0 and found == pytest.approx({"up_us": 30.5}, abs=1e-3)
+    assert code == 0 and found == pytest.approx({**known, "up_us": 30.5}, rel=1e-3)
     wrdata(tmp_path / "bias_start.dat", ("time", t), {**columns, "icore": 0.34e-6 + 0 * up})
     code, found, _, _ = run("bias_start", tmp_path, capsys)
-    assert code == 0 and found == pytest.approx({"up_us": 6.4}, abs=1e-3)
-    # without its .par file, or without a branch's column, the entry fails
+    assert code == 0 and found == pytest.approx(known, rel=1e-3)
+    # a cut kicker (leakage only) sets the pull, whichever column it is in
+    wrdata(tmp_path / "bias_start.dat", ("time", t), {**columns, "ikick1": 5e-12 + 0 * up})
+    code, found, _, _ = run("bias_start", tmp_path, capsys)
+    assert code == 0 and found == pytest.approx({**known, "kick_ramp_na": 0.005, "kick_end_pa": 5.0}, rel=1e-3)
+    wrdata(tmp_path / "bias_start.dat", ("time", t), {**columns, "ikick2": 5e-12 + 0 * up})
+    code, found, _, _ = run("bias_start", tmp_path, capsys)
+    assert code == 0 and found == pytest.approx({**known, "kick_ramp_na": 0.005, "kick_end_pa": 5.0}, rel=1e-3)
+    # without its .par file, or without a branch's or a kicker's column, the entry fails
     (tmp_path / "bias_start.par").unlink()
     code, found, _, _ = run("bias_start", tmp_path, capsys)
     assert code != 0 and not found
     (tmp_path / "bias_start.par").write_text("ton = 0\n")
-    wrdata(tmp_path / "bias_start.dat", ("time", t), {"v(vin)": vin, "ibias": up, "icore": up})
-    code, found, _, _ = run("bias_start", tmp_path, capsys)
-    assert code != 0 and not found
+    for left_out in ("ictat", "ikick2"):
+        wrdata(tmp_path / "bias_start.dat", ("time", t), {k: v for k, v in columns.items() if k != left_out})
+        code, found, _, _ = run("bias_start", tmp_path, capsys)
+        assert code != 0 and not found
 
 
 def test_command_line_as_signoff_runs_it(tmp_path):

@@ -27,6 +27,9 @@ CAUGHT_BY = {
     "deck_uvlo_edges_swapped": ["tests/test_meas_scripts.py"],
     "flow_first_route_count": ["tests/test_meas_scripts.py"],
     "logic_unknowns_from_bench": ["tests/test_meas_scripts.py"],
+    "kick_window_half": ["tests/test_ldomeas.py"],
+    "kick_strongest": ["tests/test_ldomeas.py"],
+    "kick_end_last": ["tests/test_ldomeas.py"],
 }
 # slips the tests still miss, with the reason (kept as listed misses, not removed)
 MISSED = {
