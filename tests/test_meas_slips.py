@@ -30,6 +30,9 @@ CAUGHT_BY = {
     "kick_window_half": ["tests/test_ldomeas.py"],
     "kick_strongest": ["tests/test_ldomeas.py"],
     "kick_end_last": ["tests/test_ldomeas.py"],
+    "deck_bias_loop_tv_sign": ["tests/test_bias_loop.py"],
+    "deck_bias_loop_beta_inverted": ["tests/test_bias_loop.py"],
+    "bias_loop_current_wrong_side": ["tests/test_bias_loop.py"],
 }
 # slips the tests still miss, with the reason (kept as listed misses, not removed)
 MISSED = {

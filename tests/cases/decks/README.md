@@ -6,4 +6,7 @@ known answer (tests/test_meas_scripts.py runs them, also with changed parameters
   125 C; `shift` moves every crossing (0.1 V: outside the sweep, no figure).
 - `imax_case.sp` (benches/inc/imax_meas.sp): VOUT from a table over the load, first 2% drop at 176 mA.
 - `uvlo_case.sp` (benches/inc/uvlo_meas.sp): vok switching at VIN = 2.43 V rising and 2.30 V falling.
+- `bias_loop_stub.sp` (benches/bias_loop.sp's control lines): stand-ins for ldo_top, ldo_core and ldo_bias_lb
+  around behavioural loops; the Vbe/R loop's T = 1000/(1 + jf/1 kHz) * Zp/(1 Meg + Zp), Zp = 100 kohm || 10 pF (PM
+  65.53 deg at 82.27 kHz), the beta loop's gain kb = 0.48. tests/test_bias_loop.py fills the bench's template with it.
 Run by hand from this folder: `ngspice -b lsb_case.sp`.
