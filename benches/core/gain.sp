@@ -4,20 +4,31 @@ ductrim-ldo core alone: the error amplifier's DC gain at the calibration point
 * core_gain.dat and core_gain.par, and ldomeas (post core_gain) prints the gain d(out - dio)/d(inp) where out = dio,
 * the point the latch judges, and the input offset there.
 .param vref=0.6
-vvin vin 0 {vdd}
-vvaon vddaon 0 {vdd_aon}
-vinn inn 0 {vref}
-vinp inp 0 {vref}
-vss_ ss vin 0
-vcal cal_hb 0 0
-viss iss 0 {vref}
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 {vdd_aon}
-xcore vin 0 vddaon vin cal_hb inp inn ss out dio pb iss t0 t1 t2 t3 t4 t5 ldo_core
+* --- supplies and inputs through real source impedances: VIN 0.1 ohm, VDDAON 1 ohm, VREF (inn) and the swept inp
+* 1 kohm each, the controls and the code 1 kohm each (gates: no DC current flows in any of them)
+vvin vin_s 0 {vdd}
+rvin vin_s vin 0.1
+vvaon vaon_s 0 {vdd_aon}
+rvaon vaon_s vddaon 1
+vinn inn_s 0 {vref}
+rinn inn_s inn 1k
+vinp inp_s 0 {vref}
+rinp inp_s inp 1k
+ron vin on_h 1k
+vcal cal_s 0 0
+rcal cal_s cal_hb 1k
+vtlo tlo 0 0
+rt0 tlo t0 1k
+rt1 tlo t1 1k
+rt2 tlo t2 1k
+rt3 tlo t3 1k
+rt4 tlo t4 1k
+rt5 vddaon t5 1k
+* --- ss held at VIN and iss joined to it, as in ldo_top while calibrating: the soft-start's PMOS switch (its gate
+* low) and its poly link
+xsh ss 0 vin vin sg13_hv_pmos w=1u l=1u
+xrj iss ss 0 rppd w=2u l=1u
+xcore vin 0 vddaon on_h cal_hb inp inn ss out dio pb iss t0 t1 t2 t3 t4 t5 ldo_core
 cout out 0 5f
 cdio dio 0 5f
 * The extracted HBT runs with self-heating (the layout carries no selft=0): without a shunt on every node its
