@@ -7,14 +7,15 @@ xoffp pa on_h vin vin sg13_hv_pmos w=0.5u l=0.5u        ; on_h low: core PMOS ga
 xoffn nb onb vss vss sg13_hv_nmos w=0.5u l=0.5u        ; on_h low: core NMOS gate to 0
 xoffq qm on_h vin vin sg13_hv_pmos w=0.5u l=0.5u        ; on_h low: CTAT loop PMOS gate to VIN
 
-* --- constant-gm core, weak inversion: I*R = n*UT*ln(4), I = 1 uA at tt; PMOS at the pair's density (0.33 uA/um, L=1u)
-xpa pa pa vin vin sg13_hv_pmos w=12u l=1u ng=2         ; 1x PMOS diode, same density (0.09 uA/um) and L as the OTA input pair
+* --- constant-gm core, moderate inversion (gm/I 17 /V at tt): I*R = Vgs(xpa) - Vgs(xpb) = 74 mV, I = 1 uA at tt;
+*     PMOS at the pair's density (0.08 uA/um at tt, L=1u)
+xpa pa pa vin vin sg13_hv_pmos w=12u l=1u ng=2         ; 1x PMOS diode, same density (0.08 uA/um at tt) and L as the OTA input pair
 xna pa nb vss vss sg13_hv_nmos w=4u l=4u               ; NMOS mirror copy (long L: high r_o; 0.25 uA/um like xnb)
 xpb1 nb pa rs rs sg13_hv_pmos w=12u l=1u ng=2                ; 4x PMOS (four unit instances), body to source: K = 4 exactly
 xpb2 nb pa rs rs sg13_hv_pmos w=12u l=1u ng=2
 xpb3 nb pa rs rs sg13_hv_pmos w=12u l=1u ng=2
 xpb4 nb pa rs rs sg13_hv_pmos w=12u l=1u ng=2
-xr1 vin rs vss rppd w=1u l=300u                        ; R ~ 52 kohm rppd: sets I = n*UT*ln4/R = 1 uA; same material as R_L in the OTA
+xr1 vin rs vss rppd w=1u l=300u                        ; R ~ 77 kohm rppd: sets I = 74 mV/R = 1 uA at tt; same material as R_L in the OTA
 xnb nb nb vss vss sg13_hv_nmos w=4u l=4u               ; NMOS diode, the nb reference: 1 uA in w=4u l=4u, near weak
 *                                                        inversion, so the folding sinks' Vdsat stays 0.1-0.2 V
 
