@@ -30,6 +30,12 @@ CAUGHT_BY = {
     "supply_vin_defined_reversed": ["tests/test_supply.py"],
     "supply_gate_from_return": ["tests/test_supply.py"],
     "supply_strobes_whole_run": ["tests/test_supply.py"],
+    "kick_window_half": ["tests/test_ldomeas.py"],
+    "kick_strongest": ["tests/test_ldomeas.py"],
+    "kick_end_last": ["tests/test_ldomeas.py"],
+    "deck_bias_loop_tv_sign": ["tests/test_bias_loop.py"],
+    "deck_bias_loop_beta_inverted": ["tests/test_bias_loop.py"],
+    "bias_loop_current_wrong_side": ["tests/test_bias_loop.py"],
 }
 # slips the tests still miss, with the reason (kept as listed misses, not removed)
 MISSED = {
