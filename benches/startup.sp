@@ -12,7 +12,7 @@ ductrim-ldo start-up: the whole regulator with its calibration logic, from the s
 * at no load: VOUT ends its ramp 2 mV above its set point and settles with a time constant of about 130 us
 * (slow_cold), which only the minimum load's 10-14 uA pulls down
 .param tev={max(max(taon, tvref), tloss < 1 ? tloss : 0)}
-.param tstop={tev + (rload > 1e6 ? 400u : (tev > 0 ? 150u : 200u))}
+.param tstop={tev + (rload > 1e6 ? 400u : (tev > 0 ? 170u : 200u))}
 .csparam tstop={tstop}
 * VDDAON and the clock (the always-on domain's) are up from tup on; RST_N is released 4 us later
 .param tup={taon > 0 ? taon + 10u : 0}
