@@ -268,3 +268,27 @@ Figures from the model bench at tt, slow_cold and fast_hot (`signoff sim signoff
   vddaon, then clkb); one latch a deck with its own seed passes at 1 ns steps. A fresh operating point a code took
   5-15 minutes for 30 core copies; one DC sweep now steps through the codes (577 s at tt), and at slow_cold it
   stalled between codes 36 and 40 for over 18 minutes. Open (pending: model_trim_ci).
+
+## Third phase: supply order and thresholds
+
+Figures from single-bench `signoff sim` runs while designing (schematic unless named), at the corner named.
+
+- **ldo_aon: the first detector let cal and ssr sit on the wrong side for VIN 1.0-1.15 V (tt).** A weak always-on
+  pull-up (w=0.15u l=50u, gate at 0 V) charged the sense node so slowly at low VIN that it reached the first
+  inverter's trip only at VIN 1.05 V; until then the shifters sat in their ratio default (cal low). The pass stayed
+  off (its gate coupled up to 0.73 V at VIN 1.0 V), but the forced state came late. Fix: the pull-up's gate on VDDAON
+  (its full Vsg = VIN while VDDAON is absent, only VIN - VDDAON once it is up: 0.14-0.52 uA of static current) and a
+  first inverter skewed to trip low; every control safe from VIN 0.6 / 0.95 / 0.8 V (fast_hot / slow_cold / tt).
+- **VOUT rested at 0.152 V with VIN up and VDDAON absent (fast_hot).** The pass's off leakage at 125 C (about 0.5 uA)
+  has only the divider to meet with the bias, and so the minimum load, off. Fix: ldo_aon holds VOUT through a 1u/4u
+  NMOS (about 20 kohm) while VDDAON is absent: 0.0145 mV at tt.
+- **aon_powerup: a source with both a DC value and a PWL started the ramp's transient with VIN up.** ngspice takes
+  the DC value for the transient's operating point ("dc value used for op instead of transient time=0 value"), so
+  the first runs tested VIN stepping down to 0 and back. Fix: the PWL alone; the resting VOUT from a second run of
+  the same ramp with the output capacitor at 10 pF, since an operating point with VIN up and VDDAON absent did not
+  converge (gmin, source stepping and the transient fallback all stopped).
+- **aon_powerup: two of 30 seeds at -40 C stopped at the bias's HBT on the 1 ms ramp** ("timestep too small" near
+  VIN 0.47 V) with 5 us steps. Fix: steps of at most 0.5 us, as the bias start-up bench has. The 30 seeds then moved
+  to a block bench of ldo_aon and the five shifters (aon_shifters: 1.1 s a run against about 10 s for ldo_top).
+- **aon_shifters: signoff refused a seeds row whose only figure was a count** (all 30 samples gave 0, so nothing
+  showed that mismatch acts). Fix: the largest departure of any control from its rail is printed beside the count.
