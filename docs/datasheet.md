@@ -105,6 +105,25 @@ cal_done  ________________________________________________________-----
   (extracted core, CI run on a915839, docs/curves/startup_tt_10ma.png). The logic bench's CAL_DONE comes 27.86 us
   after the start of its sweep runs (Icarus, same run).
 
+## Supply order
+The macro is safe in any order of VIN, VDDAON, VREF and EN. ldo_aon, a static VDDAON-good detector on VIN, forces
+every VIN-side control to the logic's IDLE state while VDDAON is below its threshold (0.55-0.71 V by corner) and
+holds VOUT near 0 V; the shifters keep that state when VDDAON returns, until the logic, held in reset by the chip's
+power-on reset while VDDAON is low, drives the same levels. The UVLO's vok needs VREF above about 0.5 V as well as
+VIN above its threshold. docs/supply_order.md gives the design and its analysis.
+
+| order | what the macro does | rows |
+|---|---|---|
+| VIN first, VDDAON later | from VIN about 1 V every control is in its IDLE state and VOUT stays near 0; when VDDAON comes and the logic leaves reset, a normal power-up | aon_powerup_safe, aon_powerup_vout, aon_absent_vout, aon_shifters_seeds, aon_late_vout, aon_late_settle, aon_late_overshoot |
+| VDDAON first, VIN later | the power-up the locked rows run | startup_settle, startup_overshoot |
+| VDDAON lost with VIN up | the logic is reset with it; the pass gate goes to VIN at once and stays there; on VDDAON's return a new calibration and soft-start | aon_loss_gate, aon_loss_recal, aon_loss_settle, aon_loss_overshoot |
+| VREF late | vok stays low and the logic waits in WAIT (bias on, pass held off); no strobe before VREF; then a normal calibration | vref_late_strobes, vref_late_settle, vref_late_overshoot, and the VREF threshold row of the uvlo bench |
+| EN low, then high | back to IDLE from any state, then a new calibration and soft-start | reenable_settle, reenable_overshoot |
+| VIN dip below the UVLO | as EN low | recorded run `make dip` |
+
+The chip must hold RST_N low while VDDAON is below 1.08 V and release it only once the clock runs (the benches
+release it 4 us after VDDAON is up, and assert it with every loss of VDDAON).
+
 ## Characteristics
 The table is generated: docs/characteristics.md (`make datasheet`, here from the CI run on a915839), min / typ / max
 over the CI corners (tt; slow_cold: ss, wcs passives, VIN 2.5 V, -40 C; fast_hot: ff, bcs passives, VIN 3.6 V,
@@ -135,12 +154,13 @@ All from the CI run on a915839 (`make datasheet RUN=... COMMIT=a915839`); each t
 - Reference: VREF 0.6 V, a gate load only; the benches feed it through 1 kohm. It sets VOUT (2 x VREF) and the
   UVLO's threshold (VIN divided against VREF). The benches hold it at 0.6 V from t = 0.
 - Always-on domain: VDDAON (1.08-1.32 V) supplies the logic, its clock and reset, and the level shifters' low side.
-  The benches have it up from t = 0, before VIN.
+  It may come before or after VIN, or go away with VIN up (see Supply order).
 - EN: high enables; low returns the logic to IDLE from any state (bias off, pass gate at VIN, code 32), and a later
   high recalibrates and soft-starts again. A VIN dip below the UVLO does the same (recorded run `make dip`,
   schematic, docs/startup_dip_tt.png).
 - FB and FBS: join them at the macro's edge.
-- Reset: hold RST_N low until VDDAON and the clock run (the benches hold it 4 us, 8 cycles).
+- Reset: hold RST_N low until VDDAON and the clock run (the benches hold it 4 us, 8 cycles, after VDDAON is up),
+  and assert it whenever VDDAON drops below 1.08 V.
 
 ## What has not been run
 - The start-up at the passive crossings after the nc repair, and 30 seeds at the crossings.
@@ -150,5 +170,5 @@ All from the CI run on a915839 (`make datasheet RUN=... COMMIT=a915839`); each t
   at the corners (model_trim_ci), the model's untrimmed spread (model_untrimmed_spread), VOUT over the whole VIN
   and temperature range on the model (model_vout_records), the fast mode (fast_mode), and Magic's netlist of the
   HBT (extraction_selft).
-- Not run at all: VREF or VDDAON coming up after VIN, a stopped clock, an output capacitor outside 10-100 mohm
-  ESR, the regulator's noise.
+- Not run at all: a stopped clock, an output capacitor outside 10-100 mohm ESR, the regulator's noise; VDDAON
+  falling slowly through its threshold (the benches drop it in 1 us); VDDAON lost with RST_N left high.
