@@ -152,7 +152,7 @@ All from the CI run on a915839 (`make datasheet RUN=... COMMIT=a915839`); each t
 - Input capacitor: 1 uF (10 mohm ESR, 1 nH) at VIN beside the macro, as the start-up and trim benches use, fed
   through 0.1 ohm. The loop, PSRR and load-step benches feed VIN through 0.1 ohm without it.
 - Reference: VREF 0.6 V, a gate load only; the benches feed it through 1 kohm. It sets VOUT (2 x VREF) and the
-  UVLO's threshold (VIN divided against VREF). The benches hold it at 0.6 V from t = 0.
+  UVLO's threshold (VIN divided against VREF). It may come after VIN: vok waits for it (row vref_late_strobes).
 - Always-on domain: VDDAON (1.08-1.32 V) supplies the logic, its clock and reset, and the level shifters' low side.
   It may come before or after VIN, or go away with VIN up (see Supply order).
 - EN: high enables; low returns the logic to IDLE from any state (bias off, pass gate at VIN, code 32), and a later
