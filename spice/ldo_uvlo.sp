@@ -1,123 +1,123 @@
-* ldo_uvlo: VIN good. rhigh divider of VIN (81 equal units, ~3.6 Mohm) against vref (0.6 V) in a two-stage
-* comparator biased from pb. Tap 20 units above the foot: rising threshold 0.6 * 81/20 = 2.43 V. When VIN is good
-* a PMOS shorts the top 3 units: falling threshold 0.6 * 78/20 = 2.34 V (~90 mV hysteresis).
+* ldo_uvlo: VIN good. rhigh divider of VIN (57 equal units, ~3.6 Mohm) against vref (0.6 V) in a two-stage
+* comparator biased from pb. Tap 14 units above the foot: rising threshold 0.6 * 57/14 = 2.443 V. When VIN is good
+* a PMOS shorts the top 2 units: falling threshold 0.6 * 55/14 = 2.357 V (~86 mV hysteresis).
+* VIN is good only while vref is there too: a second comparator holds vref against vx (~0.42 V, a fraction of an
+* HBT's Vbe plus a PTAT drop on rppd, flat over process and temperature) and gates the stage-2 pull-down.
 * Polarity: o2 HIGH means "not good", so every undefined case lands on vok_h low: at low VIN the comparator has no
 * headroom and stage 1 favours the (lower) tap side, holding o1 low; the stage-2 load is a resistor to VIN and its
-* pull-down has a foot switch that only a real bias current (1 uA into 1.36 Mohm) turns on, so with no bias or
-* with on_h low (divider foot and bias copy cut) o2 sits at VIN and no current flows.
+* pull-down has two foot switches, one that only a real bias current turns on (bk) and one that only vref above vx
+* turns on (vg), so with no bias, no vref, or on_h low (divider foot and bias copies cut) o2 sits at VIN.
 .subckt ldo_uvlo vin vss vref on_h pb vok_h
 * on_h inverter (zero static current)
 xonp onb on_h vin vin sg13_hv_pmos w=0.5u l=0.45u       $ drives the two on switches (small gates)
 xonn onb on_h vss vss sg13_hv_nmos w=0.5u l=0.45u
-* divider: 81 equal rhigh units (w=1u l=30u, ~44 kohm each), equal units so the ratio holds over process
-xr01 vin h1 vss rhigh w=1u l=30u                        $ top unit 1 (shorted by xph when vok is high)
-xr02 h1 h2 vss rhigh w=1u l=30u                         $ top unit 2 (shorted)
-xr03 h2 h3 vss rhigh w=1u l=30u                         $ top unit 3 (shorted)
-xr04 h3 u4 vss rhigh w=1u l=30u                         $ upper string: 58 units from h3 to tap
-xr05 u4 u5 vss rhigh w=1u l=30u
-xr06 u5 u6 vss rhigh w=1u l=30u
-xr07 u6 u7 vss rhigh w=1u l=30u
-xr08 u7 u8 vss rhigh w=1u l=30u
-xr09 u8 u9 vss rhigh w=1u l=30u
-xr10 u9 u10 vss rhigh w=1u l=30u
-xr11 u10 u11 vss rhigh w=1u l=30u
-xr12 u11 u12 vss rhigh w=1u l=30u
-xr13 u12 u13 vss rhigh w=1u l=30u
-xr14 u13 u14 vss rhigh w=1u l=30u
-xr15 u14 u15 vss rhigh w=1u l=30u
-xr16 u15 u16 vss rhigh w=1u l=30u
-xr17 u16 u17 vss rhigh w=1u l=30u
-xr18 u17 u18 vss rhigh w=1u l=30u
-xr19 u18 u19 vss rhigh w=1u l=30u
-xr20 u19 u20 vss rhigh w=1u l=30u
-xr21 u20 u21 vss rhigh w=1u l=30u
-xr22 u21 u22 vss rhigh w=1u l=30u
-xr23 u22 u23 vss rhigh w=1u l=30u
-xr24 u23 u24 vss rhigh w=1u l=30u
-xr25 u24 u25 vss rhigh w=1u l=30u
-xr26 u25 u26 vss rhigh w=1u l=30u
-xr27 u26 u27 vss rhigh w=1u l=30u
-xr28 u27 u28 vss rhigh w=1u l=30u
-xr29 u28 u29 vss rhigh w=1u l=30u
-xr30 u29 u30 vss rhigh w=1u l=30u
-xr31 u30 u31 vss rhigh w=1u l=30u
-xr32 u31 u32 vss rhigh w=1u l=30u
-xr33 u32 u33 vss rhigh w=1u l=30u
-xr34 u33 u34 vss rhigh w=1u l=30u
-xr35 u34 u35 vss rhigh w=1u l=30u
-xr36 u35 u36 vss rhigh w=1u l=30u
-xr37 u36 u37 vss rhigh w=1u l=30u
-xr38 u37 u38 vss rhigh w=1u l=30u
-xr39 u38 u39 vss rhigh w=1u l=30u
-xr40 u39 u40 vss rhigh w=1u l=30u
-xr41 u40 u41 vss rhigh w=1u l=30u
-xr42 u41 u42 vss rhigh w=1u l=30u
-xr43 u42 u43 vss rhigh w=1u l=30u
-xr44 u43 u44 vss rhigh w=1u l=30u
-xr45 u44 u45 vss rhigh w=1u l=30u
-xr46 u45 u46 vss rhigh w=1u l=30u
-xr47 u46 u47 vss rhigh w=1u l=30u
-xr48 u47 u48 vss rhigh w=1u l=30u
-xr49 u48 u49 vss rhigh w=1u l=30u
-xr50 u49 u50 vss rhigh w=1u l=30u
-xr51 u50 u51 vss rhigh w=1u l=30u
-xr52 u51 u52 vss rhigh w=1u l=30u
-xr53 u52 u53 vss rhigh w=1u l=30u
-xr54 u53 u54 vss rhigh w=1u l=30u
-xr55 u54 u55 vss rhigh w=1u l=30u
-xr56 u55 u56 vss rhigh w=1u l=30u
-xr57 u56 u57 vss rhigh w=1u l=30u
-xr58 u57 u58 vss rhigh w=1u l=30u
-xr59 u58 u59 vss rhigh w=1u l=30u
-xr60 u59 u60 vss rhigh w=1u l=30u
-xr61 u60 tap vss rhigh w=1u l=30u                       $ last upper unit
-xr62 tap d1 vss rhigh w=1u l=30u                        $ lower string: 20 units from tap to the foot switch
-xr63 d1 d2 vss rhigh w=1u l=30u
-xr64 d2 d3 vss rhigh w=1u l=30u
-xr65 d3 d4 vss rhigh w=1u l=30u
-xr66 d4 d5 vss rhigh w=1u l=30u
-xr67 d5 d6 vss rhigh w=1u l=30u
-xr68 d6 d7 vss rhigh w=1u l=30u
-xr69 d7 d8 vss rhigh w=1u l=30u
-xr70 d8 d9 vss rhigh w=1u l=30u
-xr71 d9 d10 vss rhigh w=1u l=30u
-xr72 d10 d11 vss rhigh w=1u l=30u
-xr73 d11 d12 vss rhigh w=1u l=30u
-xr74 d12 d13 vss rhigh w=1u l=30u
-xr75 d13 d14 vss rhigh w=1u l=30u
-xr76 d14 d15 vss rhigh w=1u l=30u
-xr77 d15 d16 vss rhigh w=1u l=30u
-xr78 d16 d17 vss rhigh w=1u l=30u
-xr79 d17 d18 vss rhigh w=1u l=30u
-xr80 d18 d19 vss rhigh w=1u l=30u
-xr81 d19 foot vss rhigh w=1u l=30u                      $ last lower unit
+* divider: 57 equal rhigh units (w=1u l=44u, ~63 kohm each), equal units so the ratio holds over process; its
+* mismatch (0.17% of the ratio, 4.2 mV sigma at VIN) is larger than the comparator's
+xr01 vin h1 vss rhigh w=1u l=44u                        $ top unit 1 (shorted by xph while vok is high)
+xr02 h1 h2 vss rhigh w=1u l=44u                         $ top unit 2 (shorted)
+xr03 h2 u3 vss rhigh w=1u l=44u                         $ upper string: 41 units from h2 to tap
+xr04 u3 u4 vss rhigh w=1u l=44u
+xr05 u4 u5 vss rhigh w=1u l=44u
+xr06 u5 u6 vss rhigh w=1u l=44u
+xr07 u6 u7 vss rhigh w=1u l=44u
+xr08 u7 u8 vss rhigh w=1u l=44u
+xr09 u8 u9 vss rhigh w=1u l=44u
+xr10 u9 u10 vss rhigh w=1u l=44u
+xr11 u10 u11 vss rhigh w=1u l=44u
+xr12 u11 u12 vss rhigh w=1u l=44u
+xr13 u12 u13 vss rhigh w=1u l=44u
+xr14 u13 u14 vss rhigh w=1u l=44u
+xr15 u14 u15 vss rhigh w=1u l=44u
+xr16 u15 u16 vss rhigh w=1u l=44u
+xr17 u16 u17 vss rhigh w=1u l=44u
+xr18 u17 u18 vss rhigh w=1u l=44u
+xr19 u18 u19 vss rhigh w=1u l=44u
+xr20 u19 u20 vss rhigh w=1u l=44u
+xr21 u20 u21 vss rhigh w=1u l=44u
+xr22 u21 u22 vss rhigh w=1u l=44u
+xr23 u22 u23 vss rhigh w=1u l=44u
+xr24 u23 u24 vss rhigh w=1u l=44u
+xr25 u24 u25 vss rhigh w=1u l=44u
+xr26 u25 u26 vss rhigh w=1u l=44u
+xr27 u26 u27 vss rhigh w=1u l=44u
+xr28 u27 u28 vss rhigh w=1u l=44u
+xr29 u28 u29 vss rhigh w=1u l=44u
+xr30 u29 u30 vss rhigh w=1u l=44u
+xr31 u30 u31 vss rhigh w=1u l=44u
+xr32 u31 u32 vss rhigh w=1u l=44u
+xr33 u32 u33 vss rhigh w=1u l=44u
+xr34 u33 u34 vss rhigh w=1u l=44u
+xr35 u34 u35 vss rhigh w=1u l=44u
+xr36 u35 u36 vss rhigh w=1u l=44u
+xr37 u36 u37 vss rhigh w=1u l=44u
+xr38 u37 u38 vss rhigh w=1u l=44u
+xr39 u38 u39 vss rhigh w=1u l=44u
+xr40 u39 u40 vss rhigh w=1u l=44u
+xr41 u40 u41 vss rhigh w=1u l=44u
+xr42 u41 u42 vss rhigh w=1u l=44u
+xr43 u42 tap vss rhigh w=1u l=44u                       $ last upper unit
+xr44 tap d1 vss rhigh w=1u l=44u                        $ lower string: 14 units from tap to the foot switch
+xr45 d1 d2 vss rhigh w=1u l=44u
+xr46 d2 d3 vss rhigh w=1u l=44u
+xr47 d3 d4 vss rhigh w=1u l=44u
+xr48 d4 d5 vss rhigh w=1u l=44u
+xr49 d5 d6 vss rhigh w=1u l=44u
+xr50 d6 d7 vss rhigh w=1u l=44u
+xr51 d7 d8 vss rhigh w=1u l=44u
+xr52 d8 d9 vss rhigh w=1u l=44u
+xr53 d9 d10 vss rhigh w=1u l=44u
+xr54 d10 d11 vss rhigh w=1u l=44u
+xr55 d11 d12 vss rhigh w=1u l=44u
+xr56 d12 d13 vss rhigh w=1u l=44u
+xr57 d13 foot vss rhigh w=1u l=44u                      $ last lower unit
 xnf foot on_h vss vss sg13_hv_nmos w=1u l=0.45u         $ foot switch: ~1 kohm against 3.6 Mohm (0.03% error)
-xph h3 o2 vin vin sg13_hv_pmos w=0.5u l=0.45u           $ hysteresis: shorts 3 units (~130 kohm) while o2 is low (good)
-* comparator stage 1: PMOS pair (0.6 V common mode), NMOS mirror load, 0.5 uA tail (w=1u l=4u = 0.5 x pb's unit)
-xs1 v1 onb vin vin sg13_hv_pmos w=1u l=0.45u            $ on switch of the tail (drop ~mV at 0.5 uA)
+xph h2 o2 vin vin sg13_hv_pmos w=2u l=0.45u             $ hysteresis: shorts 2 units (~125 kohm) while o2 is low (good);
+*                                                         wide, so that its ~3 kohm moves the hysteresis by ~2%
+* comparator stage 1: PMOS pair (0.6 V common mode), NMOS mirror load, 0.5 uA tail (w=1u l=4u = 0.5 x pb's unit).
+* Offset sigma at the tap (docs/uvlo.md): pair 0.75 mV, mirror 1.12 mV x gm_n/gm_p (0.31) = 0.35 mV; 0.83 mV in
+* all, x 57/14: 3.4 mV at VIN
+xs1 v1 onb vin vin sg13_hv_pmos w=1u l=0.45u            $ on switch of both tails (drop ~mV at 0.75 uA)
 xt tl pb v1 vin sg13_hv_pmos w=1u l=4u                  $ tail 0.5 uA copied from pb (2 um per uA at l=4u)
-xpb dg tap tl tl sg13_hv_pmos w=4u l=2u                 $ pair, tap side into the mirror diode; large area for a few
-xpa o1 vref tl tl sg13_hv_pmos w=4u l=2u                $ mV of offset; body to source (same Vsg, no body effect)
-xna dg dg vss vss sg13_hv_nmos w=1u l=4u                $ mirror diode, long for matching and a low Vgs spread
-xnb o1 dg vss vss sg13_hv_nmos w=1u l=4u                $ mirror out: o1 rises when tap > vref (VIN good)
+xpb dg tap tl tl sg13_hv_pmos w=20u l=5u                $ pair, tap side into the mirror diode: 100 um2 a device for a
+xpa o1 vref tl tl sg13_hv_pmos w=20u l=5u               $ 0.64 mV sigma; body to source (same Vsg, no body effect)
+xna dg dg vss vss sg13_hv_nmos w=2u l=40u               $ mirror diode: long, strong inversion (gm/I ~5 against the
+xnb o1 dg vss vss sg13_hv_nmos w=2u l=40u               $ pair's ~17), so its Vt spread reaches the input /3; o1 rises
+*                                                         when tap > vref (VIN good); dg 0.8-1.0 V keeps the pair saturated
 * stage 2: NMOS common source against a rhigh load from VIN (~4.8 Mohm: ~0.5 uA at the trip, VIN 2.4 V). A
-* resistor, not a pb copy, so that o2 is pulled high (not good) whatever the bias does; stage 1's gain (~100)
-* makes the load's spread a sub-mV offset at the tap
+* resistor, not a pb copy, so that o2 is pulled high (not good) whatever the bias does; stage 1's gain makes the
+* load's spread a sub-mV offset at the tap
 xru1 vin ru1 vss rhigh w=0.5u l=400u                    $ 4 x ~1.2 Mohm
 xru2 ru1 ru2 vss rhigh w=0.5u l=400u
 xru3 ru2 ru3 vss rhigh w=0.5u l=400u
 xru4 ru3 o2 vss rhigh w=0.5u l=400u
-xn2 o2 o1 o2s vss sg13_hv_nmos w=2u l=4u                $ common source: o2 low = VIN good; 0.5 uA at the mirror's density
-* bias check: a 1 uA copy of pb into 1.36 Mohm (rhigh) gives bk ~1.4 V (>= 1.0 V at 0.6 uA and wcs); bk gates
-* the foot of the stage-2 pull-down, so o2 can only fall (vok_h rise) while the bias really delivers current;
-* leakage-level currents from an absent bias, or on_h low (switch xs2 open), leave bk at 0 V
-xs2 v2 onb vin vin sg13_hv_pmos w=1u l=0.45u            $ on switch of the bias check
-xpk bk pb v2 vin sg13_hv_pmos w=2u l=4u                 $ 1 uA copy of the reference (one 2u/4u unit)
-xrk1 bk k1 vss rhigh w=1u l=240u                        $ 4 x ~340 kohm
-xrk2 k1 k2 vss rhigh w=1u l=240u
-xrk3 k2 k3 vss rhigh w=1u l=240u
-xrk4 k3 vss vss rhigh w=1u l=240u
-xns o2s bk vss vss sg13_hv_nmos w=2u l=1u               $ series foot: near-zero drop when bk ~1 V, off when bk ~0
+xn2 o2 o1 o2s vss sg13_hv_nmos w=1u l=5u                $ common source: o2 low = VIN good; a small gate on o1: ~2.5 us
+*                                                         of delay at 2.7 V/ms, against ~6 us with 2u/20u
+xnv o2s vg o2t vss sg13_hv_nmos w=2u l=1u               $ vref foot: near-zero drop when vg is up, off when vg ~0
+xns o2t bk vss vss sg13_hv_nmos w=2u l=1u               $ bias foot: near-zero drop when bk ~1 V, off when bk ~0
+* bias check and vx: a 0.25 uA copy of pb through 3.3 Mohm (rhigh) onto vx gives bk ~1.25 V (1.05-1.5 V over the
+* corners); bk gates the bias foot, so o2 can only fall (vok_h rise) while the bias really delivers current;
+* leakage-level currents from an absent bias, or on_h low (switch xs2 open), leave bk at 0 V.
+* vx = Vbe * R2/(R1 + R2) + I * R1||R2: the HBT's Vbe (CTAT, tight spread) divided by rppd, plus the PTAT copy of pb
+* on rppd (I * R is n UT ln4 times a ratio of rppd to the bias's rppd): 0.41-0.44 V over tt, ss and ff with either
+* passive corner, -40 to 125 C, VIN 2.4 to 3.6 V. Its spread over mismatch (~9 mV sigma) is mostly pb's own.
+xs2 v2 onb vin vin sg13_hv_pmos w=1u l=0.45u            $ on switch of the bias check and the Vbe branch
+xpk bk pb v2 vin sg13_hv_pmos w=2u l=16u                $ 0.25 uA copy of the reference (pb's density / 4; long: a
+*                                                         1.2% current spread, 2 mV on vx)
+xrk1 bk k1 vss rhigh w=0.5u l=280u                      $ 4 x ~0.83 Mohm: bk = vx + ~0.8 V
+xrk2 k1 k2 vss rhigh w=0.5u l=280u
+xrk3 k2 k3 vss rhigh w=0.5u l=280u
+xrk4 k3 vx vss rhigh w=0.5u l=280u
+xr2 vx vss vss rppd w=0.5u l=2200u                      $ R2 ~1.1 Mohm
+xr1 ve vx vss rppd w=0.5u l=2800u                       $ R1 ~1.4 Mohm: R2/(R1 + R2) = 0.44 of Vbe
+xpq ve pb v2 vin sg13_hv_pmos w=2u l=8u                 $ 0.5 uA into the HBT and R1 (>= 0.13 uA left in the HBT, cold)
+xq ve ve vss vss npn13G2 Nx=1 selft=0                   $ diode-connected HBT: Vbe 0.5-0.72 V
+* vref comparator: PMOS pair vref against vx, 0.25 uA tail; vg rises to ~0.9-1.3 V when vref > vx, sits at 0 when
+* vref < vx (vref absent), and with no tail current the mirror holds it low
+xtv tv pb v1 vin sg13_hv_pmos w=0.5u l=4u               $ tail 0.25 uA copied from pb
+xva qd vref tv tv sg13_hv_pmos w=8u l=4u                $ pair, vref side into the mirror diode: ~2 mV of offset with
+xvb vg vx tv tv sg13_hv_pmos w=8u l=4u                  $ the mirror, against the 0.15 V between vx and vref's 0.6 V
+xqd qd qd vss vss sg13_hv_nmos w=2u l=8u                $ mirror diode
+xqo vg qd vss vss sg13_hv_nmos w=2u l=8u                $ mirror out: vg rises when vref > vx
 * output: three inverters (vok_h = not o2); each also resolves correctly in weak inversion at low VIN
 xi1p o2b o2 vin vin sg13_hv_pmos w=0.5u l=2u            $ long: limits shoot-through while o2 slews
 xi1n o2b o2 vss vss sg13_hv_nmos w=0.5u l=2u
