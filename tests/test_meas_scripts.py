@@ -97,21 +97,52 @@ def test_imax_deck_that_never_falls_prints_no_figure(tmp_path):
     assert "no figure" in output
 
 
-# ---------------------------------------------------------------- uvlo.sp: thresholds on the VIN ramp
+# ---------------------------------------------------------------- uvlo.sp: DC sweeps of VIN up and down, then VREF
 
-@pytest.mark.parametrize("rise, fall", [(2.43, 2.30), (2.45, 2.20)])
-def test_uvlo_deck_thresholds(tmp_path, rise, fall):
-    found, _ = run_deck(tmp_path, "uvlo_case", {"vrise": rise, "vfall": fall})
-    assert the(found, "rise_v") == pytest.approx(rise, abs=1e-4)
-    assert the(found, "fall_v") == pytest.approx(fall, abs=1e-4)
-    assert the(found, "hyst_mv") == pytest.approx(1000 * (rise - fall), abs=0.1)
+UVLO_FIGURES = {"rise_v", "fall_v", "hyst_mv", "vref_th_v"}
 
 
-def test_uvlo_deck_without_switching_prints_no_number(tmp_path):
+@pytest.mark.parametrize("rise, fall, vrth", [(2.431, 2.301, 0.4525), (2.459, 2.379, 0.3525)])
+@pytest.mark.parametrize("vdd_aon", [1.2, 1.32])
+def test_uvlo_deck_thresholds(tmp_path, rise, fall, vrth, vdd_aon):
+    found, _ = run_deck(tmp_path, "uvlo_case", {"vrise": rise, "vfall": fall, "vrth": vrth, "vdd_aon": vdd_aon})
+    assert the(found, "rise_v") == pytest.approx(rise, abs=1e-5)
+    assert the(found, "fall_v") == pytest.approx(fall, abs=1e-5)
+    assert the(found, "hyst_mv") == pytest.approx(1000 * (rise - fall), abs=0.01)
+    assert the(found, "vref_th_v") == pytest.approx(vrth, abs=1e-5)
+    assert the(found, "vref_off_vok") == pytest.approx(0, abs=1e-9)
+
+
+def test_uvlo_deck_without_switching_prints_no_threshold(tmp_path):
+    # vok held low: no threshold is printed, and each missing one is named
+    found, output = run_deck(tmp_path, "uvlo_case", {"vrise": 9, "vfall": 9})
+    assert not UVLO_FIGURES & set(found)
+    assert "no rise_v" in output and "no fall_v" in output and "no vref_th_v" in output
+    assert the(found, "vref_off_vok") == pytest.approx(0, abs=1e-9)
+
+
+def test_uvlo_deck_good_without_vref(tmp_path):
+    # a comparator that ignores VREF: vok is already high at VREF = 0, so no VREF threshold, and the figure says so
+    found, output = run_deck(tmp_path, "uvlo_case", {"vrth": -1})
+    assert the(found, "rise_v") == pytest.approx(2.431, abs=1e-5)
+    assert "vref_th_v" not in found and "no vref_th_v" in output
+    assert the(found, "vref_off_vok") == pytest.approx(1.2, abs=1e-9)
+
+
+def test_uvlo_deck_without_hysteresis(tmp_path):
+    # equal thresholds: the sweep down falls where the sweep up rose, hysteresis 0
+    found, _ = run_deck(tmp_path, "uvlo_case", {"vrise": 2.401, "vfall": 2.401})
+    assert the(found, "rise_v") == pytest.approx(2.401, abs=1e-5)
+    assert the(found, "fall_v") == pytest.approx(2.401, abs=1e-5)
+    assert the(found, "hyst_mv") == pytest.approx(0, abs=0.01)
+
+
+def test_uvlo_deck_without_vok_fails(tmp_path):
+    # the deck's vok missing: ngspice's sweeps have nothing to measure, no figure at all
     text = (CASES / "decks/uvlo_case.sp").read_text()
-    vok = next(l for l in text.splitlines() if l.startswith("vvok "))
-    found, _ = run_deck(tmp_path, "uvlo_case", lines={vok: "vvok vok 0 0"})
-    assert not {"rise_v", "fall_v", "hyst_mv"} & set(found)
+    vok = next(l for l in text.splitlines() if l.startswith("bvok "))
+    found, _ = run_deck(tmp_path, "uvlo_case", lines={vok: "bvok vokx 0 v = 0", "rvok vok 0 1meg": "rvok vokx 0 1meg"})
+    assert not (UVLO_FIGURES | {"vref_off_vok"}) & set(found)
 
 
 # ---------------------------------------------------------------- benches/logic_figures.sh

@@ -25,6 +25,9 @@ CAUGHT_BY = {
     "deck_lsb_no_half": ["tests/test_meas_scripts.py"],
     "deck_imax_last_fall": ["tests/test_meas_scripts.py"],
     "deck_uvlo_edges_swapped": ["tests/test_meas_scripts.py"],
+    "deck_uvlo_vok_full_level": ["tests/test_meas_scripts.py"],
+    "deck_uvlo_vref_off_last_point": ["tests/test_meas_scripts.py"],
+    "deck_uvlo_down_from_low": ["tests/test_meas_scripts.py"],
     "flow_first_route_count": ["tests/test_meas_scripts.py"],
     "logic_unknowns_from_bench": ["tests/test_meas_scripts.py"],
 }

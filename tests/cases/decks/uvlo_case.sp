@@ -1,10 +1,15 @@
-uvlo deck's measurement lines on table sources: the deck's VIN ramp and a vok that switches at known VIN
-* VIN rises at 2.7 V/ms and falls at 0.7 V/0.27 ms; vok rises through 0.6 V where VIN = vrise and falls through it
-* where VIN = vfall (2 ns edges centred on those instants).
-.param vdd_aon=1.2 vrise=2.43 vfall=2.30
-.param trise={vrise/2.7*1m} tfall={1.1m + (2.7 - vfall)/0.7*0.27m}
-vvin vin 0 pwl(0 0 1m 2.7 1.1m 2.7 1.37m 2.0 1.5m 2.0)
-vvok vok 0 pwl(0 0 {trise - 1n} 0 {trise + 1n} {vdd_aon} {tfall - 1n} {vdd_aon} {tfall + 1n} 0 1.5m 0)
+uvlo deck's measurement lines on a behavioural comparator with known thresholds
+* vok = VDDAON when VIN is above vth and VREF above vrth, else 0; vth is vrise while vok is low and vfall while it
+* is high, so a DC sweep that starts from the point before follows the branch it is on: up, vok rises at vrise;
+* down from 2.7 V, it falls at vfall. The thresholds sit halfway between the sweeps' points (2 mV steps in VIN from
+* 2.2 V, 5 mV in VREF from 0), where a crossing at VDDAON/2 is read exactly.
+.param vdd_aon=1.2 vrise=2.431 vfall=2.301 vrth=0.4525
+vvin vin 0 3.3
+vvref vref 0 0.6
+vvaon vddaon 0 {vdd_aon}
+bvok vok 0 v = (v(vin) > (v(vok) > {vdd_aon/2} ? {vfall} : {vrise})) && (v(vref) > {vrth}) ? {vdd_aon} : 0
+rvok vok 0 1meg
+.control
 .include ../../../benches/inc/uvlo_meas.sp
-.tran 0.1u 1.5m 0 0.5u
+.endc
 .end
