@@ -113,6 +113,25 @@ crossings:
 		signoff sim recorded/ductrim_recorded.toml blk_$$b --corner fast_hot --at vdd=2.5 --out build/cross_$${b}_fh25; \
 	done | tee build/crossings.log
 
+# Recorded runs (not in CI; docs/uvlo.md): the UVLO comparator's device mismatch over 30 seeds, its thresholds on
+# slow VIN ramps (2.2 to 2.7 V and back in 1 ms and in 10 ms) against the DC sweeps of the uvlo bench, and those
+# sweeps at the crossings (passives against transistors; ss at 125 C, ff at -40 C).
+.PHONY: uvlo-records
+uvlo-records:
+	mkdir -p build
+	signoff sim recorded/ductrim_recorded.toml blk_uvlo_match --corner tt --samples 30 --out build/uvlo_match \
+		| tee build/uvlo_records.log
+	for r in 1e-3 10e-3; do \
+		signoff sim recorded/ductrim_recorded.toml uvlo_ramp --corner tt --at tramp=$$r --out build/uvlo_ramp_$$r; \
+	done | tee -a build/uvlo_records.log
+	for c in ss_bcs ff_wcs; do \
+		signoff sim recorded/ductrim_recorded.toml uvlo --corner $$c --out build/uvlo_$$c; \
+	done | tee -a build/uvlo_records.log
+	signoff sim recorded/ductrim_recorded.toml uvlo --corner slow_cold --at temp=125 --out build/uvlo_ss_hot \
+		| tee -a build/uvlo_records.log
+	signoff sim recorded/ductrim_recorded.toml uvlo --corner fast_hot --at temp=-40 --out build/uvlo_ff_cold \
+		| tee -a build/uvlo_records.log
+
 # Recorded run (not in CI): phase margin at the soft-start's inrush current plus full load (32 mA), both ESR ends.
 .PHONY: inrush
 inrush:

@@ -21,7 +21,7 @@ SystemVerilog (`rtl/ldo_cal.sv`), co-simulated with the transistors through ngsp
  │                   ldo_trimdac ────────────────┴─────┘    └─► ldo_latch (out vs dio) ─► ldo_lsdn ─► cmp      │
  │                   ▲ t0..t5 (1.2 V)                                                                         │
  └──────────────────── ldo_divider (rppd, 1/2) ◄───────────── ldo_bleed (minimum load) ◄──────────────────────┘
- ldo_bias (beta multiplier + Vbe/R loop) ─► pb pc nb nc iss idac       ldo_uvlo (VIN > 2.43 V vs VREF) ─► ldo_lsdn ─► vok
+ ldo_bias (beta multiplier + Vbe/R loop) ─► pb pc nb nc iss idac       ldo_uvlo (VIN > 2.44 V vs VREF, VREF > 0.42 V) ─► ldo_lsdn ─► vok
  ldo_cal (SystemVerilog, VDDAON, 2 MHz; clk rst_n en cmp vok) ─► on cal ssh ssr stb ─► ldo_lsup (x5) ─► VIN-level controls
                                                             └─► trim[5:0], CAL_DONE
 ```
@@ -147,5 +147,5 @@ corners, with fixed-seed mismatch runs for the trimmed offset and the DAC's step
 - `model/`: the Verilog-A model of the regulator (compiled by OpenVAF at each run of the model bench).
 - `benches/blocks/` and `recorded/ductrim_recorded.toml`: each block's shortest bench and the long runs kept out of CI
   (the 1 ms VIN ramp, the VIN dip, EN low mid-calibration, the inrush phase margin, 30 seeds at slow_cold and
-  fast_hot, the blocks at the crossings, the passives against the transistors), run with `signoff sim` as make
-  targets; they simulate the core's schematic.
+  fast_hot, the blocks at the crossings, the passives against the transistors, the UVLO's device mismatch and slow
+  ramps: `docs/uvlo.md`), run with `signoff sim` as make targets; they simulate the core's schematic.

@@ -25,7 +25,7 @@ the other blocks), the **schematic** (benches that use leaf blocks alone or prob
 |---|---|---|---|
 | vin | supply | 2.5-3.6 V | input supply; every device on it is sg13_hv |
 | vss | supply | 0 V | the one ground |
-| vref | input | 0.6 V | reference from the chip; drives MOS gates only (no DC load); also sets the UVLO's threshold |
+| vref | input | 0.6 V | reference from the chip; drives MOS gates only (no DC load); also sets the UVLO's threshold, and below about 0.42 V holds vok low |
 | vout | output | 1.2 V | regulated output, 0-10 mA, 1 uF external capacitor with 10-100 mohm ESR |
 | vddaon | supply | 1.08-1.32 V | always-on domain: low side of the level shifters |
 | on | input | VDDAON logic | bias on (low: bias off, pass gate held at VIN) |
@@ -35,7 +35,7 @@ the other blocks), the **schematic** (benches that use leaf blocks alone or prob
 | stb | input | VDDAON logic | latch strobe (one 500 ns cycle) |
 | t0..t5 | input | VDDAON logic | trim code, t0 the LSB; 32 is mid-scale |
 | cmp | output | VDDAON logic | the latch's decision: high when the amplifier's output is above its mirror's diode-side node |
-| vok | output | VDDAON logic | VIN good from the UVLO (rising threshold 2.40-2.48 V by project row uvlo_rise, about 0.1 V of hysteresis, with VREF 0.6 V) |
+| vok | output | VDDAON logic | VIN good from the UVLO (rising threshold 2.40-2.48 V by project rows uvlo_rise and uvlo_rise_mismatch, about 85 mV of hysteresis, with VREF 0.6 V); low while VREF is under about 0.42 V (rows uvlo_vref_th, uvlo_vref_off) |
 | fb | output | 0.6 V | the divider's tap |
 | fbs | input | 0.6 V | the input selector's feedback input: join it to fb at the macro's edge (an open fbs leaves the amplifier's input floating in RUN); the pair lets the loop bench open the loop there |
 
@@ -63,8 +63,9 @@ the other blocks), the **schematic** (benches that use leaf blocks alone or prob
 - IDLE: the pass gate is held at VIN by the buffer's hold-off switch from the first millivolts of VIN; the level
   shifters come up with "on" low.
 - WAIT: the bias starts (beta multiplier and Vbe/R loop, each with a start-up leg that then turns itself off); the
-  UVLO compares VIN, divided, with VREF. The count gives the bias and the amplifier 8 us to settle. vok low restarts
-  the count rather than leaving WAIT, because the UVLO needs the bias, which IDLE turns off.
+  UVLO compares VIN, divided, with VREF, and VREF with an internal 0.42 V. The count gives the bias and the
+  amplifier 8 us to settle. vok low restarts the count rather than leaving WAIT, because the UVLO needs the bias,
+  which IDLE turns off.
 - SAR: with VREF on both amplifier inputs, the soft-start input held off, the pass held off and the lag network
   open, the latch compares the amplifier's output with its mirror's diode-side node. Each bit takes six cycles: the
   trial bit is set on the edge that decides the bit before, the strobe comes 4 cycles (2 us) after that code
@@ -129,7 +130,8 @@ All from the CI run on a915839 (`make datasheet RUN=... COMMIT=a915839`); each t
 - Input capacitor: 1 uF (10 mohm ESR, 1 nH) at VIN beside the macro, as the start-up and trim benches use, fed
   through 0.1 ohm. The loop, PSRR and load-step benches feed VIN through 0.1 ohm without it.
 - Reference: VREF 0.6 V, a gate load only; the benches feed it through 1 kohm. It sets VOUT (2 x VREF) and the
-  UVLO's threshold (VIN divided against VREF). The benches hold it at 0.6 V from t = 0.
+  UVLO's threshold (VIN divided against VREF); with VREF under about 0.42 V (absent) vok stays low and the
+  calibration does not start. The benches hold it at 0.6 V from t = 0.
 - Always-on domain: VDDAON (1.08-1.32 V) supplies the logic, its clock and reset, and the level shifters' low side.
   The benches have it up from t = 0, before VIN.
 - EN: high enables; low returns the logic to IDLE from any state (bias off, pass gate at VIN, code 32), and a later

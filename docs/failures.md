@@ -268,3 +268,30 @@ Figures from the model bench at tt, slow_cold and fast_hot (`signoff sim signoff
   vddaon, then clkb); one latch a deck with its own seed passes at 1 ns steps. A fresh operating point a code took
   5-15 minutes for 30 core copies; one DC sweep now steps through the codes (577 s at tt), and at slow_cold it
   stalled between codes 36 and 40 for over 18 minutes. Open (pending: model_trim_ci).
+
+## Third phase: the UVLO's spread and VREF check
+
+Figures from single-bench `signoff sim` runs on the schematic at the corner named, and from scratch decks where said;
+none is a CI figure. The analysis and the results are in docs/uvlo.md.
+
+- **ldo_uvlo: the rising threshold spread 2.396-2.459 V over 30 seeds at tt (sigma 20.3 mV).** Cause: the 1u/4u
+  NMOS mirror (6.1 mV of Vgs mismatch at gm_n/gm_p = 0.71) and the 4u/2u pair, times 81/20 at VIN. Fix: pair
+  20u/5u, mirror 2u/40u in strong inversion (gm_n/gm_p = 0.31): 2.429-2.447 V, sigma 5.5 mV, of which the divider's
+  own 4.2 mV is now the larger share.
+- **ldo_uvlo: with VREF at 0 V, vok rose as soon as the bias ran**, so the calibration could run without a
+  reference. Fix: a comparator of VREF against vx (~0.42 V) gating a second foot switch of the stage-2 pull-down.
+- **ldo_uvlo: vx as a pb copy into rhigh spread 0.37-0.60 V** over tt, ss and ff with either passive corner from -40
+  to 125 C (scratch decks): rhigh's +-25% against the bias's rppd, and VIN. Fix: a fraction of an HBT's Vbe plus the
+  PTAT copy on rppd, 0.41-0.44 V.
+- **ldo_uvlo: the HBT of vx got no current at slow_cold** (Vbe 0.62 V instead of 0.72 V): pb is 0.68 uA there and
+  R1 took all of the 0.5 uA copy. Fix: R1 and R2 doubled, the PTAT copy into them quartered (0.25 uA, R_s 3.3 Mohm
+  for the same bias check level); at least 0.13 uA is left in the HBT.
+- **ldo_uvlo: the larger comparator read the threshold 16 mV late on a 2.7 V/ms ramp** (2.455 V against 2.439 V in
+  DC), most of it from a 2u/20u stage-2 gate on o1. Fix: stage-2 device 1u/5u (2.445 V on the same ramp).
+- **uvlo bench: 2 of 30 seeds at slow_cold lost the DC solution at the rising threshold's jump** ("timestep too
+  small" at the bias's HBT, after gmin and source stepping), and each later sweep of the run failed with it. Fix:
+  rshunt = 1e12 from the start (all 30 seeds then run at slow_cold; seed 13 at tt still needs source stepping at the
+  jump, and a copy of its deck with 0.25 mV steps gave the same thresholds within 1 mV).
+- **blocks/uvlo: with a sixth copy of the block on VREF = 0 V from t = 0 the deck's operating point failed at
+  slow_cold**, though that copy alone converged. Fix: that copy's VREF is taken away at 10-20 us (vok falls and stays
+  low); the uvlo bench holds VREF = 0 V from its operating point.

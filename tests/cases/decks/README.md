@@ -5,5 +5,6 @@ known answer (tests/test_meas_scripts.py runs them, also with changed parameters
 - `lsb_case.sp` (benches/inc/lsb_meas.sp): LSB 0.5 mV at 27 C, 2000 ppm/K: 0.433, 0.5 and 0.598 mV at -40, 27 and
   125 C; `shift` moves every crossing (0.1 V: outside the sweep, no figure).
 - `imax_case.sp` (benches/inc/imax_meas.sp): VOUT from a table over the load, first 2% drop at 176 mA.
-- `uvlo_case.sp` (benches/inc/uvlo_meas.sp): vok switching at VIN = 2.43 V rising and 2.30 V falling.
+- `uvlo_case.sp` (benches/inc/uvlo_meas.sp): a behavioural comparator with hysteresis, vok rising at VIN = 2.431 V
+  and falling at 2.301 V, and held low while VREF is under 0.4525 V (each halfway between the sweeps' points).
 Run by hand from this folder: `ngspice -b lsb_case.sp`.
