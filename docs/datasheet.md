@@ -29,7 +29,7 @@ state holds while the logic is in reset with VDDAON up.
 |---|---|---|---|---|
 | vin | supply | 2.5-3.6 V | input supply; every device on it is sg13_hv | - |
 | vss | supply | 0 V | the one ground | - |
-| vref | input | 0.6 V | reference from the chip; drives MOS gates only (no DC load); sets VOUT and the UVLO's threshold; below about 0.5 V it holds vok low, so no calibration starts against a missing reference | - |
+| vref | input | 0.6 V | reference from the chip; drives MOS gates only (no DC load); sets VOUT and the UVLO's threshold; below about 0.42 V it holds vok low, so no calibration starts against a missing reference | - |
 | vout | output | 1.2 V | regulated output, 0-10 mA, 1 uF external capacitor with 10-100 mohm ESR | pass off; with VDDAON absent also held near 0 V by ldo_aon's 20 kohm (row aon_absent_vout) |
 | vddaon | supply | 1.08-1.32 V | always-on domain: low side of the level shifters, the DAC's gate drivers | below its threshold every control below is forced |
 | on | input | VDDAON logic | bias on: low turns the bias, amplifier, UVLO and minimum load off (the pass is held off by cal, not by on) | low |
@@ -39,7 +39,7 @@ state holds while the logic is in reset with VDDAON up.
 | stb | input | VDDAON logic | latch strobe (one 500 ns cycle) | low |
 | t0..t5 | input | VDDAON logic | trim code, t0 the LSB; 32 is mid-scale | no effect while the bias is off |
 | cmp | output | VDDAON logic | the latch's decision: high when the amplifier's output is above its mirror's diode-side node | low with VDDAON absent; in reset it keeps the latch's last decision (read only in SAR) |
-| vok | output | VDDAON logic | VIN good from the UVLO (rising threshold 2.40-2.48 V by project row uvlo_rise, about 0.1 V of hysteresis, with VREF 0.6 V); needs VREF above about 0.5 V | low |
+| vok | output | VDDAON logic | VIN good from the UVLO (rising threshold 2.40-2.48 V by project rows uvlo_rise and uvlo_rise_mismatch, about 85 mV of hysteresis, with VREF 0.6 V); low while VREF is under about 0.42 V | low |
 | fb | output | 0.6 V | the divider's tap | VOUT/2 |
 | fbs | input | 0.6 V | the input selector's feedback input: join it to fb at the macro's edge (an open fbs leaves the amplifier's input floating in RUN); the pair lets the loop bench open the loop there | - |
 
@@ -67,8 +67,9 @@ state holds while the logic is in reset with VDDAON up.
 - IDLE: the pass gate is held at VIN by the buffer's hold-off switch from the first millivolts of VIN; the level
   shifters come up with "on" low.
 - WAIT: the bias starts (beta multiplier and Vbe/R loop, each with a start-up leg that then turns itself off); the
-  UVLO compares VIN, divided, with VREF. The count gives the bias and the amplifier 8 us to settle. vok low restarts
-  the count rather than leaving WAIT, because the UVLO needs the bias, which IDLE turns off.
+  UVLO compares VIN, divided, with VREF, and VREF with an internal 0.42 V. The count gives the bias and the
+  amplifier 8 us to settle. vok low restarts the count rather than leaving WAIT, because the UVLO needs the bias,
+  which IDLE turns off.
 - SAR: with VREF on both amplifier inputs, the soft-start input held off, the pass held off and the lag network
   open, the latch compares the amplifier's output with its mirror's diode-side node. Each bit takes six cycles: the
   trial bit is set on the edge that decides the bit before, the strobe comes 4 cycles (2 us) after that code
@@ -109,7 +110,7 @@ cal_done  ________________________________________________________-----
 The macro is safe in any order of VIN, VDDAON, VREF and EN. ldo_aon, a static VDDAON-good detector on VIN, forces
 every VIN-side control to the logic's IDLE state while VDDAON is below its threshold (0.55-0.71 V by corner) and
 holds VOUT near 0 V; the shifters keep that state when VDDAON returns, until the logic, held in reset by the chip's
-power-on reset while VDDAON is low, drives the same levels. The UVLO's vok needs VREF above about 0.5 V as well as
+power-on reset while VDDAON is low, drives the same levels. The UVLO's vok needs VREF above about 0.42 V as well as
 VIN above its threshold. docs/supply_order.md gives the design and its analysis.
 
 | order | what the macro does | rows |
@@ -152,7 +153,8 @@ All from the CI run on a915839 (`make datasheet RUN=... COMMIT=a915839`); each t
 - Input capacitor: 1 uF (10 mohm ESR, 1 nH) at VIN beside the macro, as the start-up and trim benches use, fed
   through 0.1 ohm. The loop, PSRR and load-step benches feed VIN through 0.1 ohm without it.
 - Reference: VREF 0.6 V, a gate load only; the benches feed it through 1 kohm. It sets VOUT (2 x VREF) and the
-  UVLO's threshold (VIN divided against VREF). It may come after VIN: vok waits for it (row vref_late_strobes).
+  UVLO's threshold (VIN divided against VREF); with VREF under about 0.42 V (absent) vok stays low and the
+  calibration does not start. It may come after VIN: vok waits for it (row vref_late_strobes).
 - Always-on domain: VDDAON (1.08-1.32 V) supplies the logic, its clock and reset, and the level shifters' low side.
   It may come before or after VIN, or go away with VIN up (see Supply order).
 - EN: high enables; low returns the logic to IDLE from any state (bias off, pass gate at VIN, code 32), and a later

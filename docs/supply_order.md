@@ -34,7 +34,7 @@ the kit's models and estimated wire loads, "extracted" the drawn core inside tha
   VDDAON is low and for a while after, so the logic drives the same levels into the shifters' pull-downs until it
   leaves reset. The macro then starts as from a normal power-up: IDLE, WAIT for vok, the calibration, the
   soft-start. No state of the macro survives a VDDAON loss: on its return the trim is searched again.
-- **VREF good** (in ldo_uvlo): vok needs VREF above about 0.5 V as well as VIN above its threshold; every
+- **VREF good** (in ldo_uvlo): vok needs VREF above about 0.42 V (a comparator against a Vbe fraction plus a PTAT drop, 0.41-0.44 V) as well as VIN above its threshold; every
   undefined case still lands on vok low. A VREF that comes late holds the logic in WAIT (on high, the pass held
   off by cal), so no strobe is taken before it.
 - **UVLO over mismatch**: the comparator's input offset reaches VIN multiplied by the divider's 81/20; its pair and
@@ -47,7 +47,7 @@ the kit's models and estimated wire loads, "extracted" the drawn core inside tha
 | VIN first, VDDAON later | from VIN about 1 V on every VIN-side control is in its IDLE state and VOUT is held near 0; when VDDAON comes and the logic leaves reset, a normal power-up |
 | VDDAON first, VIN later | the logic runs from VDDAON; the shifters are driven from the first volt of VIN; vok waits for VIN above the UVLO's threshold; a normal power-up |
 | VDDAON lost with VIN up | within about a microsecond every control is forced to IDLE (pass gate at VIN, bias off, VOUT discharged by the load and the 20 kohm hold); on VDDAON's return, with the logic reset by the chip's power-on reset, a new calibration and soft-start |
-| VREF late | vok stays low, the logic waits in WAIT (bias on, pass held off); when VREF passes about 0.5 V and VIN is good, a normal calibration |
+| VREF late | vok stays low, the logic waits in WAIT (bias on, pass held off); when VREF passes about 0.42 V and VIN is good, a normal calibration |
 | EN low | the logic returns to IDLE from any state (as before) |
 
 ## Benches and rows
