@@ -23,8 +23,16 @@ SystemVerilog (`rtl/ldo_cal.sv`), co-simulated with the transistors through ngsp
  └──────────────────── ldo_divider (rppd, 1/2) ◄───────────── ldo_bleed (minimum load) ◄──────────────────────┘
  ldo_bias (beta multiplier + Vbe/R loop) ─► pb pc nb nc iss idac       ldo_uvlo (VIN > 2.44 V vs VREF, VREF > 0.42 V) ─► ldo_lsdn ─► vok
  ldo_cal (SystemVerilog, VDDAON, 2 MHz; clk rst_n en cmp vok) ─► on cal ssh ssr stb ─► ldo_lsup (x5) ─► VIN-level controls
-                                                            └─► trim[5:0], CAL_DONE
+                                                            └─► trim[5:0], CAL_DONE     ▲ fhi/flo
+ ldo_aon (VDDAON good, static, on VIN) ─► aob_h: while VDDAON is low, every shifter forced to IDLE, VOUT held at 0
 ```
+The macro is safe in any order of its supplies: while VDDAON is below 0.55-0.71 V a static detector on VIN
+(`ldo_aon`) forces every VIN-side control to the logic's IDLE state (bias off, pass gate at VIN, soft-start at 0,
+strobe low) and holds VOUT near 0 V; the shifters keep that state until the logic, held in reset by the chip's
+power-on reset while VDDAON is low, drives the same levels. VIN good needs VREF above about 0.42 V, so no trim is
+taken against a missing reference. VDDAON late or lost, and VREF late, each end in a normal calibration and
+soft-start (`docs/supply_order.md`; the datasheet's pin table gives each pin's safe state).
+
 `ldo_core` (bias, error amplifier, trim DAC) is the drawn core; `ldo_top` holds the macro, with two more pins, FB
 (the divider's tap) and FBS (the input selector's feedback input), joined outside it (a bench opens the loop there).
 
