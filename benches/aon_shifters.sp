@@ -10,8 +10,11 @@ vvaon vaon_s 0 0
 rvaon vaon_s vddaon 1
 vout vout_s 0 0
 rout vout_s vout 1k
-xaon vin vddaon 0 vout aob_h ldo_aon
+* bk, the UVLO's bias check, is low: the bias is off while VDDAON is absent
+vbk bk 0 0
+xaon vin vddaon 0 vout bk aob_h holdb_h ldo_aon
 cw_aob aob_h 0 30f
+cw_hold holdb_h 0 20f
 * --- the logic's outputs, absent with VDDAON: 0 V through 1 kohm
 rin0 on 0 1k
 rin1 cal 0 1k

@@ -23,12 +23,12 @@ xtie5 t5 vddaon 0 sg13g2_tiehi
 xtie0 tlo vddaon 0 sg13g2_tielo
 xdac vddaon 0 fold_d fold_o idac_d tlo tlo tlo tlo tlo t5 ldo_trimdac
 * --- loads on pb and iss as in ldo_top
-xbuf vin 0 out gate pb cal_h cal_hb ldo_buffer
+xbuf vin 0 out gate pb cal_h cal_hb vin ldo_buffer
 xpass vin gate vout ldo_pass
 xdiv vout fb 0 ldo_divider
 cout vout 0 1u
 xbleed vin vout 0 pb ldo_bleed
-xuvlo vin 0 vref on_h pb vok_h ldo_uvlo
+xuvlo vin 0 vref on_h pb vok_h bk ldo_uvlo
 vpiss iss iss_d 0
 xss vin 0 ss iss_d vin vin ldo_softstart
 .option method=gear reltol=1e-4 rshunt=1e12

@@ -27,7 +27,7 @@ xbt3 t3 b3s vddaon 0 sg13g2_buf_1
 xbt4 t4 b4s vddaon 0 sg13g2_buf_1
 xbt5 t5 b5s vddaon 0 sg13g2_buf_1
 xcore vin 0 vddaon vin 0 inp vref vin out dio pb iss t0 t1 t2 t3 t4 t5 ldo_core
-xbuf vin 0 out gate pb vin 0 ldo_buffer
+xbuf vin 0 out gate pb vin 0 vin ldo_buffer
 xpass vin gate vout ldo_pass
 rl vout 0 1meg
 xlatch vin 0 out dio 0 q ldo_latch

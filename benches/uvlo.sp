@@ -14,7 +14,7 @@ xbias vin 0 vin pb pc nb nc iss idac ldo_bias
 * idac into the trim DAC's input diodes (28 units of 0.5u/8u), iss into the soft-start
 xdiode idac idac 0 0 sg13_hv_nmos w=14u l=8u
 xss vin 0 ss iss vin vin ldo_softstart
-xuvlo vin 0 vref vin pb vok_h ldo_uvlo
+xuvlo vin 0 vref vin pb vok_h bk ldo_uvlo
 xls vin vddaon 0 vok_h vok ldo_lsdn
 * the logic's input
 xbvok vokb vok vddaon 0 sg13g2_buf_1

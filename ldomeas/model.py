@@ -513,7 +513,7 @@ def loop_copy(k, code_nodes):
     nodes = {**core_nodes(), "inp": f"inp{k}", "ss": f"ss{k}", "out": f"out{k}", "dio": f"dio{k}", "pb": f"pb{k}",
              "iss": f"iss{k}", **{f"t{b}": code_nodes[b] for b in range(BITS)}}
     return [f"rss{k} vin ss{k} 1k", core_instance(f"xc{k}", nodes),
-            f"xbuf{k} vin 0 out{k} gate{k} pb{k} 0 vin ldo_buffer",
+            f"xbuf{k} vin 0 out{k} gate{k} pb{k} 0 vin vin ldo_buffer",
             f"xpass{k} vo{k} gate{k} vin vin sg13_hv_pmos w=240u l=0.45u ng=24",
             f"xbleed{k} vin vo{k} 0 pb{k} ldo_bleed", f"xdiv{k} vo{k} inp{k} 0 ldo_divider"]
 

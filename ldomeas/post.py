@@ -19,7 +19,8 @@ from .errors import MeasureError
 from .figures import kick_figures, startup_figures, undershoot_mv, up_us
 from .freq import middlebrook, phase_margin, psrr_db
 from .io import read_params, read_wrdata
-from .supply import SUPPLY_GOOD, aon_late_figures, aon_loss_figures, powerup_figures, vref_late_figures
+from .supply import (SUPPLY_GOOD, aon_late_figures, aon_loss_figures, dropout_figures, powerup_figures,
+                     vref_late_figures)
 from .trim import code_from_bits, offset_at_crossing
 
 VDDAON_DEFAULT = 1.2  # V, used when neither the file nor the corner gives VDDAON
@@ -168,6 +169,17 @@ SAFE_CONTROLS = {"on_h": "low", "cal_h": "high", "cal_hb": "low", "ssh_h": "low"
                  "ssr_hb": "low", "clk_h": "low", "clk_hb": "high"}
 
 
+def vin_dropout(folder):
+    """vin_dropout.dat and vin_dropout.par (t_stop, t_dip) -> dropout_peak_v, dropout_min_v, dropout_before_v
+    (ldomeas.supply.dropout_figures)."""
+    file, par, time, vin, vout = "vin_dropout.dat", "vin_dropout.par", "time", "v(vin)", "v(vout)"
+    data = read_wrdata(folder / file, [time, vin, vout])
+    params = read_params(folder / par, ["t_stop", "t_dip"])
+    if not data[time][-1] >= params["t_stop"] * (1 - 1e-6):
+        raise MeasureError(f"{file} ends at {data[time][-1] * 1e6:.4g} us, before the run's end")
+    return dropout_figures(data[time], data[vin], data[vout], params["t_dip"]), []
+
+
 def aon_shifters(folder):
     """aon_shifters.dat (ldo_aon and the five shifters alone, VIN ramped with VDDAON absent) and aon_shifters.par
     (t_stop) -> pu_unsafe_n (ldomeas.supply.powerup_figures)."""
@@ -203,7 +215,7 @@ def aon_powerup(folder):
 
 ENTRIES = {"startup": startup, "load_step": load_step, "loop": loop, "psrr": psrr, "bias_start": bias_start,
            "dac_steps": dac_steps, "core_gain": core_gain, "aon_powerup": aon_powerup,
-           "aon_shifters": aon_shifters}
+           "aon_shifters": aon_shifters, "vin_dropout": vin_dropout}
 
 
 def _format(value):

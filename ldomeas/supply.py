@@ -156,3 +156,18 @@ def vref_late_figures(t, vout, vref, cal_done, stb, vdd_aon, vref_final=0.6):
     return {"vref_early_strobes": strobes(t, stb, vdd_aon / 2, t1=t_up),
             "vref_settle_us": settled_after(t, vout, cal_done, vdd_aon / 2, t_up)}
 
+
+
+def dropout_figures(t, vin, vout, t_dip):
+    """A VIN dropout at t_dip with VOUT regulated before it.
+    - dropout_peak_v: the highest VOUT from t_dip to the end.
+    - dropout_min_v: the lowest VOUT from t_dip to the end.
+    - dropout_before_v: VOUT just before t_dip (the regulated level the run starts from)."""
+    t, vin, vout = _series(t, vin, vout)
+    if not t[0] < t_dip < t[-1]:
+        raise MeasureError(f"the dropout at {t_dip * 1e6:.4g} us is not inside the run")
+    after = t >= t_dip
+    if not np.any(vin[after] < 0.5 * np.interp(t_dip, t, vin)):
+        raise MeasureError("VIN never drops below half its level: no dropout in this run")
+    return {"dropout_peak_v": float(np.max(vout[after])), "dropout_min_v": float(np.min(vout[after])),
+            "dropout_before_v": float(np.interp(t_dip, t, vout))}

@@ -7,7 +7,8 @@
 * headroom and stage 1 favours the (lower) tap side, holding o1 low; the stage-2 load is a resistor to VIN and its
 * pull-down has two foot switches, one that only a real bias current turns on (bk) and one that only vref above vx
 * turns on (vg), so with no bias, no vref, or on_h low (divider foot and bias copies cut) o2 sits at VIN.
-.subckt ldo_uvlo vin vss vref on_h pb vok_h
+* bk is also a port: ldo_aon holds the pass off while it is low (the bias delivers no current).
+.subckt ldo_uvlo vin vss vref on_h pb vok_h bk
 * on_h inverter (zero static current)
 xonp onb on_h vin vin sg13_hv_pmos w=0.5u l=0.45u       $ drives the two on switches (small gates)
 xonn onb on_h vss vss sg13_hv_nmos w=0.5u l=0.45u

@@ -10,32 +10,32 @@ xpra pba pba vina vina sg13_hv_pmos w=2u l=4u
 bia pba 0 i='1u*tanh(max(v(pba),0)/0.1)'
 vrefa vrefs 0 0.6
 rrefa vrefs vref 1k
-xa vina 0 vref vina pba voka ldo_uvlo
+xa vina 0 vref vina pba voka bka ldo_uvlo
 cla voka 0 20f
 * B: 10 us ramp to {vdd}
 vb vinb 0 pwl(0 0 10u {vdd})
 xprb pbb pbb vinb vinb sg13_hv_pmos w=2u l=4u
 bib pbb 0 i='1u*tanh(max(v(pbb),0)/0.1)'
-xb vinb 0 vref vinb pbb vokb ldo_uvlo
+xb vinb 0 vref vinb pbb vokb bkb ldo_uvlo
 clb vokb 0 20f
 * C: steady VIN = {vdd}, on_h high: current of the block alone (its own supply vc)
 vcb vincb 0 {vdd}
 xprc pbc pbc vincb vincb sg13_hv_pmos w=2u l=4u
 bic pbc 0 i='1u*tanh(max(v(pbc),0)/0.1)'
 vc vinc 0 {vdd}
-xc vinc 0 vref vinc pbc vokc ldo_uvlo
+xc vinc 0 vref vinc pbc vokc bkc ldo_uvlo
 clc vokc 0 20f
 * D: steady VIN, on_h low (bias still present): no current, vok low
 vdb vindb 0 {vdd}
 xprd pbd pbd vindb vindb sg13_hv_pmos w=2u l=4u
 bid pbd 0 i='1u*tanh(max(v(pbd),0)/0.1)'
 vd vind 0 {vdd}
-xd vind 0 vref 0 pbd vokd ldo_uvlo
+xd vind 0 vref 0 pbd vokd bkd ldo_uvlo
 cld vokd 0 20f
 * E: steady VIN, on_h high, no current from the bias (diode without its sink)
 ve vine 0 {vdd}
 xpre pbe pbe vine vine sg13_hv_pmos w=2u l=4u
-xe vine 0 vref vine pbe voke ldo_uvlo
+xe vine 0 vref vine pbe voke bke ldo_uvlo
 cle voke 0 20f
 * F: steady VIN, on_h high, bias current there, VREF 0.6 V taken away at 10-20 us: vok falls and stays low. (With
 * VREF at 0 V from t = 0 the operating point of the whole deck failed at slow_cold; the uvlo bench holds that case.)
@@ -45,7 +45,7 @@ bif pbf 0 i='1u*tanh(max(v(pbf),0)/0.1)'
 vref0 vref0s 0 pwl(0 0.6 10u 0.6 20u 0)
 rref0 vref0s vref0 1k
 vf vinf 0 {vdd}
-xf vinf 0 vref0 vinf pbf vokf ldo_uvlo
+xf vinf 0 vref0 vinf pbf vokf bkf ldo_uvlo
 clf vokf 0 20f
 .meas tran vth_rise find v(vina) when v(voka)=1.0 rise=1
 .meas tran vth_fall find v(vina) when v(voka)=1.0 fall=1

@@ -27,7 +27,7 @@ xnb2 dnb2 dnb2 0 0 sg13_hv_nmos w=2u l=40u
 * the divider
 vdv vdv 0 2.0
 vdr vdr 0 0.6
-xdu vdv 0 vdr vdv vdv vokd ldo_uvlo
+xdu vdv 0 vdr vdv vdv vokd bkd ldo_uvlo
 .control
 set num_threads=1
 op

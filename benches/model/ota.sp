@@ -32,7 +32,7 @@ rt4 t4_s t4 1k
 vt5 t5_s 0 {vdd_aon}
 rt5 t5_s t5 1k
 * the OTA's load in the macro: buffer (RUN: cal_h low, cal_hb at VIN) into the pass, and the latch's inputs
-xbuf vin 0 out gate pb 0 vin ldo_buffer
+xbuf vin 0 out gate pb 0 vin vin ldo_buffer
 xpass vin gate vo ldo_pass
 vvo vo 0 1.2
 xlatch vin 0 out dio 0 q ldo_latch

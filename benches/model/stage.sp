@@ -13,7 +13,7 @@ ron on_s on_h 1k
 xbias vin 0 on_h pb pc nb nc iss idac ldo_bias
 vdrv in_s 0 1
 rdrv in_s in 1k
-xbuf vin 0 in gate pb 0 vin ldo_buffer
+xbuf vin 0 in gate pb 0 vin vin ldo_buffer
 xpass vin gate vout ldo_pass
 xbleed vin vout 0 pb ldo_bleed
 xdiv vout fb 0 ldo_divider

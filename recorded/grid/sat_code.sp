@@ -37,7 +37,7 @@ xdac vddaon 0 fold_d fold_o idac t0 t1 t2 t3 t4 t5 ldo_trimdac
 * --- the rest of the loop, as in ldo_top
 xdiv vout fb 0 ldo_divider
 xinsel vin 0 fb vref inp cal_h cal_hb ldo_insel
-xbuf vin 0 out gate pb cal_h cal_hb ldo_buffer
+xbuf vin 0 out gate pb cal_h cal_hb vin ldo_buffer
 xpass vin gate vout ldo_pass
 xbleed vin vout 0 pb ldo_bleed
 xss vin 0 ss iss ssh_hb ssr_h ldo_softstart
