@@ -33,6 +33,7 @@ CAUGHT_BY = {
     "supply_vin_defined_reversed": ["tests/test_supply.py"],
     "supply_gate_from_return": ["tests/test_supply.py"],
     "supply_strobes_whole_run": ["tests/test_supply.py"],
+    "supply_dropout_whole_run": ["tests/test_supply.py"],
     "kick_window_half": ["tests/test_ldomeas.py"],
     "kick_strongest": ["tests/test_ldomeas.py"],
     "kick_end_last": ["tests/test_ldomeas.py"],

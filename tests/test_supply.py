@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from ldomeas.errors import MeasureError
-from ldomeas.supply import (aon_late_figures, aon_loss_figures, powerup_figures, settled_after, strobes,
-                            supply_up, vref_late_figures)
+from ldomeas.supply import (aon_late_figures, aon_loss_figures, dropout_figures, powerup_figures, settled_after,
+                            strobes, supply_up, vref_late_figures)
 
 US = 1e-6
 T = np.linspace(0, 300 * US, 30001)  # 10 ns a sample
@@ -184,3 +184,24 @@ def test_settled_after_needs_cal_done_high_at_the_end():
     assert settled_after(T, vout, cal, 0.6, 50 * US) == pytest.approx(50.0, abs=0.02)
     with pytest.raises(MeasureError):
         settled_after(T, vout, np.where(T > 290 * US, 0.0, 1.2), 0.6, 50 * US)
+
+
+# ------------------------------------------------------------------ VIN dropout
+def test_dropout_known_answers():
+    vin = np.interp(T, [0, 10 * US, 120 * US, 120.2 * US, 120.7 * US, 120.9 * US, 1], [0, 3.3, 3.3, 0, 0, 3.3, 3.3])
+    vout = np.where(T < 110 * US, 1.2, 1.2)
+    vout = vout + np.where((T > 122 * US) & (T < 125 * US), 0.06, 0.0) - np.where((T > 120.5 * US) & (T < 121 * US), 0.05, 0.0)
+    vout[T < 20 * US] = 1.5  # a start-up before the dropout does not count
+    f = dropout_figures(T, vin, vout, 120 * US)
+    assert f["dropout_peak_v"] == pytest.approx(1.26, abs=1e-9)
+    assert f["dropout_min_v"] == pytest.approx(1.15, abs=1e-9)
+    assert f["dropout_before_v"] == pytest.approx(1.2, abs=1e-9)
+
+
+def test_dropout_needs_a_dropout_inside_the_run():
+    vin = np.interp(T, [0, 10 * US, 1], [0, 3.3, 3.3])
+    vout = np.full_like(T, 1.2)
+    with pytest.raises(MeasureError):
+        dropout_figures(T, vin, vout, 120 * US)  # VIN never drops
+    with pytest.raises(MeasureError):
+        dropout_figures(T, vin, vout, 400 * US)  # outside the run
