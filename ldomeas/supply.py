@@ -150,11 +150,17 @@ def vref_late_figures(t, vout, vref, cal_done, stb, vdd_aon, vref_final=0.6):
     """VREF arriving late, VIN and VDDAON up.
     - vref_early_strobes: strobe pulses before VREF reaches 95% of its final value (the trim must not be taken
       against a missing reference).
-    - vref_settle_us: from that moment, CAL_DONE high for good and VOUT within 1%, in us."""
+    - vref_settle_us: from that moment, CAL_DONE high for good and VOUT within 1%, in us.
+    - vref_first_strobe_v: VREF at the first strobe's rise (the trim's first decision is taken against it)."""
     t, vout, vref, cal_done, stb = _series(t, vout, vref, cal_done, stb)
     t_up = supply_up(t, vref, vref_final, what="VREF")
+    high = stb > vdd_aon / 2
+    rises = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    if rises.size == 0:
+        raise MeasureError("no strobe in the run: no calibration")
     return {"vref_early_strobes": strobes(t, stb, vdd_aon / 2, t1=t_up),
-            "vref_settle_us": settled_after(t, vout, cal_done, vdd_aon / 2, t_up)}
+            "vref_settle_us": settled_after(t, vout, cal_done, vdd_aon / 2, t_up),
+            "vref_first_strobe_v": float(vref[rises[0]])}
 
 
 

@@ -159,6 +159,14 @@ def test_vref_late_counts_strobes_before_vref_only():
     f = vref_late_figures(T, vout, vref, cal, stb, 1.2)
     assert f["vref_early_strobes"] == 2
     assert f["vref_settle_us"] == pytest.approx(150 - 59.5, abs=0.02)
+    assert f["vref_first_strobe_v"] == pytest.approx(0.0, abs=1e-9)  # the first strobe (30 us) came before VREF
+    stb = pulse_train(T, [70 * US, 73 * US], 0.5 * US, 1.2)
+    f = vref_late_figures(T, vout, vref, cal, stb, 1.2)
+    assert f["vref_early_strobes"] == 0 and f["vref_first_strobe_v"] == pytest.approx(0.6, abs=1e-9)
+    slow = ramp(T, 50 * US, 250 * US, 0, 0.6)  # a slow VREF: the first strobe at 70 us sees 0.06 V
+    assert vref_late_figures(T, vout, slow, cal, stb, 1.2)["vref_first_strobe_v"] == pytest.approx(0.06, abs=1e-3)
+    with pytest.raises(MeasureError):
+        vref_late_figures(T, vout, vref, cal, np.zeros_like(T), 1.2)
     with pytest.raises(MeasureError):
         vref_late_figures(T, vout, np.full_like(T, 0.6), cal, stb, 1.2)
 
