@@ -164,7 +164,8 @@ def test_vref_late_counts_strobes_before_vref_only():
     f = vref_late_figures(T, vout, vref, cal, stb, 1.2)
     assert f["vref_early_strobes"] == 0 and f["vref_first_strobe_v"] == pytest.approx(0.6, abs=1e-9)
     slow = ramp(T, 50 * US, 250 * US, 0, 0.6)  # a slow VREF: the first strobe at 70 us sees 0.06 V
-    assert vref_late_figures(T, vout, slow, cal, stb, 1.2)["vref_first_strobe_v"] == pytest.approx(0.06, abs=1e-3)
+    late_cal = np.where(T > 260 * US, 1.2, 0.0)
+    assert vref_late_figures(T, vout, slow, late_cal, stb, 1.2)["vref_first_strobe_v"] == pytest.approx(0.06, abs=1e-3)
     with pytest.raises(MeasureError):
         vref_late_figures(T, vout, vref, cal, np.zeros_like(T), 1.2)
     with pytest.raises(MeasureError):
