@@ -123,7 +123,12 @@ VIN above its threshold. docs/supply_order.md gives the design and its analysis.
 | VIN dip below the UVLO | as EN low | recorded run `make dip` |
 
 The chip must hold RST_N low while VDDAON is below 1.08 V and release it only once the clock runs (the benches
-release it 4 us after VDDAON is up, and assert it with every loss of VDDAON).
+release it 4 us after VDDAON is up, and assert it with every loss of VDDAON); without that reset a macro whose logic
+kept RUN through a VDDAON loss comes back in RUN with its code and a soft-start from 0 (VOUT sagged to 0.80 V at tt,
+10 mA, without an overshoot, in the plan's review). VIN should ramp in 10 us or slower (the rows run 10 us and
+1 ms; at 1 us a control lags for tens of ns with VOUT unmoved). VREF should settle within 8 us (the WAIT count) of
+passing 0.42 V, since the first strobe follows about 11 us after vok. A VIN dropout to 0 V with VDDAON up is held
+by ldo_aon until the bias is back (row dropout_overshoot).
 
 ## Characteristics
 The table is generated: docs/characteristics.md (`make datasheet`, here from the CI run on a915839), min / typ / max
