@@ -41,8 +41,8 @@ test: unit signoff
 # signoff sim judges every row of the bench at the forced point (rows defined at no load too), so its verdict does not
 # gate the plot; ldomeas.post does: it fails when the simulation failed or stopped before its end. Every parameter
 # that some start-up row sets is pinned, so that one run is made, not one for each row's own point.
-PLOT_AT := --at rload=120 --at temp=27 --at ten=1 --at tstop=200e-6
-PLOT_RUN := build/plot/spec/startup/tt_rload_120.0_temp_27.0_ten_1.0_tstop_0.0002
+PLOT_AT := --at rload=120 --at temp=27 --at ten=1 --at tstop=200e-6 --at taon=0 --at tloss=1 --at tvref=0
+PLOT_RUN := build/plot/spec/startup/tt_rload_120.0_taon_0.0_temp_27.0_ten_1.0_tloss_1.0_tstop_0.0002_tvref_0.0
 plot: cosim extract
 	rm -rf build/plot
 	signoff sim $(CONFIG) startup --corner tt $(PLOT_AT) --out build/plot || true

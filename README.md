@@ -130,7 +130,7 @@ On a fresh machine, from the project root:
     make setup test    # installs the Python packages, runs the unit tests, draws and extracts the core, then
                        # `signoff run` whole on each configuration in signoff/ (the regulator, the drawn core)
 
-`make test` is the test command that CI (`.ci/run`) calls. It runs every bench at the tt, slow_cold and fast_hot
+`make setup test` is the test command that CI (`.ci/run`) calls. It runs every bench at the tt, slow_cold and fast_hot
 corners, with fixed-seed mismatch runs for the trimmed offset and the DAC's steps, and prints the verdicts;
 `signoff/pending` lists what is not met or not built yet. CI's times: above.
 
