@@ -1,17 +1,16 @@
 ductrim-ldo VIN dropout in RUN: VIN to 0 V for 0.5 us and back, VDDAON up, the logic's outputs held in RUN
 * The logic's outputs from tie cells on VDDAON: the worst case, a logic that never saw the dropout (its vok
 * synchroniser needs 1-1.5 us), so only the macro's own VIN side can hold the pass off while the bias restarts.
-* VIN first ramps up in 10 us with the controls in RUN (the soft-start ramps VOUT up on iss), so the run starts
-* from an operating point with VIN at 0 V: the one with VIN up and the controls in RUN did not converge at no load.
+* The run starts from the operating point in RUN, VIN up.
 .include ../spice/ldo_top.sp
 .include ../spice/ldo_core.sp
 .include inc/run_ties.sp
 * --- load (120 ohm: 10 mA; 1e9: none); VIN falls at tdip in tedge, stays at 0 V for dlen, returns in tedge
-.param rload=120 tdip=120u dlen=0.5u tedge=0.2u
+.param rload=120 tdip=20u dlen=0.5u tedge=0.2u
 .param tstop={tdip + 60u}
 .csparam tstop={tstop}
 .csparam tdip={tdip}
-vvin vin_s 0 pwl(0 0 10u {vdd} {tdip} {vdd} {tdip + tedge} 0 {tdip + tedge + dlen} 0 {tdip + 2 * tedge + dlen} {vdd})
+vvin vin_s 0 pwl(0 {vdd} {tdip} {vdd} {tdip + tedge} 0 {tdip + tedge + dlen} 0 {tdip + 2 * tedge + dlen} {vdd})
 rvin vin_s vin 0.1
 lcin vin cin1 1n
 rcin cin1 cin2 0.01
