@@ -34,6 +34,7 @@ Figures:
 import math
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -318,7 +319,10 @@ class Bench:
         deck = self.dir / f"{name}.sp"
         deck.write_text(text)
         log = self.dir / f"{name}.log"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         code, seconds, text = run_ngspice(deck, log, self.pdk_root, NGSPICE_TIMEOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         if pauses:
             text = PAUSE.sub("", text)
         bad = FATAL.search(text)
@@ -329,7 +333,7 @@ class Bench:
             raise MeasureError(f"{deck}: ngspice exited {code} (see {log})")
         if "Transient op started" in text:
             self.notes.append(f"note: {name}: the operating point fell back to a transient op")
-        self.notes.append(f"note: {name}: {seconds:.1f} s")
+        self.notes.append(f"note: {name}: {seconds:.1f} s, {cpu:.1f} s of processor time")
         return log
 
     def run_tran(self, name, template, fields, pauses=False):

@@ -567,3 +567,23 @@ def test_other_stops_are_not_retried(message):
     with pytest.raises(trim.MeasureError):
         bench.run_tran("cal", "cal", {})
     assert bench.calls == [trim.LADDER["cal"][0]]
+
+
+# ---------------------------------------------------------------- processor time of each deck
+
+def test_each_deck_notes_its_processor_time(tmp_path, monkeypatch):
+    """Bench.run notes the wall and the processor time of the ngspice child (here a child that only computes)."""
+    import subprocess
+    import sys
+
+    def busy_ngspice(deck, log, pdk_root, timeout):
+        subprocess.run([sys.executable, "-c", "sum(i * i for i in range(4_000_000))"], check=True)
+        log.write_text("fine\n")
+        return 0, 0.5, "fine\n"
+    monkeypatch.setattr(trim, "run_ngspice", busy_ngspice)
+    bench = trim.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 27.0, 1.2, tmp_path)
+    bench.run("offs", "offs", {"sweeps": "op"})
+    (note,) = bench.notes
+    m = re.fullmatch(r"note: offs: 0\.5 s, (\d+\.\d) s of processor time", note)
+    assert m and float(m.group(1)) >= 0.1, note
+
