@@ -569,7 +569,7 @@ def test_other_stops_are_not_retried(message):
     assert bench.calls == [trim.LADDER["cal"][0]]
 
 
-# ---------------------------------------------------------------- processor time of each deck
+# ---------------------------------------------------------------- processor time of each deck, DC decks' options
 
 def test_each_deck_notes_its_processor_time(tmp_path, monkeypatch):
     """Bench.run notes the wall and the processor time of the ngspice child (here a child that only computes)."""
@@ -587,3 +587,11 @@ def test_each_deck_notes_its_processor_time(tmp_path, monkeypatch):
     m = re.fullmatch(r"note: offs: 0\.5 s, (\d+\.\d) s of processor time", note)
     assert m and float(m.group(1)) >= 0.1, note
 
+
+def test_dc_decks_rotate_two_state_vectors():
+    """offs.sp and run.sp (DC only) set maxord=1: each sweep then restarts one point from scratch, not two."""
+    for name in ("offs", "run"):
+        options = [l for l in (ROOT / f"benches/trim/{name}.sp").read_text().splitlines() if l.startswith(".option")]
+        assert len(options) == 1 and "maxord=1" in options[0].split(), name
+    for name in ("cal", "latch"):        # transient decks integrate: their order stays ngspice's
+        assert "maxord" not in (ROOT / f"benches/trim/{name}.sp").read_text(), name

@@ -50,10 +50,14 @@ lesl vout c1 0.5n
 resr c1 c2 0.01
 cout c2 0 1u
 
-.option method=gear reltol=1e-4 rshunt=1e12 klu
+.option method=gear reltol=1e-4 rshunt=1e12 klu maxord=1
 * rshunt 1e12 (1 pA/V from every node): without it the operating point of a mismatch sample did not converge
 * (singular matrix at the UVLO's and the OTA's resistor nodes); it moves out by ~2 pA, under 1 nV at the input.
 * klu: the same solution (within 1 nV at out) about 15% sooner than the default solver.
+* maxord 1 (a DC deck integrates nothing): ngspice rotates maxord + 2 state vectors between the points of a dc
+* sweep, and the kit's OSDI models read their limiting history from the one rotated in, still zeros at the 2nd to
+* (maxord + 1)th point of each sweep: each of those points met a singular matrix and was solved again from scratch
+* by gmin stepping (~1000 iterations). With 1, one such point a sweep instead of two; the same figures.
 .control
 set num_threads=1
 set wr_singlescale
