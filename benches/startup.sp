@@ -46,7 +46,8 @@ resr c1 c2 0.01
 cout c2 0 1u
 rl vout 0 {rload}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
+* klu: the same figures as the default solver (tt, no load and 10 mA) in ~10% less time
 .save v(vout) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvin) i(vpin) v(vddaon) v(en)
 * steps up to 250 ns (the clock's flat parts are 200 ns); the figures at tt, 10 mA matched those at 50 ns
 .tran 20n {tstop} 0 250n
