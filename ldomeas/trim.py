@@ -323,17 +323,20 @@ class Bench:
         code, seconds, text = run_ngspice(deck, log, self.pdk_root, NGSPICE_TIMEOUT)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        timing = f"note: {name}: {seconds:.1f} s, {cpu:.1f} s of processor time"
         if pauses:
             text = PAUSE.sub("", text)
         bad = FATAL.search(text)
         if bad:  # the first fatal message, from its start to the end of its line
             line = text[bad.start():].splitlines()[0]
+            self.notes.append(f"{timing}, failed")
             raise MeasureError(f"{deck}: the simulation failed: {line.strip()[:200]} (see {log})")
         if code != 0:
+            self.notes.append(f"{timing}, failed")
             raise MeasureError(f"{deck}: ngspice exited {code} (see {log})")
         if "Transient op started" in text:
             self.notes.append(f"note: {name}: the operating point fell back to a transient op")
-        self.notes.append(f"note: {name}: {seconds:.1f} s, {cpu:.1f} s of processor time")
+        self.notes.append(timing)
         return log
 
     def run_tran(self, name, template, fields, pauses=False):

@@ -586,6 +586,11 @@ def test_each_deck_notes_its_processor_time(tmp_path, monkeypatch):
     (note,) = bench.notes
     m = re.fullmatch(r"note: offs: 0\.5 s, (\d+\.\d) s of processor time", note)
     assert m and float(m.group(1)) >= 0.1, note
+    # a run that stops (then retried down the ladder) still has its time noted
+    monkeypatch.setattr(trim, "run_ngspice", lambda deck, log, pdk_root, timeout: (1, 0.5, STALL))
+    with pytest.raises(MeasureError, match="xbias_xq1"):
+        bench.run("cal", "cal", {"half": "0.6", "tstop": "1u", "tramp": "1u", "options": "", "tmax": "1n"})
+    assert re.fullmatch(r"note: cal: 0\.5 s, \d+\.\d s of processor time, failed", bench.notes[-1])
 
 
 def test_dc_decks_rotate_two_state_vectors():
