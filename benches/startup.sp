@@ -30,9 +30,13 @@ vvaon vaon_s 0 pwl(0 {taon > 0 ? 0 : vdd_aon} {max(taon, 1n)} {taon > 0 ? 0 : vd
 + {tloss} {vdd_aon} {tloss + 1u} 0 {tloss + 11u} 0 {tloss + 12u} {vdd_aon})
 rvaon vaon_s vddaon 1
 * --- the logic's clock, 2 MHz, through 1 ohm: it reaches only the stand-in's input bridge, no analog node of the
-* macro. 50 ns edges (crossing VDDAON/2 at 250 ns + k * 500 ns): each corner of the source is a solver breakpoint,
-* and 1 ns edges cost about 35 steps a cycle against 22
-vclk clk_s 0 pulse(0 {vdd_aon} {tup + 225n} 50n 50n 200n 500n)
+* macro. The trapezoid of pulse(0 {vdd_aon} 225n 50n 50n 200n 500n), 50 ns edges crossing VDDAON/2 at 250 ns and
+* 500 ns + k * 500 ns after tup, as a function of time: a pulse source's four corners are solver breakpoints (~22
+* steps a cycle), while the bridge only reads the crossings. vbrk sets one breakpoint 1 ps past each crossing
+* instead, so the logic sees each edge there and not at the first step after it (up to a step late).
+bclk clk_s 0 v = time < {tup + 225n} ? 0 : {vdd_aon} * max(0, min(1,
++ (150n - abs(time - 225n - {tup} - 500n * floor((time - 225n - {tup}) / 500n) - 150n)) / 50n))
+vbrk brk 0 pwl(0 0 {tup + 250.001n} 0 {tup + 500.001n} 1 {tup + 750.001n} 0 r={tup + 250.001n})
 rclk clk_s clk 1
 * --- EN and RST_N from the always-on domain, each through a kit buffer for real edges; RST_N low until 4 us after
 * VDDAON is up, and from a loss of VDDAON until 4 us after its return, as the chip's power-on reset
@@ -51,7 +55,8 @@ resr c1 c2 0.01
 cout c2 0 1u
 rl vout 0 {rload}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
+* klu: the same figures as the default solver (tt, no load and 10 mA) in ~10% less time
 .save v(vout) v(cal_done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vvin) i(vpin) v(vddaon) v(en) v(vin) v(vref)
 + v(stb) v(xldo.gate)
 * steps up to 250 ns (the clock's flat parts are 200 ns); the figures at tt, 10 mA matched those at 50 ns

@@ -567,3 +567,36 @@ def test_other_stops_are_not_retried(message):
     with pytest.raises(trim.MeasureError):
         bench.run_tran("cal", "cal", {})
     assert bench.calls == [trim.LADDER["cal"][0]]
+
+
+# ---------------------------------------------------------------- processor time of each deck, DC decks' options
+
+def test_each_deck_notes_its_processor_time(tmp_path, monkeypatch):
+    """Bench.run notes the wall and the processor time of the ngspice child (here a child that only computes)."""
+    import subprocess
+    import sys
+
+    def busy_ngspice(deck, log, pdk_root, timeout):
+        subprocess.run([sys.executable, "-c", "sum(i * i for i in range(4_000_000))"], check=True)
+        log.write_text("fine\n")
+        return 0, 0.5, "fine\n"
+    monkeypatch.setattr(trim, "run_ngspice", busy_ngspice)
+    bench = trim.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 27.0, 1.2, tmp_path)
+    bench.run("offs", "offs", {"sweeps": "op"})
+    (note,) = bench.notes
+    m = re.fullmatch(r"note: offs: 0\.5 s, (\d+\.\d) s of processor time", note)
+    assert m and float(m.group(1)) >= 0.1, note
+    # a run that stops (then retried down the ladder) still has its time noted
+    monkeypatch.setattr(trim, "run_ngspice", lambda deck, log, pdk_root, timeout: (1, 0.5, STALL))
+    with pytest.raises(MeasureError, match="xbias_xq1"):
+        bench.run("cal", "cal", {"half": "0.6", "tstop": "1u", "tramp": "1u", "options": "", "tmax": "1n"})
+    assert re.fullmatch(r"note: cal: 0\.5 s, \d+\.\d s of processor time, failed", bench.notes[-1])
+
+
+def test_dc_decks_rotate_two_state_vectors():
+    """offs.sp and run.sp (DC only) set maxord=1: each sweep then restarts one point from scratch, not two."""
+    for name in ("offs", "run"):
+        options = [l for l in (ROOT / f"benches/trim/{name}.sp").read_text().splitlines() if l.startswith(".option")]
+        assert len(options) == 1 and "maxord=1" in options[0].split(), name
+    for name in ("cal", "latch"):        # transient decks integrate: their order stays ngspice's
+        assert "maxord" not in (ROOT / f"benches/trim/{name}.sp").read_text(), name
