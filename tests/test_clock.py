@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ("benches/startup.sp",)
+DECKS = ("benches/startup.sp", "benches/trim/cal.sp")
 VAON = 1.2
 PERIOD, FIRST_RISE = 500e-9, 250e-9       # crossings of VAON/2: rising at 250 ns + k * 500 ns, falling 250 ns later
 TSTOP = 20e-6

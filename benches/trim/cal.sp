@@ -27,9 +27,13 @@ rvref vref_s vref 1k
 vvaon vaon_s 0 {vdd_aon}
 rvaon vaon_s vddaon 1
 * --- the logic's clock, 2 MHz, through 1 ohm: it reaches only the stand-in's input bridge, no analog node of the
-* macro. 50 ns edges (crossing VDDAON/2 at 250 ns + k * 500 ns): each corner of the source is a solver breakpoint,
-* and 1 ns edges cost about 35 steps a cycle against 22
-vclk clk_s 0 pulse(0 {vdd_aon} 225n 50n 50n 200n 500n)
+* macro. The trapezoid of pulse(0 {vdd_aon} 225n 50n 50n 200n 500n), 50 ns edges crossing VDDAON/2 at 250 ns and
+* 500 ns + k * 500 ns, as a function of time: a pulse source's four corners are solver breakpoints (~22 steps a
+* cycle), while the bridge only reads the crossings. vbrk sets one breakpoint 1 ps past each crossing instead, so
+* the logic sees each edge there and not at the first step after it (up to a step late).
+bclk clk_s 0 v = time < 225n ? 0 : {vdd_aon} * max(0, min(1,
++ (150n - abs(time - 225n - 500n * floor((time - 225n) / 500n) - 150n)) / 50n))
+vbrk brk 0 pwl(0 0 250.001n 0 500.001n 1 750.001n 0 r=250.001n)
 rclk clk_s clk 1
 * --- EN high from t = 0, RST_N low for 4 us, each through a kit buffer (real edges)
 ven en_s 0 pwl(0 0 1n {vdd_aon})
