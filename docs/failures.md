@@ -292,6 +292,19 @@ Figures from single-bench `signoff sim` runs while designing (schematic unless n
   to a block bench of ldo_aon and the five shifters (aon_shifters: 1.1 s a run against about 10 s for ldo_top).
 - **aon_shifters: signoff refused a seeds row whose only figure was a count** (all 30 samples gave 0, so nothing
   showed that mismatch acts). Fix: the largest departure of any control from its rail is printed beside the count.
+- **VIN dropout: the force on the cal shifter fought the logic.** Holding the pass through the cal shifter while the
+  logic (its outputs held in RUN) still drove cal low pulled both sides of the pair down: cal_h and cal_hb both high,
+  the follower's path on, VOUT 1.466 V (tt, 10 mA, VIN to 0 V for 0.5 us). A NOR in each shifter cutting the driven
+  pull-downs while forced settled that (1.237 V) but broke the DC operating points of the DC benches (psrr at tt read
+  -33 dB: gmin and source stepping failed); so did a static hold sense (a pull-up from VIN against the bias check)
+  driving the buffer directly, at any size or option tried (itl1, gminsteps, rshunt). Fix: the hold acts in ldo_buffer
+  (a second drain switch and a pull-up on the gate), and its sense has no pull-up at all: a fast VIN return lifts it
+  through 0.1 pF, the bias's return (bk) ends it, so in any operating point it sits at 0 V: psrr 74.0 dB at tt again,
+  VOUT 1.258 V after the dropout (tt, 10 mA).
+- **vin_dropout: the run's operating point at no load did not converge** with the static hold sense (above); with the
+  dynamic one it does, so the run starts in RUN with VIN up (28 s of processor time a run at tt).
+- **Trim at VIN 2.35 V (slow_cold), to reach the UVLO's falling threshold: the calibration never started**, since vok
+  needs VIN above the rising threshold; the bench's trim_at_uvlo stays at 2.40 V, inside the hysteresis.
 
 ### The UVLO's spread and VREF check
 
