@@ -15,7 +15,7 @@ the kit's models and estimated wire loads, "extracted" the drawn core inside tha
   taken against a missing reference.
 
 ## The design
-- **ldo_aon** (new leaf, `vin vddaon vss vout aob_h`): a static VDDAON-good detector on VIN. A long PMOS from VIN
+- **ldo_aon** (new leaf, `vin vddaon vss vout bk aob_h holdb_h`): a static VDDAON-good detector on VIN. A long PMOS from VIN
   whose gate is VDDAON pulls node x up; an NMOS whose gate is VDDAON pulls it down. With VDDAON absent the PMOS has
   its full Vsg = VIN and the NMOS no gate drive at all, so x follows VIN and two inverters on VIN give aob_h = VIN:
   no ratio of devices or coupling capacitance decides it, so no race. With VDDAON up the NMOS (2u/1u at Vgs =
@@ -24,6 +24,15 @@ the kit's models and estimated wire loads, "extracted" the drawn core inside tha
   1.08 V; its static current with VDDAON up is 0.49 / 0.14 / 0.52 uA (DC runs of the block alone, schematic).
   While aob_h is high, an NMOS (1u/4u) holds VOUT near 0: the pass's off leakage at fast_hot (ff, 125 C, VIN 3.6 V)
   alone lifted VOUT to 0.152 V against the divider (operating point with VIN up and VDDAON absent, schematic).
+  A 0.1 pF capacitor from VIN to x lets x follow a VIN ramp of about 1 us before the pull-up could.
+- **The dropout hold** (added after the plan's review): a VIN dropout to 0 V with VDDAON up leaves the logic in RUN
+  (its vok synchroniser needs 1-1.5 us), and while the bias restarts the dead amplifier lets the follower pull the
+  pass gate down: VOUT reached 1.47 V (tt, 10 mA, the logic's outputs held in RUN). ldo_aon's second sense node h
+  rises with a fast VIN return through 0.1 pF and is pulled down once the bias delivers current again (the UVLO's
+  bias check bk, now a port of ldo_uvlo, with VDDAON up), or slowly by a 15-100 nA sink; its complement holdb_h opens
+  a second drain switch of the follower in ldo_buffer and pulls the pass gate to VIN. h has no pull-up, so it sits
+  at 0 V in every operating point: a static version (a pull-up against bk) broke the DC operating points of the
+  benches. A VIN return slower than about 0.3 V/us does not lift it; the bias then restarts during the ramp.
 - **ldo_lsup** gains two ports, `fhi` and `flo`: an hv NMOS on each side of the cross-coupled pair (1u/0.45u, Vgs =
   VIN, ten times the pair's PMOS) forces out high or low. ldo_top drives on, ssh and stb low and cal and ssr high
   from aob_h: the logic's IDLE outputs. cal high is the hold on the pass gate: cal_hb low turns the buffer's
@@ -47,6 +56,7 @@ the kit's models and estimated wire loads, "extracted" the drawn core inside tha
 | VIN first, VDDAON later | from VIN about 1 V on every VIN-side control is in its IDLE state and VOUT is held near 0; when VDDAON comes and the logic leaves reset, a normal power-up |
 | VDDAON first, VIN later | the logic runs from VDDAON; the shifters are driven from the first volt of VIN; vok waits for VIN above the UVLO's threshold; a normal power-up |
 | VDDAON lost with VIN up | within about a microsecond every control is forced to IDLE (pass gate at VIN, bias off, VOUT discharged by the load and the 20 kohm hold); on VDDAON's return, with the logic reset by the chip's power-on reset, a new calibration and soft-start |
+| VIN dropout with VDDAON up | the pass gate is held at VIN from VIN's return until the bias delivers again; a logic that saw the dropout recalibrates, one that missed it resumes RUN |
 | VREF late | vok stays low, the logic waits in WAIT (bias on, pass held off); when VREF passes about 0.42 V and VIN is good, a normal calibration |
 | EN low | the logic returns to IDLE from any state (as before) |
 
@@ -63,4 +73,10 @@ the kit's models and estimated wire loads, "extracted" the drawn core inside tha
 - `startup` with VREF 50 us late (10 mA, tt): strobes before VREF reaches 95% (max 0), settling from there (max
   120 us), the overshoot.
 - `uvlo`: rise and hysteresis over 30 fixed seeds; VREF's threshold for vok at every corner.
+- `vin_dropout` (ldo_top in RUN from tie cells, VIN to 0 V for 0.5 us with 0.2 us edges, 10 mA and no load, every
+  corner): VOUT's peak after the dropout (max 1.32 V).
 - Planted fault: the hold on the pass gate (the force on the cal shifter) cut, aimed at `aon_powerup_safe`.
+
+## The plan's review
+A fresh reviewer read the specification and this plan and hunted faults with failing cases; docs/review.md lists
+its findings (W1-W7) and what was done with each. The dropout hold above answers W1.
