@@ -124,6 +124,13 @@ def undershoot_mv(t, v, t_step):
     return (before - float(np.min(after))) * 1e3
 
 
+def vin_up_time(t, vin):
+    """The time VIN first reaches VIN_UP of its final (last) value (the first sample if it starts there)."""
+    if not vin[-1] > 0:
+        raise MeasureError(f"VIN ends at {vin[-1]:g} V, so it never comes up")
+    return first_rise(t, vin, VIN_UP * vin[-1]) if vin[0] < VIN_UP * vin[-1] else float(t[0])
+
+
 def up_us(t, vin, branches, t_on=0.0):
     """Bias start-up delay in us, and the branch that set it.
 
@@ -137,9 +144,7 @@ def up_us(t, vin, branches, t_on=0.0):
     if not branches:
         raise MeasureError("no bias branch to judge")
     t, vin = _series(t, vin)
-    if not vin[-1] > 0:
-        raise MeasureError(f"VIN ends at {vin[-1]:g} V, so it never comes up")
-    t_vin = first_rise(t, vin, VIN_UP * vin[-1]) if vin[0] < VIN_UP * vin[-1] else float(t[0])
+    t_vin = vin_up_time(t, vin)
     if not t_on < t[-1]:
         raise MeasureError(f"the enable step at {t_on:g} s falls after the end of the run ({t[-1]:g} s)")
     t0 = max(t_vin, float(t_on))
@@ -178,9 +183,7 @@ def kick_figures(t, vin, kickers, t_on=0.0):
     if not kickers:
         raise MeasureError("no kicker to judge")
     t, vin = _series(t, vin)
-    if not vin[-1] > 0:
-        raise MeasureError(f"VIN ends at {vin[-1]:g} V, so it never comes up")
-    t_vin = first_rise(t, vin, VIN_UP * vin[-1]) if vin[0] < VIN_UP * vin[-1] else float(t[0])
+    t_vin = vin_up_time(t, vin)
     t_from = max(float(t[0]), float(t_on))
     if not t_from + KICK_WINDOW <= t[-1]:
         raise MeasureError(f"the run ends at {t[-1]:g} s, within {KICK_WINDOW:g} s of the enable at {t_on:g} s")
