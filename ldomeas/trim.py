@@ -310,8 +310,10 @@ class Bench:
             nets.update({f"t{k}": b for k, b in enumerate(bits_of(code))})
         return "\n".join(f"xtie_{net} {net} vddaon 0 sg13g2_{'tiehi' if bit else 'tielo'}" for net, bit in nets.items())
 
-    def run(self, name, template, fields, pauses=False):
+    def run(self, name, template, fields, pauses=False, dc=False):
         """Fill benches/trim/NAME.sp into the run folder and run ngspice on it; raise MeasureError on failure.
+        dc: a DC deck, whose points must be operating points: one that fell back to a transient op (which leaves the
+        latches and the loop where the transient stopped, VOUT 60 mV off in one seed) is a failure.
         pauses: the deck stops itself with `stop when` (then ngspice 45 prints the error message of an earlier,
         recovered step, e.g. 'doAnalyses: Too many iterations without convergence', right before 'tran simulation
         interrupted'; such a pair is a pause, and the caller checks that the run reached its end)."""
@@ -335,6 +337,10 @@ class Bench:
             self.notes.append(f"{timing}, failed")
             raise MeasureError(f"{deck}: ngspice exited {code} (see {log})")
         if "Transient op started" in text:
+            if dc:
+                self.notes.append(f"{timing}, failed")
+                raise MeasureError(f"{deck}: a DC point fell back to a transient op, so it is no operating point "
+                                   f"(see {log})")
             self.notes.append(f"note: {name}: the operating point fell back to a transient op")
         self.notes.append(timing)
         return log
@@ -377,7 +383,7 @@ class Bench:
                 lines.append(f"alter vt{k} dc={self.vdd_aon if bit else 0:.6g}")
             lines.append(f"dc vvsel {lo:.6g} {hi:.6g} {SWEEP_STEP:.6g}")
             lines.append(f"wrdata offs_c{code:02d}.dat {' '.join(OFFS_COLUMNS)}")
-        self.run("offs", "offs", {"sweeps": "\n".join(lines)})
+        self.run("offs", "offs", {"sweeps": "\n".join(lines)}, dc=True)
         return {code: read_offset(self.dir / f"offs_c{code:02d}.dat") for code in codes}
 
     def phase_latch(self, code, vcm):
@@ -399,7 +405,7 @@ class Bench:
             lines.append(f"dc iload 0 {LOAD_MAX:g} {LOAD_STEP:g}")
             lines.append(f"wrdata run_t{i}.dat {' '.join(RUN_COLUMNS)}")
         controls = {"on": 1, "cal": 0, "ssh": 0, "ssr": 0, "stb": 0}
-        self.run("run", "run", {"ties": self.ties(controls, code), "analyses": "\n".join(lines)})
+        self.run("run", "run", {"ties": self.ties(controls, code), "analyses": "\n".join(lines)}, dc=True)
         return [dict(read_run(self.dir / f"run_t{i}.dat"), temp=temp) for i, temp in enumerate(temps)]
 
 

@@ -99,8 +99,8 @@ xns o2t bk vss vss sg13_hv_nmos w=2u l=1u               $ bias foot: near-zero d
 * corners); bk gates the bias foot, so o2 can only fall (vok_h rise) while the bias really delivers current;
 * leakage-level currents from an absent bias, or on_h low (switch xs2 open), leave bk at 0 V.
 * vx = Vbe * R2/(R1 + R2) + I * R1||R2: the HBT's Vbe (CTAT, tight spread) divided by rppd, plus the PTAT copy of pb
-* on rppd (I * R is n UT ln4 times a ratio of rppd to the bias's rppd): 0.41-0.44 V over tt, ss and ff with either
-* passive corner, -40 to 125 C, VIN 2.4 to 3.6 V. Its spread over mismatch (~9 mV sigma) is mostly pb's own.
+* on rppd (I * R is n UT ln4 times a ratio of rppd to the bias's rppd): 0.42-0.43 V at the three corners, with the
+* Vbe branch fed from VIN through rhigh. Its spread over mismatch (~8 mV sigma) is mostly pb's own.
 xs2 v2 onb vin vin sg13_hv_pmos w=1u l=0.45u            $ on switch of the bias check and the Vbe branch
 xpk bk pb v2 vin sg13_hv_pmos w=2u l=16u                $ 0.25 uA copy of the reference (pb's density / 4; long: a
 *                                                         1.2% current spread, 2 mV on vx)
@@ -110,7 +110,10 @@ xrk3 k2 k3 vss rhigh w=0.5u l=280u
 xrk4 k3 vx vss rhigh w=0.5u l=280u
 xr2 vx vss vss rppd w=0.5u l=2200u                      $ R2 ~1.1 Mohm
 xr1 ve vx vss rppd w=0.5u l=2800u                       $ R1 ~1.4 Mohm: R2/(R1 + R2) = 0.44 of Vbe
-xpq ve pb v2 vin sg13_hv_pmos w=2u l=8u                 $ 0.5 uA into the HBT and R1 (>= 0.13 uA left in the HBT, cold)
+xpq v2 ve vss rhigh w=0.5u l=1200u                      $ ~3.5 Mohm from the switched VIN: 0.4-0.8 uA into the HBT and R1
+*                                                         (Vbe moves ~6 mV over VIN and the rhigh corners: ~3 mV on vx).
+*                                                         Not a pb copy: with one, the macro's DC operating points failed
+*                                                         at ff, -40 C in the trim bench's DC decks
 xq ve ve vss vss npn13G2 Nx=1 selft=0                   $ diode-connected HBT: Vbe 0.5-0.72 V
 * vref comparator: PMOS pair vref against vx, 0.25 uA tail; vg rises to ~0.9-1.3 V when vref > vx, sits at 0 when
 * vref < vx (vref absent), and with no tail current the mirror holds it low

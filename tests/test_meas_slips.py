@@ -34,6 +34,7 @@ CAUGHT_BY = {
     "supply_gate_from_return": ["tests/test_supply.py"],
     "supply_strobes_whole_run": ["tests/test_supply.py"],
     "supply_dropout_whole_run": ["tests/test_supply.py"],
+    "trim_dc_fallback_noted": ["tests/test_trim.py"],
     "kick_window_half": ["tests/test_ldomeas.py"],
     "kick_strongest": ["tests/test_ldomeas.py"],
     "kick_end_last": ["tests/test_ldomeas.py"],

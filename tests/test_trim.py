@@ -600,3 +600,25 @@ def test_dc_decks_rotate_two_state_vectors():
         assert len(options) == 1 and "maxord=1" in options[0].split(), name
     for name in ("cal", "latch"):        # transient decks integrate: their order stays ngspice's
         assert "maxord" not in (ROOT / f"benches/trim/{name}.sp").read_text(), name
+
+
+def test_a_dc_point_that_fell_back_to_a_transient_op_fails(tmp_path, monkeypatch):
+    """A DC deck whose log shows a transient op is no operating point: MeasureError; a transient deck only notes it."""
+    text = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+
+    def fallback_ngspice(deck, log, pdk_root, timeout):
+        log.write_text(text)
+        return 0, 0.5, text
+    monkeypatch.setattr(trim, "run_ngspice", fallback_ngspice)
+    bench = trim.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 27.0, 1.2, tmp_path)
+    with pytest.raises(MeasureError, match="transient op"):
+        bench.run("run", "run", {"ties": "", "analyses": "op"}, dc=True)
+    assert bench.notes[-1].endswith(", failed")
+    bench.run("cal", "cal", {"half": "0.6", "tstop": "1u", "tramp": "1u", "options": "", "tmax": "1n"})
+    assert "fell back to a transient op" in bench.notes[-2]
+
+
+def test_dc_decks_give_newton_300_direct_iterations():
+    for name in ("offs", "run"):
+        options = [l for l in (ROOT / f"benches/trim/{name}.sp").read_text().splitlines() if l.startswith(".option")]
+        assert "itl1=300" in options[0].split(), name

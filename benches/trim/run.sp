@@ -31,7 +31,9 @@ resr c1 c2 0.01
 cout c2 0 1u
 iload vout 0 0
 
-.option method=gear reltol=1e-4 rshunt=1e12 klu maxord=1
+.option method=gear reltol=1e-4 rshunt=1e12 klu maxord=1 itl1=300
+* itl1 300 (direct Newton iterations before gmin stepping, 100 by default): a load sweep's second point, solved from
+* scratch, failed gmin and source stepping and fell back to a transient op in one seed at 125 C (VOUT 60 mV off).
 * rshunt 1e12 (1 pA/V from every node): without it the operating point of a mismatch sample did not converge
 * (singular matrix at the UVLO's and the OTA's resistor nodes); it moves out by ~2 pA, under 1 nV at the input.
 * klu: the same solution (within 1 nV at out) about 15% sooner than the default solver.
