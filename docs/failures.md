@@ -331,3 +331,13 @@ The analysis and the results are in docs/uvlo.md; scratch decks where said.
 - **blocks/uvlo: with a sixth copy of the block on VREF = 0 V from t = 0 the deck's operating point failed at
   slow_cold**, though that copy alone converged. Fix: that copy's VREF is taken away at 10-20 us (vok falls and stays
   low); the uvlo bench holds VREF = 0 V from its operating point.
+- **ldo_uvlo's Vbe branch on a pb copy broke three of the trim bench's DC operating points** (CI run on 3c1b68e:
+  the offset sweep at fast_hot, -40 C, 3.6 V and the latch deck at tt, -40 C, 3.6 V: "Transient op failed, timestep
+  too small" at the bias's HBT; a load-sweep point of held-code seed 10 fell back to a transient op and read VOUT
+  60 mV off). No ngspice option tried fixed the first (itl1, gmin, gminsteps, srcsteps, rshunt, reltol, trap, no KLU,
+  nodesets on the bias); removing the VREF comparator did not; removing the Vbe branch did. Fix: the branch fed from
+  the switched VIN through rhigh; the DC decks get itl1=300 (it fixed the load-sweep case) and treat a fallback to a
+  transient op as a failure, no longer as a note.
+- **CI's processor time: 181.7 minutes** in that run (33.0 min of wall time), against 150: the supply-order start-up
+  runs (ten of them, about 20 minutes), the trim bench (92 minutes of ngspice time, 53 of them in the calibration
+  decks) and the failing DC decks' stops. Open (pending: ci_processor_time).

@@ -106,6 +106,16 @@ bias's own mismatch (pb's current is n UT ln4 / R: a 2.5 mV offset between the b
 devices is 5% of its 47 mV). vx made only of pb times rhigh (the first attempt, the same scratch decks) spread
 0.37-0.60 V over those corners and temperatures.
 
+Later change (after the whole regulator's CI run on 3c1b68e): the Vbe branch took its 0.5 uA from a copy of pb, and
+with it the macro's DC operating points failed in three of the trim bench's 65 runs (the offset sweep at ff, -40 C,
+3.6 V and the latch deck at tt, -40 C, 3.6 V found no operating point, trouble at the bias's HBT; a load sweep point
+of one held-code seed fell back to a transient op). Cutting that branch's copy let them converge; the branch is now
+fed from the switched VIN through 3.5 Mohm of rhigh (0.4-0.8 uA over VIN and corners, moving Vbe by about 6 mV and vx
+by about 3 mV). With it: VREF threshold 0.4275 / 0.4225 / 0.4275 V at tt / slow_cold / fast_hot, 0.4125-0.4525 V over
+the 30 seeds at tt (sigma 8.2 mV); the VIN thresholds unchanged (`signoff sim signoff/ductrim_ldo.toml uvlo --corner
+C`, commit e2e26c0, schematic). A PTAT vx alone (the branch removed, R2 1.6 Mohm) gave 0.2825 / 0.3825 / 0.5325 V,
+outside the rows' 0.30-0.55 V window at slow_cold. The supply current figures below are from before that change.
+
 The bias check that was there (a 1 uA copy of pb into 1.36 Mohm) now carries 0.25 uA into 3.3 Mohm on top of vx,
 and the Vbe branch 0.5 uA: ldo_uvlo draws 3.04 uA at tt, VIN 3.3 V (block bench `blk_uvlo`, case C, pb from a 1 uA
 bench diode) against 3.06 uA before; 0.79 nA with on_h low (0.8 pA before). The macro's ground current at tt with no
