@@ -129,7 +129,7 @@ schematic, extracted core), at the commit named; the CI run's figures are in the
 |---|---|---|---|---|
 | T1 | VIN before VDDAON turned the pass fully on: every ldo_lsup powered up with cal_hb high, the follower pulled the gate down; VOUT crossed 1.32 V at 11.4 us of a 10 us ramp and ended at 3.30 V (tt) | ldo_aon (a static VDDAON-good detector on VIN) forces the five shifters to the logic's IDLE state through new ports fhi/flo of ldo_lsup and holds VOUT near 0 (docs/supply_order.md); bench aon_powerup (ldo_top, VDDAON at 0 V, the logic's drivers on it, VIN ramped in 10 us and 1 ms, no load): rows aon_powerup_safe (controls out of their state with VIN above 1 V, max 0), aon_powerup_vout (max 100 mV), aon_absent_vout (VOUT where it rests with VIN up, max 100 mV); planted fault tests/faults/aon_hold_cut.patch (the cal shifter's force cut) aimed at aon_powerup_safe | 0 controls out of their state; VOUT at most 0.0052 mV on either ramp, resting at 0.0145 mV (tt); before the VOUT hold it rested at 152 mV at fast_hot. The fault: 2 controls out at every corner, VOUT 1.50-3.30 V | `signoff sim signoff/ductrim_ldo.toml aon_powerup --corner C` and on a patched copy, commits ef836d6 and after |
 | E1 | VDDAON lost in RUN: the shifters kept their last state, the pass kept running while the DAC's drivers dropped every unit; the shifters' power-up default rested on a ratio and 38 fF | ldo_aon as in T1; the chip's power-on reset asserts RST_N with every loss (benches do); rows aon_late_vout/settle/overshoot (startup bench, VDDAON 50 and 200 us late, 10 mA, every corner), aon_loss_gate/recal/settle/overshoot (VDDAON lost for 10 us at 100 us in RUN at 10 mA, every corner), aon_shifters_seeds and aon_shifters_nominal (ldo_aon and the five shifters as ldo_top wires them, 1 ms ramp, 30 seeds at -40 and 125 C) | VDDAON 50 us late, tt: VOUT 0.049 mV before it, settled 85.9 us after it, peak 1.197 V; 200 us late: settled 94.4 / 79.2 us (slow_cold / fast_hot); loss: the gate at VIN before VDDAON passed 95% (0 us; the logic's reset and then the force), 6 strobes after, settled 85.6 / 94.1 / 78.8 us (tt / slow_cold / fast_hot), peak 1.197 V; shifters 0 out of their state over 60 seeds | `signoff sim ... startup --at taon=... / --at tloss=100e-6` at each corner, `signoff sim ... aon_shifters --corner tt --samples 30` |
-| T17 | VREF absent let the calibration run | ldo_uvlo: vok needs VREF above vx (0.42 V, a Vbe fraction plus a PTAT drop) (docs/uvlo.md); rows uvlo_vref_th, uvlo_vref_th_mismatch, uvlo_vref_off; startup rows vref_late_strobes, vref_late_first_strobe, vref_late_settle, vref_late_overshoot (VREF up 50 us after VIN, 10 mA, tt) | before: 6 strobes before VREF reached 95%, CAL_DONE at 36.3 us with VREF at 0 V (tt); after: VREF threshold 0.4225 V at every corner, 0.4075-0.4475 V over 30 seeds, vok at most 24 uV with VREF at 0 V | uvlo bench (helper's runs on 1ca0488), `signoff sim ... startup --at tvref=50e-6` before and after |
+| T17 | VREF absent let the calibration run | ldo_uvlo: vok needs VREF above vx (0.42 V, a Vbe fraction plus a PTAT drop; the Vbe branch fed from VIN through rhigh, since a pb copy there broke DC operating points of the trim bench) (docs/uvlo.md); rows uvlo_vref_th, uvlo_vref_th_mismatch, uvlo_vref_off; startup rows vref_late_strobes, vref_late_first_strobe, vref_late_settle, vref_late_overshoot (VREF up 50 us after VIN, 10 mA, tt) | before: 6 strobes before VREF reached 95%, CAL_DONE at 36.3 us with VREF at 0 V (tt); after: VREF threshold 0.4275 / 0.4225 / 0.4275 V (tt / slow_cold / fast_hot), 0.4125-0.4525 V over 30 seeds (sigma 8.2 mV), vok at most 24 uV with VREF at 0 V; VREF 50 us late (tt): 0 strobes before it, the first strobe at VREF 0.600 V, settled 75.4 us after it | `signoff sim ... uvlo --corner C` (commit e2e26c0), `signoff sim ... startup --at tvref=50e-6` before and after (schematic blocks, extracted core) |
 | T2 | the UVLO's rising threshold spread over its window with mismatch (sigma 20-23 mV) | comparator pair 20u/5u, mirror 2u/40u, divider 57 units tapped at 14 (docs/uvlo.md, analysis first); the uvlo bench as DC sweeps; rows uvlo_rise, uvlo_hysteresis at every corner and their _mismatch twins with 30 seeds | rise 2.429-2.447 V over 30 seeds at tt, sigma 5.52 mV (5.4 mV expected); nominal 2.439 / 2.441 / 2.433 V, hysteresis 84 / 84 / 80 mV | `signoff sim ... uvlo --corner tt --samples 30` and the other corners (commit 1ca0488 on the branch, schematic) |
 | T3 | the bias start-up row could not tell a working start-up leg from a cut one at fast_hot | the kickers' own currents (xs1, xs2; schematic leaves): rows bias_kick_ramp (>= 120 nA on the 10 us ramp), bias_kick_restart (>= 120 nA at a re-enable), bias_kick_end (<= 1 pA once up, both ramps); the cut-leg fault moved to bias_kick_ramp; three slips caught | healthy 447.9 / 478.7 / 239.5 nA on the ramp, 2015 / 2116 / 1454 nA at the re-enable, 2.1e-4 / 2.0e-8 / 0.535 pA after; faulted 8.8 / 8.0 / 53.7 nA: the row fails at every corner; the 1 ms ramp has no floor row (its loops start on leakage: 0.5 pA at fast_hot, healthy) | `signoff sim ... bias_start --corner C` healthy and on a patched copy (commit 1073900, schematic) |
 | T4 | the bias loops' stability was not shown | bench bias_loop (docs/bias_loops.md): the Vbe/R loop by double injection at xm1's gate in ldo_top in RUN at 10 mA, the beta multiplier's DC loop gain; rows bias_loop_pm (>= 60 deg), beta_loop_gain (<= 0.75); three slips caught | 77.27 / 75.86 / 79.66 deg at 7.29 / 9.25 / 4.69 MHz; loop gain 0.483 / 0.488 / 0.484 | `signoff sim ... bias_loop --corner C` (commit b6e4560, schematic leaves) |
