@@ -102,8 +102,8 @@ cal_done  ________________________________________________________-----
 
 - Edge 18 (9 us after vok): SAR starts with code 32 (the MSB's trial); strobes at edges 22, 28, ..., 52.
 - Edge 54 (27 us): the LSB decided, PREP. Edge 56 (28 us): RUN, CAL_DONE high.
-- At tt on a 10 us VIN ramp to 3.3 V and 10 mA, CAL_DONE rises at 36.3 us and VOUT is within 1% at 85.6 us
-  (extracted core, CI run on a915839, docs/curves/startup_tt_10ma.png). The logic bench's CAL_DONE comes 27.86 us
+- At tt on a 10 us VIN ramp to 3.3 V and 10 mA, CAL_DONE rises at 36.8 us and VOUT is within 1% at 86.4 us
+  (extracted core, CI run on e2e26c0, docs/curves/startup_tt_10ma.png). The logic bench's CAL_DONE comes 27.86 us
   after the start of its sweep runs (Icarus, same run).
 
 ## Supply order
@@ -131,13 +131,13 @@ passing 0.42 V, since the first strobe follows about 11 us after vok. A VIN drop
 by ldo_aon until the bias is back (row dropout_overshoot).
 
 ## Characteristics
-The table is generated: docs/characteristics.md (`make datasheet`, here from the CI run on a915839), min / typ / max
+The table is generated: docs/characteristics.md (`make datasheet`, here from the CI run on e2e26c0), min / typ / max
 over the CI corners (tt; slow_cold: ss, wcs passives, VIN 2.5 V, -40 C; fast_hot: ff, bcs passives, VIN 3.6 V,
 125 C) and every point and seed the rows run, each with its condition, limit, source and runs, from one CI
 run. The table is the reference for every figure; the few figures quoted in these notes name their run.
 
 ## Curves
-All from the CI run on a915839 (`make datasheet RUN=... COMMIT=a915839`); each title names its run and source.
+All from the CI run on e2e26c0 (`make datasheet RUN=... COMMIT=e2e26c0`); each title names its run and source.
 
 - docs/curves/startup_tt_10ma.png: start-up at tt, 10 mA: VIN, VOUT, CAL_DONE and the trim code on their own axes.
   The start-up deck saves no v(vin), so the VIN axis shows the deck's source ramp (0 to 3.3 V in 10 us), before the

@@ -123,7 +123,8 @@ share of the untrimmed offset (the untrimmed sigma over 30 seeds went from 1.19 
 
 ## Review of the signed-off macro: supply order and thresholds (T1-T4, T16, T17, E1)
 Figures from `signoff sim` runs of one bench at one corner while designing (schematic for the blocks that stay
-schematic, extracted core), at the commit named; the CI run's figures are in the README.
+schematic, extracted core), at the commit named; the CI run on e2e26c0 met every new row at every corner (SIGNOFF
+PASS, 67 of 67 rows, faults 4 of 4), and the README gives its worst figures.
 
 | id | finding | handled by | result | run |
 |---|---|---|---|---|
@@ -147,7 +148,7 @@ review.
 | W3 | "the trim is searched again after a VDDAON loss" rests on the chip's reset, not on the macro | the logic's outputs held in RUN through a 10 us loss: back to RUN with the held code and the soft-start from 0, 0 strobes, VOUT sagged 1.196 -> 0.799 V, no overshoot (tt) | the datasheet states the duty (RST_N asserted whenever VDDAON is below 1.08 V); without it the macro still comes back without an overshoot (the reviewer's run) | stated |
 | W4 | a slow VDDAON decay with the reset firing between the detector's threshold and 0.9 V flips on before cal: bias off with the pass enabled for 6.9 / 12.9 / 0.2 us | 100 us decay, reset at 0.75 / 0.85 / 0.70 V; that state held 2 ms: VOUT at most 1.2017 V, gate at least 1.88 V (the amplifier's output floats high) | not changed: harmless in the reviewer's runs at every corner | open (low) |
 | W5 | a 1 us VIN ramp outruns the detector's sense node | cal and ssr out of their state for about 70 ns with VIN above 1 V (tt, slow_cold), VOUT under 1 mV | a 0.1 pF capacitor from VIN to the sense node; still 1 / 2 controls late at tt / slow_cold with VOUT at most 0.04 mV; the datasheet asks for VIN ramps of 10 us or slower (rows at 10 us and 1 ms) | stated |
-| W6 | vref_late_strobes could pass with almost any VREF threshold (the first strobe comes about 11 us after vok) | timing argument | row vref_late_first_strobe: VREF at the first strobe at least 0.59 V; the datasheet asks VREF to settle within 8 us (the WAIT count) of passing 0.42 V | see the README for its figure |
+| W6 | vref_late_strobes could pass with almost any VREF threshold (the first strobe comes about 11 us after vok) | timing argument | row vref_late_first_strobe: VREF at the first strobe at least 0.59 V; the datasheet asks VREF to settle within 8 us (the WAIT count) of passing 0.42 V | VREF at the first strobe 0.600 V, 0 strobes before it (tt; CI run on e2e26c0) |
 | W7 | with VDDAON between the detector's threshold and 1.08 V in RUN the DAC's drivers starve | not run | outside VDDAON's range; the datasheet asks for the reset below 1.08 V | stated |
 
 ## Other recorded runs
