@@ -176,11 +176,13 @@ corners, with fixed-seed mismatch runs for the trimmed offset and the DAC's step
 - `spice/`: the blocks (one subcircuit a file), `ldo_core.sp` and `ldo_top.sp`; `gen_trimdac.py` types out the DAC's
   regular netlist (`ldo_trimdac.sp` is its output).
 - `rtl/`: the calibration logic and its d_cosim wrapper; `tests/logic/`: its self-checking bench and reset test.
-- `benches/`: plain ngspice decks (startup, loop, psrr, load_step, bias_start, uvlo, lsb, imax, sat, dac_steps,
-  core/gain) and the command
-  benches (`logic.sh`; the trim search and the model are Python commands in `ldomeas/`).
+- `benches/`: plain ngspice decks (startup, with VDDAON late or lost and VREF late as parameters; loop, psrr,
+  load_step, bias_start, bias_loop, uvlo, lsb, imax, sat, dac_steps, aon_powerup, aon_shifters, vin_dropout,
+  core/gain) and the command benches (`logic.sh`; the trim search, the model and the bias loops are Python commands
+  in `ldomeas/`).
 - `ldomeas/`: the measurements (numpy, scipy); `tests/`: their unit tests on synthetic waveforms.
-- `scripts/`: the datasheet's generator (`datasheet.py`, `make datasheet`) and the start-up and layout plots' scripts.
+- `scripts/`: the datasheet's generator (`datasheet.py`, `make datasheet`), each bench's time from a run's folders
+  (`bench_times.py`) and the start-up and layout plots' scripts.
 - `tests/slips/`: deliberate slips in the logic and the measurements, each applied to a copy by a test that expects
   it caught.
 - `flow/`: the logic through the kit's stock OpenROAD flow.
