@@ -177,5 +177,7 @@ All from the CI run on e2e26c0 (`make datasheet RUN=... COMMIT=e2e26c0`); each t
   at the corners (model_trim_ci), the model's untrimmed spread (model_untrimmed_spread), VOUT over the whole VIN
   and temperature range on the model (model_vout_records), the fast mode (fast_mode), and Magic's netlist of the
   HBT (extraction_selft).
+- The supply-order rows at the crossings (they run at the three CI corners), the VIN dropout with the logic
+  co-simulated (the row holds the logic's outputs in RUN, the worse case), VDDAON lost without RST_N.
 - Not run at all: a stopped clock, an output capacitor outside 10-100 mohm ESR, the regulator's noise; VDDAON
   falling slowly through its threshold (the benches drop it in 1 us); VDDAON lost with RST_N left high.
