@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SLIPS = ROOT / "tests/slips/meas"
-COPIED = ["ldomeas", "benches", "flow", "spice", "tests", "pyproject.toml"]
+COPIED = ["ldomeas", "benches", "flow", "spice", "scripts", "tests", "pyproject.toml"]
 
 # slip -> the unit tests that must catch it
 CAUGHT_BY = {
@@ -35,6 +35,8 @@ CAUGHT_BY = {
     "supply_strobes_whole_run": ["tests/test_supply.py"],
     "supply_dropout_whole_run": ["tests/test_supply.py"],
     "trim_dc_fallback_noted": ["tests/test_trim.py"],
+    "times_first_to_second": ["tests/test_bench_times.py"],
+    "times_one_run_a_bench": ["tests/test_bench_times.py"],
     "kick_window_half": ["tests/test_ldomeas.py"],
     "kick_strongest": ["tests/test_ldomeas.py"],
     "kick_end_last": ["tests/test_ldomeas.py"],
