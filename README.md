@@ -149,7 +149,10 @@ only at its crossings, not at its four corners) and KLU cut its steps by a third
 points from scratch (maxord=1), the calibration deck has the same clock, and the uvlo bench became DC sweeps; the
 new rows still cost more than that saved. The trim bench's DC decks need itl1=300 and fail, rather than note it, when
 a point falls back to a transient op. `make setup test` is what `.ci/run` runs, so that run was the README's test
-command on a fresh clone with an empty HOME.
+command on a fresh clone with an empty HOME. A second whole run, on 3f9dc98 (later commits: documents, generated
+datasheet files, unit tests of scripts/bench_times.py), gave SIGNOFF PASS for both configurations again (67 of 67
+rows, faults 4 of 4) in 30.3 minutes of wall time and 198.1 minutes of processor time (196.0 user, 2.1 sys): the same
+benches vary by about 5% from run to run on this machine.
 
 ## What the project needs
 - `signoff` (installed; `signoff help`): the project's sign-off. Only a last line `SIGNOFF PASS` is signed off;
