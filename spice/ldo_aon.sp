@@ -1,9 +1,6 @@
-* ldo_aon: VDDAON good, seen from VIN. aob_h is high (at VIN) while VDDAON is below its threshold (0.5-0.8 V by
-* corner) and from the first volt of a VIN ramp; with VDDAON absent the sense device has no gate drive at all, so
-* nothing races. No state: it follows VDDAON both ways. While aob_h is high, VOUT is held near 0.
-* holdb_h goes low when VIN comes back fast from a dropout (a few V/us), and stays low until the bias delivers
-* current again (bk up) or, at most, for several us: ldo_buffer then holds the pass gate at VIN itself, whatever cal
-* says, until the amplifier can drive it. In any operating point holdb_h is high: the hold has no say there.
+* ldo_aon: VDDAON good, seen from VIN; the pass held off after a fast VIN return until the bias is back
+* With VDDAON absent the sense device has no gate drive at all, so nothing races; the dropout hold has no pull-up,
+* so it has no say in any operating point.
 .subckt ldo_aon vin vddaon vss vout bk aob_h holdb_h
 * --- VDDAON sense: a pull-up from VIN whose gate is VDDAON, against an NMOS whose gate is VDDAON
 xpu x vddaon vin vin sg13_hv_pmos w=0.3u l=20u          $ VDDAON absent: full Vsg = VIN, x follows VIN from ~0.7 V
